@@ -1,0 +1,245 @@
+"""Figures of the KURAS benches, computed from what each deck wrote into its run folder."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+RANGES = (1, 10, 100, 1000)
+
+
+class BenchError(Exception):
+    pass
+
+
+def records(text, tag, fields):
+    """Rows of `tag` lines in a deck log, each with exactly `fields` numbers after the tag."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise BenchError(f"bad {tag} line: {line!r}")
+        try:
+            rows.append([float(word) for word in words[1:]])
+        except ValueError:
+            raise BenchError(f"bad {tag} line: {line!r}") from None
+    if not rows:
+        raise BenchError(f"no {tag} lines in the log")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"non-finite value in {tag} lines")
+    return values
+
+
+def ratio_error_pct(ratio, i_we, i_out):
+    return (ratio * i_out / i_we - 1.0) * 100.0
+
+
+# transfer and mismatch
+
+def transfer(text):
+    """Per-point signed errors, the worst magnitude, and the cell-potential error."""
+    points = records(text, "point", 6)
+    figures = {}
+    worst = 0.0
+    for ratio, pct, i_we, i_out, v_cell, v_set in points:
+        if i_we <= 0:
+            raise BenchError(f"no sensor current in x{ratio:g} at {pct:g} %")
+        error = ratio_error_pct(ratio, i_we, i_out)
+        figures[f"e_x{ratio:g}_{pct:g}_pct"] = error
+        worst = max(worst, abs(error))
+        if ratio == 10 and pct == 30:
+            figures["dvcell_mv"] = (v_cell - v_set) * 1e3
+    if "dvcell_mv" not in figures:
+        raise BenchError("no x10 point at 30 % for the cell potential")
+    expected = {f"e_x{n}_{p}_pct" for n in RANGES for p in (10, 30, 100)}
+    missing = expected - figures.keys()
+    if missing:
+        raise BenchError(f"missing points: {sorted(missing)}")
+    figures["err_max_pct"] = worst
+    return figures
+
+
+def ratio(text):
+    """Systematic error per range, worst over V(WE)."""
+    points = records(text, "point", 4)
+    figures = {}
+    for range_ratio in RANGES:
+        rows = points[points[:, 0] == range_ratio]
+        if len(rows) < 3:
+            raise BenchError(f"x{range_ratio}: {len(rows)} V(WE) points, 3 needed")
+        errors = [abs(ratio_error_pct(r, i_we, i_out)) for r, _, i_we, i_out in rows]
+        figures[f"sys_x{range_ratio}_pct"] = max(errors)
+    return figures
+
+
+# loop gain
+
+def loop_gain(frequency, real, imag):
+    return np.asarray(frequency, float), np.asarray(real, float) + 1j * np.asarray(imag, float)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity-gain crossing of a loop gain T (DC phase 0)."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise BenchError(f"loop gain {magnitude[0]:.3g} at the lowest frequency, no crossing")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 90.0:
+        raise BenchError(f"loop gain phase {phase[0]:.0f} deg at the lowest frequency, not negative feedback")
+    margins = []
+    for index in range(len(frequency) - 1):
+        if magnitude[index] >= 1.0 > magnitude[index + 1]:
+            lo, hi = np.log(magnitude[index]), np.log(magnitude[index + 1])
+            share = lo / (lo - hi)
+            crossing = phase[index] + share * (phase[index + 1] - phase[index])
+            margins.append(180.0 + crossing)
+    if not margins:
+        raise BenchError("loop gain stays above 1 over the sweep")
+    return min(margins)
+
+
+def loops(directory, text, prefix):
+    """pm_min_deg over every case that the deck listed as `loop NAME FILE`."""
+    figures = {}
+    cases = [line.split() for line in text.splitlines() if line.startswith("loop ")]
+    if not cases:
+        raise BenchError("no loop lines in the log")
+    worst = None
+    for words in cases:
+        if len(words) != 3:
+            raise BenchError(f"bad loop line: {' '.join(words)}")
+        _, name, filename = words
+        data = read_columns(os.path.join(directory, filename), 3)
+        frequency, gain = loop_gain(data[:, 0], data[:, 1], data[:, 2])
+        margin = phase_margin(frequency, gain)
+        print(f"# {prefix} {name}: {margin:.1f} deg")
+        if worst is None or margin < worst[0]:
+            worst = (margin, name)
+    figures["pm_min_deg"] = worst[0]
+    print(f"# {prefix} worst case: {worst[1]}")
+    return figures
+
+
+def read_columns(path, count):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing data file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled data file {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < count:
+        raise BenchError(f"{path}: {data.shape} values, {count} columns needed")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite values")
+    return data
+
+
+# transients
+
+def settling_time(time, signal, start, stop, band=0.01):
+    """Time from `start` until `signal` last leaves band x its final value before `stop`."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise BenchError(f"too few samples between {start} and {stop}")
+    t, s = time[window], signal[window]
+    final = np.mean(s[t >= stop - 0.02 * (stop - start)])
+    if final == 0:
+        raise BenchError("final value is zero")
+    outside = np.abs(s - final) > band * abs(final)
+    if outside[-1]:
+        raise BenchError("signal has not settled by the end of the window")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return t[last + 1] - start
+
+
+def events(text, fields):
+    return records(text, "event", fields)
+
+
+def settle(directory, text):
+    data = read_columns(os.path.join(directory, "settle.txt"), 6)
+    time, i_out, v_cell = data[:, 0], data[:, 1], data[:, 3]
+    ((down, back, end, v_set),) = events(text, 4)
+    figures = {
+        "t_settle_us": settling_time(time, i_out, down, back) * 1e6,
+        "t_settle_back_us": settling_time(time, i_out, back, end) * 1e6,
+    }
+    after = time >= down
+    figures["vcell_peak_mv"] = np.max(np.abs(v_cell[after] - v_set)) * 1e3
+    return figures
+
+
+def recover(directory, text):
+    data = read_columns(os.path.join(directory, "recover.txt"), 6)
+    time, i_out, v_cell = data[:, 0], data[:, 1], data[:, 3]
+    ((step, over, release, end, v_set),) = events(text, 5)
+    figures = {
+        "t_step_us": settling_time(time, i_out, step, over, band=0.05) * 1e6,
+        "t_release_us": settling_time(time, i_out, release, end, band=0.05) * 1e6,
+    }
+    after = time >= step
+    figures["vcell_peak_mv"] = np.max(np.abs(v_cell[after] - v_set)) * 1e3
+    return figures
+
+
+def rsel(directory, text):
+    """Peak voltage on the gates that neither the old nor the new code selects."""
+    data = read_columns(os.path.join(directory, "rsel.txt"), 8)
+    time = data[:, 0]
+    gates = data[:, 1::2][:, :4]
+    changes = events(text, 4)
+    peak = 0.0
+    for start, stop, old, new in changes:
+        window = (time >= start) & (time <= stop)
+        for gate in range(4):
+            if gate in (old, new):
+                continue
+            peak = max(peak, float(np.max(gates[window, gate])))
+    return {"third_gate_mv": peak * 1e3}
+
+
+BENCHES = {
+    "transfer": lambda directory, text: transfer(text),
+    "ratio": lambda directory, text: ratio(text),
+    "pm_ctrl": lambda directory, text: loops(directory, text, "pm_ctrl"),
+    "pm_we": lambda directory, text: loops(directory, text, "pm_we"),
+    "pm_rgc": lambda directory, text: loops(directory, text, "pm_rgc"),
+    "settle": settle,
+    "recover": recover,
+    "rsel": rsel,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m kuras.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    log = os.path.join(directory, "run.log")
+    if not os.path.isfile(log):
+        print(f"error: no deck log {log}", file=sys.stderr)
+        return 1
+    with open(log) as handle:
+        text = handle.read()
+    try:
+        figures = BENCHES[argv[1]](directory, text)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

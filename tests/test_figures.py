@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from kuras import figures
+
+
+def transfer_log(errors, vcell=0.5012):
+    lines = ["Circuit: test"]
+    for ratio in figures.RANGES:
+        for pct in (10, 30, 100):
+            i_we = ratio * 1e-6 * pct / 100
+            error = errors.get((ratio, pct), 0.0)
+            i_out = i_we / ratio * (1 + error / 100)
+            lines.append(f"point {ratio} {pct} {i_we:.9e} {i_out:.9e} {vcell} 0.5")
+    return "\n".join(lines)
+
+
+def test_transfer_known_answer():
+    result = figures.transfer(transfer_log({(10, 30): 0.3, (1000, 10): -0.7}))
+    assert result["err_max_pct"] == pytest.approx(0.7, rel=1e-6)
+    assert result["e_x1000_10_pct"] == pytest.approx(-0.7, rel=1e-6)
+    assert result["e_x10_30_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert result["dvcell_mv"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_transfer_worst_in_both_orders():
+    first = figures.transfer(transfer_log({(1, 10): 0.2, (1000, 100): -0.4}))
+    second = figures.transfer(transfer_log({(1, 10): -0.4, (1000, 100): 0.2}))
+    assert first["err_max_pct"] == second["err_max_pct"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_transfer_catches_factor_of_two():
+    result = figures.transfer(transfer_log({(100, 100): 100.0}))
+    assert result["err_max_pct"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_transfer_missing_point_fails():
+    text = "\n".join(line for line in transfer_log({}).splitlines() if not line.startswith("point 100 30"))
+    with pytest.raises(figures.BenchError):
+        figures.transfer(text)
+
+
+@pytest.mark.parametrize("bad", ["point 1 10 1e-7", "point 1 10 1e-7 x 0.5 0.5", "point 1 10 nan 1e-7 0.5 0.5"])
+def test_transfer_garbled_line_fails(bad):
+    with pytest.raises(figures.BenchError):
+        figures.transfer(transfer_log({}) + "\n" + bad)
+
+
+def test_transfer_empty_log_fails():
+    with pytest.raises(figures.BenchError):
+        figures.transfer("no points here")
+
+
+def ratio_log(errors):
+    lines = []
+    for ratio in figures.RANGES:
+        for index, v_we in enumerate((1.2, 1.45, 1.7)):
+            i_we = ratio * 1e-6
+            lines.append(f"point {ratio} {v_we} {i_we:.9e} {i_we / ratio * (1 + errors[index] / 100):.9e}")
+    return "\n".join(lines)
+
+
+def test_ratio_worst_over_voltage_in_both_orders():
+    assert figures.ratio(ratio_log([0.1, -0.3, 0.2]))["sys_x100_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert figures.ratio(ratio_log([0.2, 0.3, -0.1]))["sys_x100_pct"] == pytest.approx(0.3, rel=1e-6)
+
+
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def analytic_margin(dc_gain, pole1, pole2):
+    grid = np.logspace(0, 9, 200001)
+    gain = two_pole(grid, dc_gain, pole1, pole2)
+    index = np.argmin(np.abs(np.abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[index]))
+
+
+def test_phase_margin_known_answer():
+    frequency = np.logspace(0, 9, 400)
+    gain = two_pole(frequency, 1000, 100, 1e5)
+    # unity gain near 1e5 Hz, where the second pole gives about 52 degrees
+    margin = figures.phase_margin(frequency, gain)
+    assert margin == pytest.approx(analytic_margin(1000, 100, 1e5), abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_falls_with_doubled_gain():
+    frequency = np.logspace(0, 9, 400)
+    base = figures.phase_margin(frequency, two_pole(frequency, 1000, 100, 1e5))
+    doubled = figures.phase_margin(frequency, two_pole(frequency, 2000, 100, 1e5))
+    assert doubled < base - 5
+
+
+def test_phase_margin_of_inverted_loop_fails():
+    frequency = np.logspace(0, 9, 400)
+    gain = two_pole(frequency, 1000, 100, 1e5)
+    with pytest.raises(figures.BenchError):
+        figures.phase_margin(frequency, -gain)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(figures.BenchError):
+        figures.phase_margin(frequency, two_pole(frequency, 0.5, 100, 1e5))
+    with pytest.raises(figures.BenchError):
+        figures.phase_margin(frequency, two_pole(frequency, 1e6, 1e4, 1e5))
+
+
+def test_loops_worst_case_in_both_orders(tmp_path):
+    frequency = np.logspace(0, 9, 400)
+    for name, second in (("a.txt", 1e5), ("b.txt", 3e5)):
+        gain = two_pole(frequency, 1000, 100, second)
+        np.savetxt(tmp_path / name, np.column_stack([frequency, gain.real, gain.imag]))
+    expected = analytic_margin(1000, 100, 1e5)
+    for order in ("loop a a.txt\nloop b b.txt", "loop b b.txt\nloop a a.txt"):
+        result = figures.loops(str(tmp_path), order, "pm")
+        assert result["pm_min_deg"] == pytest.approx(expected, abs=0.5)
+
+
+def test_loops_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.loops(str(tmp_path), "loop a missing.txt", "pm")
+    (tmp_path / "bad.txt").write_text("1 2 x\n3 4 5\n")
+    with pytest.raises(figures.BenchError):
+        figures.loops(str(tmp_path), "loop a bad.txt", "pm")
+
+
+def test_settling_time_known_answer():
+    tau = 2e-6
+    time = np.linspace(0, 100e-6, 20001)
+    signal = 1e-7 + 9e-7 * np.exp(-np.clip(time - 10e-6, 0, None) / tau)
+    # from 1 uA to 0.1 uA: the error is 9 x final, so 1 % needs tau ln(900)
+    measured = figures.settling_time(time, signal, 10e-6, 100e-6)
+    assert measured == pytest.approx(tau * np.log(900), rel=0.01)
+
+
+def test_settling_time_direction_does_not_matter():
+    tau = 2e-6
+    time = np.linspace(0, 100e-6, 20001)
+    rising = 1e-6 - 9e-7 * np.exp(-np.clip(time - 10e-6, 0, None) / tau)
+    measured = figures.settling_time(time, rising, 10e-6, 100e-6)
+    assert measured == pytest.approx(tau * np.log(90), rel=0.01)
+
+
+def test_settling_time_unsettled_fails():
+    time = np.linspace(0, 100e-6, 2001)
+    with pytest.raises(figures.BenchError):
+        figures.settling_time(time, np.sin(time * 1e6) + 2, 0, 100e-6)
+
+
+def test_rsel_peak_ignores_old_and_new(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    gates = np.zeros((101, 4))
+    gates[:, 1] = 1.5
+    gates[50, 3] = 0.2
+    gates[60, 2] = 1.0
+    columns = []
+    for gate in range(4):
+        columns += [time, gates[:, gate]]
+    np.savetxt(tmp_path / "rsel.txt", np.column_stack(columns))
+    result = figures.rsel(str(tmp_path), "event 0 1e-6 1 2")
+    assert result["third_gate_mv"] == pytest.approx(200.0)

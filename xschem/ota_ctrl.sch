@@ -1,0 +1,81 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias mirrors} 40 -460 0 0 0.3 0.3 {}
+T {Input pair and load} 440 -460 0 0 0.3 0.3 {}
+T {Output stage} 1040 -460 0 0 0.3 0.3 {}
+T {2 x 2 uA, VSG 1.05 V} 40 -260 0 0 0.2 0.2 {}
+T {2 uA to the NMOS diode} 240 -260 0 0 0.2 0.2 {}
+T {2 uA, weak inversion for a low tail VDS} 40 140 0 0 0.2 0.2 {}
+T {tail 2 uA, VDS down to 0.25 V at ss} 240 140 0 0 0.2 0.2 {}
+T {L 40 u in 4 segments, gm/ID 4.3, 160 um2 for 0.8 mV} 440 140 0 0 0.2 0.2 {}
+T {L 20 u in 2 segments, VSG 1.0 V, 200 um2 for 0.5 mV} 440 -260 0 0 0.2 0.2 {}
+T {1 mA at 0.7 V VSD, ss 0 C} 1040 -260 0 0 0.2 0.2 {}
+T {20 units, 40 uA idle} 1040 140 0 0 0.2 0.2 {}
+T {Miller 20 pF, gm1/Cc near 35 kHz} 1340 -260 0 0 0.2 0.2 {}
+T {nulling 50 k, zero below the load pole} 1340 -100 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -60 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -200 -20 0 0 {name=p3 lab=INP}
+C {iopin.sym} -200 20 0 0 {name=p4 lab=INN}
+C {iopin.sym} -200 60 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -200 100 0 0 {name=p6 lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -320 0 0 {name=M1[1:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -350 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 -320 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 120 -290 0 1 {name=l3 lab=IB}
+C {lab_pin.sym} 120 -320 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -320 0 0 {name=M2 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -350 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 280 -320 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 320 -290 0 1 {name=l7 lab=NB}
+C {lab_pin.sym} 320 -320 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 80 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 50 0 1 {name=l9 lab=NB}
+C {lab_pin.sym} 80 80 0 0 {name=l10 lab=NB}
+C {lab_pin.sym} 120 110 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 120 80 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 50 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 280 80 0 0 {name=l14 lab=NB}
+C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 80 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -20 0 0 {name=M5[3:0] l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -50 0 1 {name=l17 lab=DN,n5[2:0]}
+C {lab_pin.sym} 480 -20 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 520 10 0 1 {name=l19 lab=n5[2:0],TAIL}
+C {lab_pin.sym} 520 -20 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -20 0 0 {name=M6[3:0] l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -50 0 1 {name=l21 lab=X,n6[2:0]}
+C {lab_pin.sym} 680 -20 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 720 10 0 1 {name=l23 lab=n6[2:0],TAIL}
+C {lab_pin.sym} 720 -20 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -320 0 0 {name=M7[1:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -350 0 1 {name=l25 lab=VDD,p7}
+C {lab_pin.sym} 480 -320 0 0 {name=l26 lab=DN}
+C {lab_pin.sym} 520 -290 0 1 {name=l27 lab=p7,DN}
+C {lab_pin.sym} 520 -320 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -320 0 0 {name=M8[1:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -350 0 1 {name=l29 lab=VDD,p8}
+C {lab_pin.sym} 680 -320 0 0 {name=l30 lab=DN}
+C {lab_pin.sym} 720 -290 0 1 {name=l31 lab=p8,X}
+C {lab_pin.sym} 720 -320 0 1 {name=l32 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -320 0 0 {name=M9 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -350 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1080 -320 0 0 {name=l34 lab=X}
+C {lab_pin.sym} 1120 -290 0 1 {name=l35 lab=OUT}
+C {lab_pin.sym} 1120 -320 0 1 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 80 0 0 {name=M10[19:0] l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 50 0 1 {name=l37 lab=OUT}
+C {lab_pin.sym} 1080 80 0 0 {name=l38 lab=NB}
+C {lab_pin.sym} 1120 110 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1120 80 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1400 -140 0 0 {name=R1 w=0.5e-6 l=17e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -170 0 0 {name=l41 lab=X}
+C {lab_pin.sym} 1400 -110 0 0 {name=l42 lab=CZ}
+C {sg13g2_pr/cap_cmim.sym} 1400 -320 0 0 {name=C1[3:0] model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -350 0 0 {name=l43 lab=CZ}
+C {lab_pin.sym} 1400 -290 0 0 {name=l44 lab=OUT}
