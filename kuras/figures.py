@@ -63,6 +63,13 @@ def transfer(text):
     return figures
 
 
+def point_errors(text):
+    """Signed error of every point, for benches with a few points."""
+    points = records(text, "point", 6)
+    return {f"e_x{ratio:g}_{pct:g}_pct": ratio_error_pct(ratio, i_we, i_out)
+            for ratio, pct, i_we, i_out, _, _ in points}
+
+
 def ratio(text):
     """Systematic error per range, worst over V(WE)."""
     points = records(text, "point", 4)
@@ -208,6 +215,7 @@ def rsel(directory, text):
 BENCHES = {
     "transfer": lambda directory, text: transfer(text),
     "ratio": lambda directory, text: ratio(text),
+    "lowcur": lambda directory, text: point_errors(text),
     "pm_ctrl": lambda directory, text: loops(directory, text, "pm_ctrl"),
     "pm_we": lambda directory, text: loops(directory, text, "pm_we"),
     "pm_rgc": lambda directory, text: loops(directory, text, "pm_rgc"),

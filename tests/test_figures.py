@@ -162,3 +162,10 @@ def test_rsel_peak_ignores_old_and_new(tmp_path):
     np.savetxt(tmp_path / "rsel.txt", np.column_stack(columns))
     result = figures.rsel(str(tmp_path), "event 0 1e-6 1 2")
     assert result["third_gate_mv"] == pytest.approx(200.0)
+
+
+def test_point_errors_known_answer():
+    text = "point 1 1 1.0e-8 1.02e-8 0.5 0.5\npoint 10 30 3.0e-6 2.97e-7 0.5 0.5"
+    result = figures.point_errors(text)
+    assert result["e_x1_1_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert result["e_x10_30_pct"] == pytest.approx(-1.0, rel=1e-6)

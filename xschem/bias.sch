@@ -6,7 +6,7 @@ S {}
 E {}
 T {IBIAS diode} 40 -140 0 0 0.3 0.3 {}
 T {OTA bias sinks} 280 -140 0 0 0.3 0.3 {}
-T {1 uA a unit, VGS 1.0 V, L 10 u for ro} 40 60 0 0 0.2 0.2 {}
+T {1 uA a unit, VGS 0.93 V, L 10 u for ro} 40 60 0 0 0.2 0.2 {}
 T {4 units, 4 uA to ota_ctrl} 280 60 0 0 0.2 0.2 {}
 T {4 units, 4 uA to ota_we} 480 60 0 0 0.2 0.2 {}
 T {2 units, 2 uA to ota_rgc} 680 60 0 0 0.2 0.2 {}

@@ -10,13 +10,15 @@ T {Output stage} 1040 -460 0 0 0.3 0.3 {}
 T {2 x 2 uA, VSG 1.05 V} 40 -260 0 0 0.2 0.2 {}
 T {2 uA to the NMOS diode} 240 -260 0 0 0.2 0.2 {}
 T {2 uA, weak inversion for a low tail VDS} 40 140 0 0 0.2 0.2 {}
-T {tail 2 uA, VDS down to 0.25 V at ss} 240 140 0 0 0.2 0.2 {}
-T {L 40 u in 4 segments, gm/ID 4.3, 160 um2 for 0.8 mV} 440 140 0 0 0.2 0.2 {}
-T {L 20 u in 2 segments, VSG 1.0 V, 200 um2 for 0.5 mV} 440 -260 0 0 0.2 0.2 {}
+T {tail 2 uA, VDS 0.45 V at 1.7 V input, ss 0 C} 240 140 0 0 0.2 0.2 {}
+T {L 40 u as 4 segments, gm/ID 4.3, 160 um2 for 0.8 mV} 440 140 0 0 0.2 0.2 {}
+T {L 20 u as 2 segments, VSG 1.0 V, 200 um2 for 0.5 mV} 440 -260 0 0 0.2 0.2 {}
 T {1 mA at 0.7 V VSD, ss 0 C} 1040 -260 0 0 0.2 0.2 {}
-T {20 units, 40 uA idle} 1040 140 0 0 0.2 0.2 {}
+T {19 units, 40 uA idle} 1040 140 0 0 0.2 0.2 {}
 T {Miller 20 pF, gm1/Cc near 35 kHz} 1340 -260 0 0 0.2 0.2 {}
-T {nulling 50 k, zero below the load pole} 1340 -100 0 0 0.2 0.2 {}
+T {nulling 80 k, LHP zero near 100 kHz} 1440 -150 0 0 0.2 0.2 {}
+T {Keep R1 well below 1/gm1 (about 200 k). Above the zero the loop gain levels off near gm1 R1,
+and the gain margin shrinks as that product nears one.} 1440 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -20 0 0 {name=p3 lab=INP}
@@ -33,12 +35,12 @@ C {lab_pin.sym} 320 -350 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -320 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 320 -290 0 1 {name=l7 lab=NB}
 C {lab_pin.sym} 320 -320 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 80 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 80 0 0 {name=M3 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 50 0 1 {name=l9 lab=NB}
 C {lab_pin.sym} 80 80 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 120 110 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 80 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=M4 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=M4 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 50 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 280 80 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 320 110 0 1 {name=l15 lab=VSS}
@@ -68,12 +70,12 @@ C {lab_pin.sym} 1120 -350 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1080 -320 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 1120 -290 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 1120 -320 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 80 0 0 {name=M10[19:0] l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 80 0 0 {name=M10[18:0] l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 1080 80 0 0 {name=l38 lab=NB}
 C {lab_pin.sym} 1120 110 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1120 80 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1400 -140 0 0 {name=R1 w=0.5e-6 l=17e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -140 0 0 {name=R1 w=0.5e-6 l=27e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -170 0 0 {name=l41 lab=X}
 C {lab_pin.sym} 1400 -110 0 0 {name=l42 lab=CZ}
 C {sg13g2_pr/cap_cmim.sym} 1400 -320 0 0 {name=C1[3:0] model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}

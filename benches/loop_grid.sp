@@ -1,0 +1,69 @@
+* Loop-gain grid: every range at 10 and 100 %, Rs 100 ohm and the largest allowed,
+* Cdl 0, 100 pF and 1 nF with Rce = 0, and Rce = Rs at the largest Rs with 1 nF
+
+.control
+* Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
+foreach ratio 1 10 100 1000
+  alterparam bit0 = 0
+  alterparam bit1 = 0
+  set rslist = ( 100 10k )
+  if $ratio = 10
+    alterparam bit0 = 1
+  end
+  if $ratio = 100
+    alterparam bit0 = 1
+    alterparam bit1 = 1
+    set rslist = ( 100 1k )
+  end
+  if $ratio = 1000
+    alterparam bit1 = 1
+    set rslist = ( 100 )
+  end
+  foreach pct 10 100
+    foreach rsval $rslist
+      foreach cap 0 100p 1n
+        foreach rceval 0 $rsval
+          let keep = 1
+          if $rceval = $rsval
+            let keep = 0
+            if $cap = 1n
+              let keep = 1
+            end
+          end
+          if $rsval = 100
+            if $rceval = 100
+              if $ratio < 1000
+                let keep = 0
+              end
+            end
+          end
+          if keep = 1
+            alterparam rs = $rsval
+            alterparam rce = $rceval
+            alterparam cdl = $cap
+            let resistor = 0.5 / ($ratio * 1e-6 * $pct / 100) - $rsval
+            alterparam rct = $&resistor
+            alterparam vac = 1
+            alterparam iac = 0
+            reset
+            ac dec 10 0.1 100meg
+            set voltage_run = $curplot
+            alterparam vac = 0
+            alterparam iac = 1
+            reset
+            ac dec 10 0.1 100meg
+            let v1 = {$voltage_run}.v($probe_node)
+            let i1 = {$voltage_run}.i(vprobe)
+            let v2 = v($probe_node)
+            let i2 = i(vprobe)
+            let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+            set case = x{$ratio}_{$pct}_rs{$rsval}_rce{$rceval}_c{$cap}
+            wrdata loop_{$case}.txt t
+            echo "loop $case loop_{$case}.txt"
+          end
+        end
+      end
+    end
+  end
+end
+.endc

@@ -1,0 +1,30 @@
+KURAS lowcur: x1 at 10 nA
+
+.include spice/kuras_pstat.sp
+
+.include benches/fixture.sp
+
+vr0 r0_src 0 0
+vr1 r1_src 0 0
+
+* Randles cell at 10 nA
+rce ce re 1k
+rs re cell 1k
+rct cell we_cell 49.999meg
+cdl cell we_cell 1n
+vsense we_cell we 0
+
+xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
+
+.param vwe=1.45
+
+.control
+op
+let iwe = i(vsense)
+let iout = i(vout)
+let vcell = v(re) - v(we)
+let vset = v(vre_set) - v(vwe_set)
+echo "point 1 1 $&iwe $&iout $&vcell $&vset"
+.endc
+
+.end

@@ -1,0 +1,51 @@
+KURAS transfer: every range at 10, 30 and 100 % of full scale
+
+.include spice/kuras_pstat.sp
+
+.include benches/fixture.sp
+
+* range bits at VDDD level
+vr0 r0_src 0 {vddd * bit0}
+vr1 r1_src 0 {vddd * bit1}
+
+* Randles cell, sensor current set by Rct
+rce ce re 100
+rs re cell 100
+rct cell we_cell {rct}
+cdl cell we_cell 1n
+vsense we_cell we 0
+
+xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
+
+.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg
+
+.control
+* Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
+foreach ratio 1 10 100 1000
+  alterparam bit0 = 0
+  alterparam bit1 = 0
+  if $ratio = 10
+    alterparam bit0 = 1
+  end
+  if $ratio = 100
+    alterparam bit0 = 1
+    alterparam bit1 = 1
+  end
+  if $ratio = 1000
+    alterparam bit1 = 1
+  end
+  foreach pct 10 30 100
+    let resistor = 0.5 / ($ratio * 1e-6 * $pct / 100) - 100
+    alterparam rct = $&resistor
+    reset
+    op
+    let iwe = i(vsense)
+    let iout = i(vout)
+    let vcell = v(re) - v(we)
+    let vset = v(vre_set) - v(vwe_set)
+    echo "point $ratio $pct $&iwe $&iout $&vcell $&vset"
+  end
+end
+.endc
+
+.end
