@@ -21,10 +21,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .control
 op
 let iwe = i(vsense)
-let iout = i(vout)
-let vcell = v(re) - v(we)
-let vset = v(vre_set) - v(vwe_set)
-echo "point 1 1 $&iwe $&iout $&vcell $&vset"
+let difference = i(vout) - i(vsense)
+let cell_error = v(re) - v(we) - v(vre_set) + v(vwe_set)
+echo "point 1 1 $&iwe $&difference $&cell_error"
 .endc
 
 .end

@@ -41,8 +41,8 @@ foreach ratio 1 10 100 1000
     reset
     op
     let iwe = i(vsense)
-    let iout = i(vout)
-    echo "point $ratio $level $&iwe $&iout"
+    let difference = $ratio * i(vout) - i(vsense)
+    echo "point $ratio $level $&iwe $&difference"
   end
 end
 .endc

@@ -20,6 +20,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45 bit0=0 bit1=0 rct=4.9meg
 
 .control
+* Each range is swept in Rct from full scale down to 10 %, so every operating point starts from
+* its neighbour; a cold operating point at 10 % of x10 does not converge. The step puts 30 % and
+* 10 % of full scale on points 7 and 27.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -34,16 +37,23 @@ foreach ratio 1 10 100 1000
   if $ratio = 1000
     alterparam bit1 = 1
   end
+  let full = $ratio * 1e-6
+  let r100 = 0.5 / full - 100
+  let r30 = 0.5 / (0.3 * full) - 100
+  let rstep = (r30 - r100) / 7
+  let rstop = r100 + 27.5 * rstep
+  alterparam rct = $&r100
+  reset
+  dc rct $&r100 $&rstop $&rstep
+  let iwe = i(vsense)
+  let difference = $ratio * i(vout) - i(vsense)
+  let cell_error = v(re) - v(we) - v(vre_set) + v(vwe_set)
   foreach pct 10 30 100
-    let resistor = 0.5 / ($ratio * 1e-6 * $pct / 100) - 100
-    alterparam rct = $&resistor
-    reset
-    op
-    let iwe = i(vsense)
-    let iout = i(vout)
-    let vcell = v(re) - v(we)
-    let vset = v(vre_set) - v(vwe_set)
-    echo "point $ratio $pct $&iwe $&iout $&vcell $&vset"
+    let index = floor((0.5 / (full * $pct / 100) - 100 - r100) / rstep + 0.5)
+    let current = iwe[index]
+    let delta = difference[index]
+    let cell = cell_error[index]
+    echo "point $ratio $pct $&current $&delta $&cell"
   end
 end
 .endc

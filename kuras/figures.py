@@ -34,25 +34,26 @@ def records(text, tag, fields):
     return values
 
 
-def ratio_error_pct(ratio, i_we, i_out):
-    return (ratio * i_out / i_we - 1.0) * 100.0
+def ratio_error_pct(i_we, difference):
+    """N I(IOUT) / I(WE) - 1 in %, from I(WE) and the deck's N I(IOUT) - I(WE)."""
+    if i_we <= 0:
+        raise BenchError(f"no sensor current ({i_we:g} A)")
+    return difference / i_we * 100.0
 
 
 # transfer and mismatch
 
 def transfer(text):
     """Per-point signed errors, the worst magnitude, and the cell-potential error."""
-    points = records(text, "point", 6)
+    points = records(text, "point", 5)
     figures = {}
     worst = 0.0
-    for ratio, pct, i_we, i_out, v_cell, v_set in points:
-        if i_we <= 0:
-            raise BenchError(f"no sensor current in x{ratio:g} at {pct:g} %")
-        error = ratio_error_pct(ratio, i_we, i_out)
+    for ratio, pct, i_we, difference, cell_error in points:
+        error = ratio_error_pct(i_we, difference)
         figures[f"e_x{ratio:g}_{pct:g}_pct"] = error
         worst = max(worst, abs(error))
         if ratio == 10 and pct == 30:
-            figures["dvcell_mv"] = (v_cell - v_set) * 1e3
+            figures["dvcell_mv"] = cell_error * 1e3
     if "dvcell_mv" not in figures:
         raise BenchError("no x10 point at 30 % for the cell potential")
     expected = {f"e_x{n}_{p}_pct" for n in RANGES for p in (10, 30, 100)}
@@ -65,9 +66,9 @@ def transfer(text):
 
 def point_errors(text):
     """Signed error of every point, for benches with a few points."""
-    points = records(text, "point", 6)
-    return {f"e_x{ratio:g}_{pct:g}_pct": ratio_error_pct(ratio, i_we, i_out)
-            for ratio, pct, i_we, i_out, _, _ in points}
+    points = records(text, "point", 5)
+    return {f"e_x{ratio:g}_{pct:g}_pct": ratio_error_pct(i_we, difference)
+            for ratio, pct, i_we, difference, _ in points}
 
 
 def ratio(text):
@@ -78,7 +79,7 @@ def ratio(text):
         rows = points[points[:, 0] == range_ratio]
         if len(rows) < 3:
             raise BenchError(f"x{range_ratio}: {len(rows)} V(WE) points, 3 needed")
-        errors = [abs(ratio_error_pct(r, i_we, i_out)) for r, _, i_we, i_out in rows]
+        errors = [abs(ratio_error_pct(i_we, difference)) for _, _, i_we, difference in rows]
         figures[f"sys_x{range_ratio}_pct"] = max(errors)
     return figures
 

@@ -4,14 +4,13 @@ import pytest
 from kuras import figures
 
 
-def transfer_log(errors, vcell=0.5012):
+def transfer_log(errors, cell_error=0.0012):
     lines = ["Circuit: test"]
     for ratio in figures.RANGES:
         for pct in (10, 30, 100):
             i_we = ratio * 1e-6 * pct / 100
-            error = errors.get((ratio, pct), 0.0)
-            i_out = i_we / ratio * (1 + error / 100)
-            lines.append(f"point {ratio} {pct} {i_we:.9e} {i_out:.9e} {vcell} 0.5")
+            difference = i_we * errors.get((ratio, pct), 0.0) / 100
+            lines.append(f"point {ratio} {pct} {i_we:.6e} {difference:.6e} {cell_error}")
     return "\n".join(lines)
 
 
@@ -40,7 +39,7 @@ def test_transfer_missing_point_fails():
         figures.transfer(text)
 
 
-@pytest.mark.parametrize("bad", ["point 1 10 1e-7", "point 1 10 1e-7 x 0.5 0.5", "point 1 10 nan 1e-7 0.5 0.5"])
+@pytest.mark.parametrize("bad", ["point 1 10 1e-7", "point 1 10 1e-7 x 0.5", "point 1 10 nan 1e-9 0.5"])
 def test_transfer_garbled_line_fails(bad):
     with pytest.raises(figures.BenchError):
         figures.transfer(transfer_log({}) + "\n" + bad)
@@ -56,7 +55,7 @@ def ratio_log(errors):
     for ratio in figures.RANGES:
         for index, v_we in enumerate((1.2, 1.45, 1.7)):
             i_we = ratio * 1e-6
-            lines.append(f"point {ratio} {v_we} {i_we:.9e} {i_we / ratio * (1 + errors[index] / 100):.9e}")
+            lines.append(f"point {ratio} {v_we} {i_we:.6e} {i_we * errors[index] / 100:.6e}")
     return "\n".join(lines)
 
 
@@ -165,7 +164,14 @@ def test_rsel_peak_ignores_old_and_new(tmp_path):
 
 
 def test_point_errors_known_answer():
-    text = "point 1 1 1.0e-8 1.02e-8 0.5 0.5\npoint 10 30 3.0e-6 2.97e-7 0.5 0.5"
+    text = "point 1 1 1.0e-8 2.0e-10 0.0\npoint 10 30 3.0e-6 -3.0e-8 0.0"
     result = figures.point_errors(text)
     assert result["e_x1_1_pct"] == pytest.approx(2.0, rel=1e-6)
     assert result["e_x10_30_pct"] == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_zero_or_negative_sensor_current_fails():
+    with pytest.raises(figures.BenchError):
+        figures.point_errors("point 1 1 0 1e-10 0.0")
+    with pytest.raises(figures.BenchError):
+        figures.point_errors("point 1 1 -1e-8 1e-10 0.0")

@@ -11,7 +11,7 @@ T {slew boost} 1300 -760 0 0 0.3 0.3 {}
 T {The boost steers 2 uA into n1 or na once one side of the pair carries four times the other,
 which is about 50 mV of input in weak inversion.} 1300 -730 0 0 0.2 0.2 {}
 T {second stage} 0 -60 0 0 0.3 0.3 {}
-T {MN11 caps the sink current near 40 uA so that the gate clamp in range_sel can win.} 0 -30 0 0 0.2 0.2 {}
+T {MN11 caps the sink current near 20 uA, which the gate clamp in range_sel can overcome.} 0 -30 0 0 0.2 0.2 {}
 T {compensation, one branch per range} 800 -60 0 0 0.3 0.3 {}
 T {Each capacitor is cut off on both sides while its range is idle, so it keeps that range's state.} 800 -30 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=VDD}
@@ -46,19 +46,19 @@ C {lab_pin.sym} 360 -970 0 1 {name=l11 lab=vbn}
 C {lab_pin.sym} 360 -1000 0 1 {name=l12 lab=VDD}
 T {about 2 uA} 390 -1010 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -880 0 0 {name=MN21 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -880 0 0 {name=MN21 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -910 0 1 {name=l13 lab=vbn}
 C {lab_pin.sym} 320 -880 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 360 -850 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 360 -880 0 1 {name=l16 lab=VSS}
-T {1/20 of MN11} 390 -890 0 0 0.2 0.2 {}
+T {1/17 of MN11} 390 -890 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1080 0 0 {name=MP10 l=10u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1080 0 0 {name=MP10 l=10u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1110 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 620 -1080 0 0 {name=l18 lab=IB}
 C {lab_pin.sym} 660 -1050 0 1 {name=l19 lab=t0}
 C {lab_pin.sym} 660 -1080 0 1 {name=l20 lab=VDD}
-T {x1, 240 nA} 690 -1090 0 0 0.2 0.2 {}
+T {x1, 480 nA} 690 -1090 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -980 0 0 {name=MP11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1010 0 1 {name=l21 lab=t0}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 60 -670 0 1 {name=l53 lab=cs}
 C {lab_pin.sym} 20 -640 0 0 {name=l54 lab=INP}
 C {lab_pin.sym} 60 -610 0 1 {name=l55 lab=n1}
 C {lab_pin.sym} 60 -640 0 1 {name=l56 lab=cs}
-T {40 um2 for offset, weak inversion} 90 -650 0 0 0.2 0.2 {}
+T {40 um2 for offset} 90 -650 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -640 0 0 {name=MP2 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -670 0 1 {name=l57 lab=cs}
@@ -249,14 +249,14 @@ C {lab_pin.sym} 60 150 0 1 {name=l127 lab=OUT}
 C {lab_pin.sym} 60 120 0 1 {name=l128 lab=VDD}
 T {16 uA, output pole above the x1000 crossover} 90 110 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 240 0 0 {name=MN11 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 240 0 0 {name=MN11 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 210 0 1 {name=l129 lab=OUT}
 C {lab_pin.sym} 20 240 0 0 {name=l130 lab=vbn}
 C {lab_pin.sym} 60 270 0 1 {name=l131 lab=x}
 C {lab_pin.sym} 60 240 0 1 {name=l132 lab=VSS}
-T {W/L 1, saturates near 40 uA} 90 230 0 0 0.2 0.2 {}
+T {W/L 0.5, saturates near 20 uA} 90 230 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 360 0 0 {name=MN10 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 360 0 0 {name=MN10 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 330 0 1 {name=l133 lab=x}
 C {lab_pin.sym} 20 360 0 0 {name=l134 lab=n1}
 C {lab_pin.sym} 60 390 0 1 {name=l135 lab=VSS}
@@ -282,7 +282,7 @@ T {60 pF, zero near 4 krad/s} 890 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=1234e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 300 0 1 {name=l145 lab=b0}
 C {lab_pin.sym} 860 360 0 1 {name=l146 lab=c0}
-T {4 Mohm, Kp about 6, noise limit} 890 320 0 0 0.2 0.2 {}
+T {4 Mohm, Kp about 5, noise limit} 890 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l147 lab=OUT}
 C {lab_pin.sym} 820 440 0 0 {name=l148 lab=SEL0}
@@ -322,7 +322,11 @@ T {22 pF, zero near 5 krad/s} 1290 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 330 0 0 {name=R1 w=0.5e-6 l=2780e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 300 0 1 {name=l169 lab=b1}
 C {lab_pin.sym} 1260 360 0 1 {name=l170 lab=c1}
-T {9 Mohm, Kp about 0.9} 1290 320 0 0 0.2 0.2 {}
+T {9 Mohm, Kp about 1.1} 1290 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 330 0 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 300 0 1 {name=l235 lab=b1}
+C {lab_pin.sym} 1460 360 0 1 {name=l236 lab=c1}
+T {20 fF across R1 damps the n1 resonance} 1490 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 440 0 0 {name=MN41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 1 {name=l171 lab=OUT}
 C {lab_pin.sym} 1220 440 0 0 {name=l172 lab=SEL1}
@@ -362,7 +366,7 @@ T {16 pF, zero near 80 krad/s} 1690 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 330 0 0 {name=R2 w=0.5e-6 l=244e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 300 0 1 {name=l193 lab=b2}
 C {lab_pin.sym} 1660 360 0 1 {name=l194 lab=c2}
-T {790 kohm, Kp about 0.3} 1690 320 0 0 0.2 0.2 {}
+T {790 kohm, Kp about 0.27} 1690 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 440 0 0 {name=MN51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 410 0 1 {name=l195 lab=OUT}
 C {lab_pin.sym} 1620 440 0 0 {name=l196 lab=SEL2}
@@ -402,7 +406,7 @@ T {8.8 pF, zero near 500 krad/s} 2090 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2060 330 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 300 0 1 {name=l217 lab=b3}
 C {lab_pin.sym} 2060 360 0 1 {name=l218 lab=c3}
-T {227 kohm, Kp about 0.25} 2090 320 0 0 0.2 0.2 {}
+T {227 kohm, Kp about 0.16} 2090 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MN61 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 410 0 1 {name=l219 lab=OUT}
 C {lab_pin.sym} 2020 440 0 0 {name=l220 lab=SEL3}
