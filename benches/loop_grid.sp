@@ -1,7 +1,9 @@
 * Loop-gain grid: every range at 10 and 100 %, Rs 100 ohm and the largest allowed,
-* Cdl 0, 100 pF and 1 nF with Rce = 0, and Rce = Rs at the largest Rs with 1 nF
+* Cdl 0, 100 pF and 1 nF with Rce = 0 (1 milliohm), and Rce = Rs at the largest Rs with 1 nF
 
 .control
+* A case whose cold operating point does not carry the cell current (a failed operating point
+* that fell back to a transient one) is reported as opfail and gets no loop gain.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -22,7 +24,7 @@ foreach ratio 1 10 100 1000
   foreach pct 10 100
     foreach rsval $rslist
       foreach cap 0 100p 1n
-        foreach rceval 0 $rsval
+        foreach rceval 1m $rsval
           let keep = 1
           if $rceval = $rsval
             let keep = 0
@@ -46,20 +48,26 @@ foreach ratio 1 10 100 1000
             alterparam vac = 1
             alterparam iac = 0
             reset
-            ac dec 10 0.1 100meg
-            set voltage_run = $curplot
-            alterparam vac = 0
-            alterparam iac = 1
-            reset
-            ac dec 10 0.1 100meg
-            let v1 = {$voltage_run}.v($probe_node)
-            let i1 = {$voltage_run}.i(vprobe)
-            let v2 = v($probe_node)
-            let i2 = i(vprobe)
-            let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
             set case = x{$ratio}_{$pct}_rs{$rsval}_rce{$rceval}_c{$cap}
-            wrdata loop_{$case}.txt t
-            echo "loop $case loop_{$case}.txt"
+            op
+            let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+            if drift > 0.01
+              echo "opfail $case"
+            else
+              ac dec 10 0.1 100meg
+              set voltage_run = $curplot
+              alterparam vac = 0
+              alterparam iac = 1
+              reset
+              ac dec 10 0.1 100meg
+              let v1 = {$voltage_run}.v($probe_node)
+              let i1 = {$voltage_run}.i(vprobe)
+              let v2 = v($probe_node)
+              let i2 = i(vprobe)
+              let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+              wrdata loop_{$case}.txt t
+              echo "loop $case loop_{$case}.txt"
+            end
           end
         end
       end

@@ -44,20 +44,26 @@ foreach ratio 1 10 100 1000
     alterparam vac = 1
     alterparam iac = 0
     reset
-    ac dec 10 0.1 1g
-    set voltage_run = $curplot
-    alterparam vac = 0
-    alterparam iac = 1
-    reset
-    ac dec 10 0.1 1g
-    let v1 = {$voltage_run}.v(x)
-    let i1 = {$voltage_run}.i(vprobe)
-    let v2 = v(x)
-    let i2 = i(vprobe)
-    let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
     set case = x{$ratio}_{$pct}
-    wrdata loop_{$case}.txt t
-    echo "loop $case loop_{$case}.txt"
+    op
+    let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+    if drift > 0.01
+      echo "opfail $case"
+    else
+      ac dec 10 0.1 1g
+      set voltage_run = $curplot
+      alterparam vac = 0
+      alterparam iac = 1
+      reset
+      ac dec 10 0.1 1g
+      let v1 = {$voltage_run}.v(x)
+      let i1 = {$voltage_run}.i(vprobe)
+      let v2 = v(x)
+      let i2 = i(vprobe)
+      let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+      wrdata loop_{$case}.txt t
+      echo "loop $case loop_{$case}.txt"
+    end
   end
 end
 .endc

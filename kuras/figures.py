@@ -128,8 +128,11 @@ def loops(directory, text, prefix):
         print(f"# {prefix} {name}: {margin:.1f} deg")
         if worst is None or margin < worst[0]:
             worst = (margin, name)
+    failed = [line.split()[1] for line in text.splitlines() if line.startswith("opfail ")]
+    print(f"# {prefix} worst case: {worst[1]}, {worst[0]:.1f} deg")
+    if failed:
+        raise BenchError(f"{len(failed)} cases without an operating point: {' '.join(failed)}")
     figures["pm_min_deg"] = worst[0]
-    print(f"# {prefix} worst case: {worst[1]}")
     return figures
 
 

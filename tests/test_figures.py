@@ -175,3 +175,11 @@ def test_zero_or_negative_sensor_current_fails():
         figures.point_errors("point 1 1 0 1e-10 0.0")
     with pytest.raises(figures.BenchError):
         figures.point_errors("point 1 1 -1e-8 1e-10 0.0")
+
+
+def test_loops_with_failed_operating_point_fails(tmp_path):
+    frequency = np.logspace(0, 9, 400)
+    gain = two_pole(frequency, 1000, 100, 1e5)
+    np.savetxt(tmp_path / "a.txt", np.column_stack([frequency, gain.real, gain.imag]))
+    with pytest.raises(figures.BenchError):
+        figures.loops(str(tmp_path), "loop a a.txt\nopfail b", "pm")
