@@ -2,8 +2,11 @@
 * Cdl 0, 100 pF and 1 nF with Rce = 0 (1 milliohm), and Rce = Rs at the largest Rs with 1 nF
 
 .control
+set converged = 0
+set failed = 0
 * A case whose cold operating point does not carry the cell current (a failed operating point
-* that fell back to a transient one) is reported as opfail and gets no loop gain.
+* that fell back to a transient one) is reported as opfail and gets no loop gain. When the first
+* three cases all fail, the rest are reported as notrun: each failure costs minutes.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -49,11 +52,26 @@ foreach ratio 1 10 100 1000
             alterparam iac = 0
             reset
             set case = x{$ratio}_{$pct}_rs{$rsval}_rce{$rceval}_c{$cap}
-            op
-            let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+            let drift = 1
+            if $converged = 0
+              if $failed >= 3
+                echo "notrun $case"
+                let drift = -1
+              end
+            end
+            if drift > 0
+              op
+              let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+            end
             if drift > 0.01
               echo "opfail $case"
-            else
+              let count = $failed + 1
+              set failed = $&count
+            end
+            if drift >= 0
+            if drift <= 0.01
+              let count = $converged + 1
+              set converged = $&count
               ac dec 10 0.1 100meg
               set voltage_run = $curplot
               alterparam vac = 0
@@ -67,6 +85,7 @@ foreach ratio 1 10 100 1000
               let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
               wrdata loop_{$case}.txt t
               echo "loop $case loop_{$case}.txt"
+            end
             end
           end
         end

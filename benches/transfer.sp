@@ -21,8 +21,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
 .control
 * Each range is swept in Rct from full scale down to 10 %, so every operating point starts from
-* its neighbour; a cold operating point at 10 % of x10 does not converge. The step puts 30 % and
-* 10 % of full scale on points 7 and 27.
+* its neighbour; a cold operating point at 10 % of x10 does not converge. A range whose cold
+* operating point at full scale does not carry the cell current is reported as opfail and not
+* swept. The step puts 30 % and 10 % of full scale on points 7 and 27.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -44,16 +45,22 @@ foreach ratio 1 10 100 1000
   let rstop = r100 + 27.5 * rstep
   alterparam rct = $&r100
   reset
-  dc rct $&r100 $&rstop $&rstep
-  let iwe = i(vsense)
-  let difference = $ratio * i(vout) - i(vsense)
-  let cell_error = v(re) - v(we) - v(vre_set) + v(vwe_set)
-  foreach pct 10 30 100
-    let index = floor((0.5 / (full * $pct / 100) - 100 - r100) / rstep + 0.5)
-    let current = iwe[index]
-    let delta = difference[index]
-    let cell = cell_error[index]
-    echo "point $ratio $pct $&current $&delta $&cell"
+  op
+  let drift = abs(i(vsense) / full - 1)
+  if drift > 0.01
+    echo "opfail x$ratio"
+  else
+    dc rct $&r100 $&rstop $&rstep
+    let iwe = i(vsense)
+    let difference = $ratio * i(vout) - i(vsense)
+    let cell_error = v(re) - v(we) - v(vre_set) + v(vwe_set)
+    foreach pct 10 30 100
+      let index = floor((0.5 / (full * $pct / 100) - 100 - r100) / rstep + 0.5)
+      let current = iwe[index]
+      let delta = difference[index]
+      let cell = cell_error[index]
+      echo "point $ratio $pct $&current $&delta $&cell"
+  end
   end
 end
 .endc

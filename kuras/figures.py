@@ -43,8 +43,17 @@ def ratio_error_pct(i_we, difference):
 
 # transfer and mismatch
 
+def unmeasured(text):
+    """Cases that a deck reported without an operating point (opfail) or skipped (notrun)."""
+    return [" ".join(line.split()[:2]) for line in text.splitlines()
+            if line.startswith(("opfail ", "notrun "))]
+
+
 def transfer(text):
     """Per-point signed errors, the worst magnitude, and the cell-potential error."""
+    failed = unmeasured(text)
+    if failed:
+        raise BenchError(f"ranges without an operating point: {', '.join(failed)}")
     points = records(text, "point", 5)
     figures = {}
     worst = 0.0
@@ -115,8 +124,9 @@ def loops(directory, text, prefix):
     """pm_min_deg over every case that the deck listed as `loop NAME FILE`."""
     figures = {}
     cases = [line.split() for line in text.splitlines() if line.startswith("loop ")]
+    failed = unmeasured(text)
     if not cases:
-        raise BenchError("no loop lines in the log")
+        raise BenchError(f"no loop lines in the log; {len(failed)} cases unmeasured")
     worst = None
     for words in cases:
         if len(words) != 3:
@@ -128,10 +138,9 @@ def loops(directory, text, prefix):
         print(f"# {prefix} {name}: {margin:.1f} deg")
         if worst is None or margin < worst[0]:
             worst = (margin, name)
-    failed = [line.split()[1] for line in text.splitlines() if line.startswith("opfail ")]
-    print(f"# {prefix} worst case: {worst[1]}, {worst[0]:.1f} deg")
+    print(f"# {prefix} worst measured case: {worst[1]}, {worst[0]:.1f} deg")
     if failed:
-        raise BenchError(f"{len(failed)} cases without an operating point: {' '.join(failed)}")
+        raise BenchError(f"{len(failed)} cases unmeasured: {', '.join(failed)}")
     figures["pm_min_deg"] = worst[0]
     return figures
 

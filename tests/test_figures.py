@@ -183,3 +183,16 @@ def test_loops_with_failed_operating_point_fails(tmp_path):
     np.savetxt(tmp_path / "a.txt", np.column_stack([frequency, gain.real, gain.imag]))
     with pytest.raises(figures.BenchError):
         figures.loops(str(tmp_path), "loop a a.txt\nopfail b", "pm")
+
+
+def test_loops_with_no_measured_case_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.loops(str(tmp_path), "opfail a\nnotrun b\nnotrun c", "pm")
+
+
+def test_transfer_with_a_failed_range_fails():
+    text = "\n".join(f"point {n} {p} {n * p * 1e-8} 0.0 0.0"
+                      for n in (1, 10, 100, 1000) for p in (10, 30, 100))
+    figures.transfer(text)
+    with pytest.raises(figures.BenchError):
+        figures.transfer(text + "\nopfail x10")
