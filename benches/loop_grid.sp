@@ -4,8 +4,9 @@
 .control
 set converged = 0
 set failed = 0
-* A case whose cold operating point does not carry the cell current (a failed operating point
-* that fell back to a transient one) is reported as opfail and gets no loop gain. When the first
+* A case whose cold operating point is not a settled one (cell potential more than 50 mV off its
+* setting, or more than 1 % of the cell current in Cdl, as a failed operating point that fell
+* back to an unsettled transient one leaves) is reported as opfail and gets no loop gain. When the first
 * three cases all fail, the rest are reported as notrun: each failure costs minutes.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
@@ -61,7 +62,9 @@ foreach ratio 1 10 100 1000
             end
             if drift > 0
               op
-              let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+              let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
+              let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
+              let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
             end
             if drift > 0.01
               echo "opfail $case"

@@ -24,6 +24,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 we x x_sense kuras
 .param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=0 cdl=1n vac=1 iac=0
 
 .control
+* A case whose cold operating point is not a settled one (cell potential more than 50 mV off
+* its setting, or more than 1 % of the cell current in Cdl) is reported as opfail.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -46,7 +48,9 @@ foreach ratio 1 10 100 1000
     reset
     set case = x{$ratio}_{$pct}
     op
-    let drift = abs(i(vsense) / ($ratio * 1e-6 * $pct / 100) - 1)
+    let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
+    let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
+    let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
     if drift > 0.01
       echo "opfail $case"
     else

@@ -20,6 +20,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45 bit0=0 bit1=0 rct=4.9meg
 
 .control
+* A point whose cold operating point is not a settled one (cell potential more than 50 mV off
+* its setting, or more than 1 % of the cell current in Cdl) is reported as opfail.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -40,6 +42,12 @@ foreach ratio 1 10 100 1000
     alterparam vwe = $level
     reset
     op
+    let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
+    let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
+    let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
+    if drift > 0
+      echo "opfail x{$ratio}_{$level}"
+    end
     let iwe = i(vsense)
     let difference = $ratio * i(vout) - i(vsense)
     echo "point $ratio $level $&iwe $&difference"

@@ -22,8 +22,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .control
 * Each range is swept in Rct from full scale down to 10 %, so every operating point starts from
 * its neighbour; a cold operating point at 10 % of x10 does not converge. A range whose cold
-* operating point at full scale does not carry the cell current is reported as opfail and not
-* swept. The step puts 30 % and 10 % of full scale on points 7 and 27.
+* operating point at full scale is not a settled one (cell potential more than 50 mV off its
+* setting, or more than 1 % of the cell current in Cdl) is reported as opfail and not swept. The step puts 30 % and 10 % of full scale on points 7 and 27.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0
@@ -46,7 +46,9 @@ foreach ratio 1 10 100 1000
   alterparam rct = $&r100
   reset
   op
-  let drift = abs(i(vsense) / full - 1)
+  let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
+  let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
+  let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
   if drift > 0.01
     echo "opfail x$ratio"
   else

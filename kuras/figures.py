@@ -75,6 +75,9 @@ def transfer(text):
 
 def point_errors(text):
     """Signed error of every point, for benches with a few points."""
+    failed = unmeasured(text)
+    if failed:
+        raise BenchError(f"points without an operating point: {', '.join(failed)}")
     points = records(text, "point", 5)
     return {f"e_x{ratio:g}_{pct:g}_pct": ratio_error_pct(i_we, difference)
             for ratio, pct, i_we, difference, _ in points}
@@ -82,6 +85,9 @@ def point_errors(text):
 
 def ratio(text):
     """Systematic error per range, worst over V(WE)."""
+    failed = unmeasured(text)
+    if failed:
+        raise BenchError(f"points without an operating point: {', '.join(failed)}")
     points = records(text, "point", 4)
     figures = {}
     for range_ratio in RANGES:

@@ -196,3 +196,13 @@ def test_transfer_with_a_failed_range_fails():
     figures.transfer(text)
     with pytest.raises(figures.BenchError):
         figures.transfer(text + "\nopfail x10")
+
+
+def test_ratio_and_point_errors_with_a_failed_point_fail():
+    ratio_text = "\n".join(f"point {n} {v} 1e-6 0.0" for n in (1, 10, 100, 1000)
+                            for v in (1.2, 1.45, 1.7))
+    figures.ratio(ratio_text)
+    with pytest.raises(figures.BenchError):
+        figures.ratio(ratio_text + "\nopfail x10_1.2")
+    with pytest.raises(figures.BenchError):
+        figures.point_errors("point 1 1 1e-8 1e-12 0.0\nopfail x1_1")
