@@ -38,3 +38,20 @@ Zero sensor current in x1 has no cold operating point
   The recover bench first started at zero current in x1, and its operating point failed in the
   same way. Fix: the bench starts at 100 nA and steps to zero at 0.5 ms, then holds zero for
   2 ms before the zero-to-100 nA step, which is the case it measures.
+
+The operating-point check rejected good Monte Carlo samples
+  The first check called an operating point failed when the cell current was more than 1 % off
+  its nominal value. A mismatch sample with a 7 mV cell-potential offset moves the current by
+  1.4 %, so a quarter of the samples were thrown out although they had converged. Fix: the check
+  now looks for what an unsettled transient operating point leaves behind, a cell potential more
+  than 50 mV off its setting or more than 1 % of the cell current flowing in Cdl.
+
+Off ranges leak at 70 C and 10 nA (open)
+  In x1 at 10 nA and 70 C the output reads about half the sensor current (the lowcur bench,
+  schematic, 30 samples). The likely cause, not yet separated by simulation, is leakage of the
+  input devices of the three unselected ranges, which hang on WE with their gates pulled to VSS.
+  The x1000 input alone has 632 um of width, so its subthreshold and junction leakage at 70 C can
+  reach the order of the sensor current. The binding
+  rows start at 100 nA and are not affected at 27 C, but the specification's lowest current is.
+  Not fixed yet. The usual cure is a series switch in each range's input drain, so that only the
+  selected input touches WE.
