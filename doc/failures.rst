@@ -46,12 +46,11 @@ The operating-point check rejected good Monte Carlo samples
   now looks for what an unsettled transient operating point leaves behind, a cell potential more
   than 50 mV off its setting or more than 1 % of the cell current flowing in Cdl.
 
-Off ranges leak at 70 C and 10 nA (open)
-  In x1 at 10 nA and 70 C the output reads about half the sensor current (the lowcur bench,
-  schematic, 30 samples). The likely cause, not yet separated by simulation, is leakage of the
-  input devices of the three unselected ranges, which hang on WE with their gates pulled to VSS.
-  The x1000 input alone has 632 um of width, so its subthreshold and junction leakage at 70 C can
-  reach the order of the sensor current. The binding
-  rows start at 100 nA and are not affected at 27 C, but the specification's lowest current is.
-  Not fixed yet. The usual cure is a series switch in each range's input drain, so that only the
-  selected input touches WE.
+Cold operating points fail at 70 C (open)
+  At 70 C the cold operating point of the macro fails even where it converges at 27 C, at x1
+  with 1 uA and at x1000 full scale. This stops every bench at the fast corner (ff, 3.6 V, 70 C)
+  except the transients that settle from their own start, and the lowcur row at 70 C. The lowcur
+  bench first printed an error of about -50 % there, read from an unsettled transient operating
+  point with the cell potential 0.47 V off. The operating-point check now reports it, and the
+  bench reaches 10 nA by a sweep of Rct from 1 uA, which works at 27 C (-0.011 %). The cause at
+  70 C has not been found yet.
