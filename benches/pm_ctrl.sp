@@ -21,7 +21,7 @@ iprobe 0 probe_a dc 0 ac {iac}
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
-.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=0 cdl=1n vac=1 iac=0
+.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n vac=1 iac=0
 
 .control
 set probe_node = probe_a

@@ -8,7 +8,7 @@ KURAS pm_rgc: regulated-cascode loop gain at X in every range at 10 and 100 % of
 vr0 r0_src 0 {vddd * bit0}
 vr1 r1_src 0 {vddd * bit1}
 
-* Randles cell
+* Randles cell, Rce = 0 as 1 milliohm
 rce ce re {rce}
 rs re cell {rs}
 rct cell we_cell {rct}
@@ -21,7 +21,7 @@ iprobe 0 x dc 0 ac {iac}
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 we x x_sense kuras_pstat_probed
 
-.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=0 cdl=1n vac=1 iac=0
+.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n vac=1 iac=0
 
 .control
 * A case whose cold operating point is not a settled one (cell potential more than 50 mV off

@@ -7,15 +7,15 @@ KURAS recover: x1, zero to 100 nA, then the release of a 3 uA over-range
 vr0 r0_src 0 0
 vr1 r1_src 0 0
 
-* Randles cell with its Faradaic current as a source: 100 nA, zero from 0.5 ms, 100 nA again from
-* 2.5 ms, 3 uA from 4.5 ms and 100 nA from 5.5 ms. The run starts at 100 nA because a cold
-* operating point at zero current does not converge.
+* Randles cell with its Faradaic current as a source: 1 uA, 100 nA from 0.2 ms, zero from
+* 0.5 ms, 100 nA again from 2.5 ms, 3 uA from 4.5 ms and 100 nA from 5.5 ms. The run starts at
+* 1 uA because a cold operating point at 100 nA or zero does not converge.
 rce ce re 1k
 rs re cell 1k
 rct cell we_cell 100meg
 cdl cell we_cell 1n
-isensor cell we_cell pwl(0 100n 0.5m 100n 0.501m 0 2.5m 0 2.501m 100n 4.5m 100n 4.501m 3u
-+ 5.5m 3u 5.501m 100n)
+isensor cell we_cell pwl(0 1u 0.2m 1u 0.201m 100n 0.5m 100n 0.501m 0 2.5m 0 2.501m 100n
++ 4.5m 100n 4.501m 3u 5.5m 3u 5.501m 100n)
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
@@ -23,12 +23,19 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45
 
 .control
-tran 1u 8.5m
-let iout = i(vout)
-let vcell = v(re) - v(we)
-let gate = v(xdut.gin)
-wrdata recover.txt iout vcell gate
-echo "event 2.5e-3 4.5e-3 5.5e-3 8.5e-3 0.5"
+* The start must be a settled operating point (cell potential within 50 mV of its setting)
+op
+let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
+if vcell_error > 0.05
+  echo "opfail x1_1u"
+else
+  tran 1u 8.5m
+  let iout = i(vout)
+  let vcell = v(re) - v(we)
+  let gate = v(xdut.gin)
+  wrdata recover.txt iout vcell gate
+  echo "event 2.5e-3 4.5e-3 5.5e-3 8.5e-3 0.5"
+end
 .endc
 
 .end

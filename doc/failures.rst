@@ -54,3 +54,9 @@ Cold operating points fail at 70 C (open)
   point with the cell potential 0.47 V off. The operating-point check now reports it, and the
   bench reaches 10 nA by a sweep of Rct from 1 uA, which works at 27 C (-0.011 %). The cause at
   70 C has not been found yet.
+
+The recover transient stops after the over-range release (open)
+  The recover bench in x1 stops at 5.8 ms at tt, 0.3 ms after the 3 uA over-range is released to
+  100 nA, with ngspice reporting a timestep too small at IBIAS. The run up to that point (1 uA
+  start, zero, zero to 100 nA, 3 uA) went through. The cause has not been looked into yet, so the
+  recovery rows have no figure.

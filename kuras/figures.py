@@ -203,6 +203,9 @@ def settle(directory, text):
 
 
 def recover(directory, text):
+    failed = unmeasured(text)
+    if failed:
+        raise BenchError(f"start without an operating point: {', '.join(failed)}")
     data = read_columns(os.path.join(directory, "recover.txt"), 6)
     time, i_out, v_cell = data[:, 0], data[:, 1], data[:, 3]
     ((step, over, release, end, v_set),) = events(text, 5)

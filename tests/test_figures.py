@@ -206,3 +206,8 @@ def test_ratio_and_point_errors_with_a_failed_point_fail():
         figures.ratio(ratio_text + "\nopfail x10_1.2")
     with pytest.raises(figures.BenchError):
         figures.point_errors("point 1 1 1e-8 1e-12 0.0\nopfail x1_1")
+
+
+def test_recover_without_operating_point_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.recover(str(tmp_path), "opfail x1_1u")
