@@ -60,3 +60,9 @@ The recover transient stops after the over-range release (open)
   100 nA, with ngspice reporting a timestep too small at IBIAS. The run up to that point (1 uA
   start, zero, zero to 100 nA, 3 uA) went through. The cause has not been looked into yet, so the
   recovery rows have no figure.
+
+Zero-current operating point of the iq bench (open)
+  The iq bench has no sensor current, and its cold operating point converges only by ngspice's
+  transient fallback, which signoff reports. The 200 us transient that follows gives 86.9 uA at
+  tt, but a slow node may not have settled by then. The bench should reach zero current from a
+  converged start, as the recover bench does.

@@ -23,11 +23,11 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff`
-on 2026-12-22: the transfer, ratio, mc and pm_rgc figures by `signoff sim` of that bench, the rest
-by a whole `signoff run`. The mismatch figures are sigmas over 30 fixed-seed samples. A corner
-marked "no op" gave no figure because the cold operating point of the macro does not converge
-there (see Design failures in doc/). `signoff/pending` holds every open row with its reason.
+Every figure below is from the schematic (no block is drawn yet) and was printed by the whole
+`signoff run` that `.ci/run` made on a clean clone of commit 9704b14 on 2026-12-22. The
+mismatch figures are sigmas over 30 fixed-seed samples. A corner marked "no op" gave no figure
+because the cold operating point of the macro does not converge there (see Design failures in
+doc/). `signoff/pending` holds every open row with its reason.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -41,10 +41,10 @@ there (see Design failures in doc/). `signoff/pending` holds every open row with
 | vcell_sigma | at most 3.0 mV | 4.6 mV | 4.5 mV | no op | unmet |
 | pm_ctrl, worst measured case | at least 50 deg | 106 deg | 111 deg | no op | open |
 | pm_we, worst measured case | at least 45 deg | 49 deg | 62 deg | no op | open |
-| pm_rgc, worst measured case | at least 45 deg | 85.0 deg | | no op | open |
+| pm_rgc, worst measured case | at least 45 deg | 85.0 deg | 85.3 deg | no op | open |
 | settle, x100 to x1000 at 100 uA | at most 50 us | 18.7 us | 16.8 us | 22.8 us | met |
 | settle_back, x1000 to x100 (own row) | at most 50 us | 26.6 us | 25.4 us | 13.4 us | met |
-| iq | at most 150 uA | 86.9 uA | | | met |
+| iq | at most 150 uA | 86.9 uA | | | met, see below |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 0.006 mV | 0.006 mV | 0.008 mV | met |
 | recover_step, recover_release (own stretch rows) | at most 1000 us | not measured | | | open |
 | noise_in (stretch) | at most 15 pA | 63.8 pA | 60.3 pA | no op | unmet |
@@ -54,10 +54,21 @@ there (see Design failures in doc/). `signoff/pending` holds every open row with
 
 The loop rows are open at tt and slow because the cases at 10 % of x10 and x100 full scale have
 no cold operating point, so those cases are reported and not measured. The mismatch rows at tt miss one sample of 30 for the same
-reason. The recover bench stops at 5.8 ms, 0.3 ms after the release of the 3 uA over-range,
+reason. The iq bench starts from an operating point that ngspice found only by its transient
+fallback (no sensor current), so its figure may come from a node that has not settled. The
+settle bench also prints the peak cell-potential error during the change, 164 mV at tt, 177 mV
+at slow and 255 mV at fast. The recover bench stops at 5.8 ms, 0.3 ms after the release of the 3 uA over-range,
 with a timestep too small at IBIAS. The sigma rows must also hold on the extracted mirror, which is not drawn yet. The
 error budget that sets the mirror sizes is on the Mirror error budget page in doc/ (model figures from
 `python3 -m kuras.budget`).
+
+## CI time
+
+The CI run above took 2827 s of wall time on this 8-core machine, and its processes used 348
+minutes of CPU in all (346.6 min user, 1.6 min system, from `times`). On a 2-core machine the
+same run would therefore take at least 174 minutes. This is far beyond the 30 minutes that the
+specification aims at. Most of it goes into failed cold operating points, at the fast corner and
+in the loop grids, each of which costs minutes before ngspice gives up.
 
 ## Use
 
