@@ -25,7 +25,10 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the whole
 `signoff run` that `.ci/run` made on a clean clone of commit 9704b14 on 2026-12-22. The
-mismatch figures are sigmas over 30 fixed-seed samples. A corner marked "no op" gave no figure
+mismatch figures are sigmas over 30 fixed-seed samples. Where a row lost a sample or a case,
+signoff reports it as not measured, so the sigmas (sample standard deviation of the 29 or 30
+samples that have a figure) and the worst measured loop cases were read from the figures that
+the same run printed for each sample and case. A corner marked "no op" gave no figure
 because the cold operating point of the macro does not converge there (see Design failures in
 doc/). `signoff/pending` holds every open row with its reason.
 
@@ -53,14 +56,14 @@ doc/). `signoff/pending` holds every open row with its reason.
 | ctrl_bench, ctrl_reset, ctrl_setup and ctrl_hold (slow, fast), ctrl_route | | | | | controller not built |
 
 The loop rows are open at tt and slow because the cases at 10 % of x10 and x100 full scale have
-no cold operating point, so those cases are reported and not measured. The mismatch rows at tt miss one sample of 30 for the same
-reason. The iq bench starts from an operating point that ngspice found only by its transient
+no cold operating point, so those cases are reported and not measured. The mismatch rows at tt
+miss one sample of 30 (sample 17) for the same reason. The iq bench starts from an operating point that ngspice found only by its transient
 fallback (no sensor current), so its figure may come from a node that has not settled. The
 settle bench also prints the peak cell-potential error during the change, 164 mV at tt, 177 mV
-at slow and 255 mV at fast. The recover bench stops at 5.8 ms, 0.3 ms after the release of the 3 uA over-range,
-with a timestep too small at IBIAS. The sigma rows must also hold on the extracted mirror, which is not drawn yet. The
-error budget that sets the mirror sizes is on the Mirror error budget page in doc/ (model figures from
-`python3 -m kuras.budget`).
+at slow and 255 mV at fast. The recover bench stops at 5.8 ms, 0.3 ms after the release of the
+3 uA over-range, with a timestep too small at IBIAS. The sigma rows must also hold on the
+extracted mirror, which is not drawn yet. The error budget that sets the mirror sizes is on the
+Mirror error budget page in doc/ (model figures from `python3 -m kuras.budget`).
 
 ## CI time
 
