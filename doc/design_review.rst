@@ -43,7 +43,9 @@ each case, its severity, what was done about it and the test or run that covers 
      - At zero current the WE integrator winds down to the rail, and after a 4 uA over-range it
        winds up, so recovery takes tens of milliseconds with the cell far from 0.5 V.
      - medium
-     - A clamp in ``range_sel`` holds GIN within the selected range's gate span.
+     - A clamp in ``range_sel`` holds GIN within the selected range's gate span. The recover
+       bench shows that this is not enough yet: the first stage winds up behind the clamp, and
+       its floor still sinks a few nA (see Design failures).
      - bench ``recover`` (zero to 100 nA, release of 3 uA in x1), stretch rows
        ``recover_step`` and ``recover_release``
    * - R5

@@ -55,11 +55,17 @@ Cold operating points fail at 70 C (open)
   bench reaches 10 nA by a sweep of Rct from 1 uA, which works at 27 C (-0.011 %). The cause at
   70 C has not been found yet.
 
-The recover transient stops after the over-range release (open)
-  The recover bench in x1 stops at 5.8 ms at tt, 0.3 ms after the 3 uA over-range is released to
-  100 nA, with ngspice reporting a timestep too small at IBIAS. The run up to that point (1 uA
-  start, zero, zero to 100 nA, 3 uA) went through. The cause has not been looked into yet, so the
-  recovery rows have no figure.
+The gate clamp does not stop the wind-up in x1 (open)
+  The recover bench (CI run of 2026-12-22, schematic) shows the R4 case still failing. With zero
+  sensor current in x1, GIN sits on the clamp's floor near 0.64 V, where the x1 mirror still
+  sinks 3 nA (slow) to 8 nA (tt), so the cell potential drifts 61 to 78 mV above 0.5 V. After
+  the step to 100 nA the gate stays on the floor for about 1.7 ms, because the WE amplifier's
+  first stage and its compensation capacitor have wound up behind the clamp, and the output is
+  within 5 % only after 1948 us at slow (2870 us after the release of the 3 uA over-range). At tt
+  and fast the transient stops 0.3 ms and 1.1 ms after the release with a timestep too small at
+  IBIAS, while the gate undershoots to 0.26 to 0.29 V, below the clamp. Not fixed yet. The floor
+  must sit below the x1 device's threshold, and the clamp must act on the first stage as well,
+  so that the integrator cannot wind up behind it.
 
 Zero-current operating point of the iq bench (open)
   The iq bench has no sensor current, and its cold operating point converges only by ngspice's

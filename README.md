@@ -49,7 +49,7 @@ doc/). `signoff/pending` holds every open row with its reason.
 | settle_back, x1000 to x100 (own row) | at most 50 us | 26.6 us | 25.4 us | 13.4 us | met |
 | iq | at most 150 uA | 86.9 uA | | | met, see below |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 0.006 mV | 0.006 mV | 0.008 mV | met |
-| recover_step, recover_release (own stretch rows) | at most 1000 us | not measured | | | open |
+| recover_step, recover_release (own stretch rows) | at most 1000 us | stops at 5.8 ms | 1948 us, 2870 us | stops at 6.6 ms | unmet |
 | noise_in (stretch) | at most 15 pA | 63.8 pA | 60.3 pA | no op | unmet |
 | sigma_10n_70c (stretch) | at most 2.5 % | no op at 70 C | | | open |
 | model_sigma, model_agreement_pct | at most 1.5 %, 25 % | | | | model not built |
@@ -60,8 +60,11 @@ no cold operating point, so those cases are reported and not measured. The misma
 miss one sample of 30 (sample 17) for the same reason. The iq bench starts from an operating point that ngspice found only by its transient
 fallback (no sensor current), so its figure may come from a node that has not settled. The
 settle bench also prints the peak cell-potential error during the change, 164 mV at tt, 177 mV
-at slow and 255 mV at fast. The recover bench stops at 5.8 ms, 0.3 ms after the release of the
-3 uA over-range, with a timestep too small at IBIAS. The sigma rows must also hold on the
+at slow and 255 mV at fast. The recover bench shows that the gate clamp does not yet stop the
+wind-up in x1 (R4 of the design review). At zero current the clamp's floor still sinks 3 to 8 nA,
+so the cell potential drifts 61 mV (slow) to 78 mV (tt) above its setting, and after the step to
+100 nA the gate stays on the floor for about 1.7 ms. At tt and fast the run stops 0.3 ms and
+1.1 ms after the release of the 3 uA over-range, with a timestep too small at IBIAS. The sigma rows must also hold on the
 extracted mirror, which is not drawn yet. The error budget that sets the mirror sizes is on the
 Mirror error budget page in doc/ (model figures from `python3 -m kuras.budget`).
 
