@@ -63,7 +63,8 @@ The gate clamp does not stop the wind-up in x1 (open)
   first stage and its compensation capacitor have wound up behind the clamp, and the output is
   within 5 % only after 1948 us at slow (2870 us after the release of the 3 uA over-range). At tt
   and fast the transient stops 0.3 ms and 1.1 ms after the release with a timestep too small at
-  IBIAS, while the gate undershoots to 0.26 to 0.29 V, below the clamp. Not fixed yet. The floor
+  IBIAS. After the release the gate undershoots below the clamp, to 0.29 V at tt and 0.26 V at
+  slow. Not fixed yet. The floor
   must sit below the x1 device's threshold, and the clamp must act on the first stage as well,
   so that the integrator cannot wind up behind it.
 
