@@ -53,7 +53,13 @@ Cold operating points fail at 70 C (open)
   bench first printed an error of about -50 % there, read from an unsettled transient operating
   point with the cell potential 0.47 V off. The operating-point check now reports it, and the
   bench reaches 10 nA by a sweep of Rct from 1 uA, which works at 27 C (-0.011 %). The cause at
-  70 C has not been found yet.
+  70 C has not been found yet. At tt and x1000 full scale the cold operating point converges at
+  27 and 45 C and fails at 60 C (``signoff sim`` of a one-point deck, schematic). There the
+  transient fallback ends with VCAS at 0.92 V and X at 0.31 V against WE at 1.46 V, so the
+  regulated cascode is the first place to look. That state still passes the benches' own
+  operating-point check (cell potential 7 mV off, 0.3 % of the current in Cdl), so the check must
+  also hold X to WE. In the CI run signoff's note on a transient fallback came only for the iq
+  bench, so no other figure there rests on such a state.
 
 The gate clamp does not stop the wind-up in x1 (open)
   The recover bench (CI run of 2026-12-22, schematic) shows the R4 case still failing. With zero
