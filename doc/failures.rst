@@ -58,8 +58,8 @@ Cold operating points fail at 70 C (open)
   transient fallback ends with VCAS at 0.92 V and X at 0.31 V against WE at 1.46 V, so the
   regulated cascode is the first place to look. That state still passes the benches' own
   operating-point check (cell potential 7 mV off, 0.3 % of the current in Cdl), so the check must
-  also hold X to WE. In the CI run signoff's note on a transient fallback came only for the iq
-  bench, so no other figure there rests on such a state.
+  also hold X to WE. In the CI run, signoff's note on a transient fallback named only the iq
+  bench.
 
 The gate clamp does not stop the wind-up in x1 (open)
   The recover bench (CI run of 2026-12-22, schematic) shows the R4 case still failing. With zero
