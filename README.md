@@ -72,7 +72,8 @@ Mirror error budget page in doc/ (model figures from `python3 -m kuras.budget`).
 
 The CI run above took 2827 s of wall time on this 8-core machine, and its processes used 348
 minutes of CPU in all (346.6 min user, 1.6 min system, from `times`). On a 2-core machine the
-same run would therefore take at least 174 minutes. This is far beyond the 30 minutes that the
+same run would therefore take at least 174 minutes. A second run on commit 10e08d5, which
+changed only this file, took 2749 s and 331 CPU-minutes. This is far beyond the 30 minutes that the
 specification aims at. Most of it goes into failed cold operating points, at the fast corner and
 in the loop grids, each of which costs minutes before ngspice gives up.
 
