@@ -23,7 +23,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 * Each range is swept in Rct from full scale down to 10 %, so every operating point starts from
 * its neighbour; a cold operating point at 10 % of x10 does not converge. A range whose cold
 * operating point at full scale is not a settled one (cell potential more than 50 mV off its
-* setting, or more than 1 % of the cell current in Cdl) is reported as opfail and not swept. The step puts 30 % and 10 % of full scale on points 7 and 27.
+* setting, or more than 1 % of the cell current in Cdl) is reported as opfail and not swept.
+* The step puts 30 % and 10 % of full scale on points 7 and 27.
 * Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
 foreach ratio 1 10 100 1000
   alterparam bit0 = 0

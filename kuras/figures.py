@@ -49,11 +49,16 @@ def unmeasured(text):
             if line.startswith(("opfail ", "notrun "))]
 
 
-def transfer(text):
-    """Per-point signed errors, the worst magnitude, and the cell-potential error."""
+def require_measured(text, what):
+    """Fail when the deck reported any of its `what` without an operating point."""
     failed = unmeasured(text)
     if failed:
-        raise BenchError(f"ranges without an operating point: {', '.join(failed)}")
+        raise BenchError(f"{what} without an operating point: {', '.join(failed)}")
+
+
+def transfer(text):
+    """Per-point signed errors, the worst magnitude, and the cell-potential error."""
+    require_measured(text, "ranges")
     points = records(text, "point", 5)
     figures = {}
     worst = 0.0
@@ -75,9 +80,7 @@ def transfer(text):
 
 def point_errors(text):
     """Signed error of every point, for benches with a few points."""
-    failed = unmeasured(text)
-    if failed:
-        raise BenchError(f"points without an operating point: {', '.join(failed)}")
+    require_measured(text, "points")
     points = records(text, "point", 5)
     return {f"e_x{ratio:g}_{pct:g}_pct": ratio_error_pct(i_we, difference)
             for ratio, pct, i_we, difference, _ in points}
@@ -85,9 +88,7 @@ def point_errors(text):
 
 def ratio(text):
     """Systematic error per range, worst over V(WE)."""
-    failed = unmeasured(text)
-    if failed:
-        raise BenchError(f"points without an operating point: {', '.join(failed)}")
+    require_measured(text, "points")
     points = records(text, "point", 4)
     figures = {}
     for range_ratio in RANGES:
@@ -203,9 +204,7 @@ def settle(directory, text):
 
 
 def recover(directory, text):
-    failed = unmeasured(text)
-    if failed:
-        raise BenchError(f"start without an operating point: {', '.join(failed)}")
+    require_measured(text, "start")
     data = read_columns(os.path.join(directory, "recover.txt"), 6)
     time, i_out, v_cell = data[:, 0], data[:, 1], data[:, 3]
     ((step, over, release, end, v_set),) = events(text, 5)
