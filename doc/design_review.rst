@@ -81,3 +81,121 @@ each case, its severity, what was done about it and the test or run that covers 
        worst corner's settling of every neighbouring change in both directions at the lowest
        current with Cdl 1 nF. The controller is not built yet.
      - pending row ``controller_blanking``
+
+Review of the first circuit
+---------------------------
+
+After the first whole circuit ran in CI, its netlists, benches and figures were read, the missing
+operating point at the fast corner was traced by runs that opened each loop in turn, and the plan
+for closing the corners and drawing the mirror was read again against the specification. The
+cases C1 to C10 come from the circuit, D1 to D5 from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - No operating point at 70 C: the idle compensation nodes of ``ota_we`` (a0 to a3, c0 to c3)
+       and node cl of ``range_sel`` have no DC path but leakage. x10 at 10 % of full scale has no
+       cold operating point, and a power-up into x10 at 1 uA ends in a 28.5 us limit cycle.
+       Power-up transients stop with a timestep too small at IBIAS.
+     - high
+     - Every idle node is held near its working level. The WE loop is made to have one steady
+       state in every range, with no limit cycle, and to leave low WE by itself.
+     - every bench at every corner with no opfail or notrun; the operating-point check holds
+       V(X) to V(WE) within 50 mV; rows ``startup`` and ``startup_ripple``
+   * - C2
+     - vcell_sigma reads 4.6 mV against 3.0 mV. The WE amplifier's 1u/8u loads alone give about
+       3.5 mV.
+     - high
+     - The WE amplifier's pair and loads are sized for offset. The control amplifier reads
+       0.92 mV (tt, slow and fast, 30 samples of the amplifier alone). Budget on the Offset
+       budget page, true sigma at most 2.3 mV.
+     - row ``vcell_sigma`` at every corner
+   * - C3
+     - The gate clamp's floor sinks 3 to 8 nA in x1 at zero current, the cell drifts 61 to
+       78 mV, and recovery takes up to 2870 us because the first stage winds up behind the clamp.
+     - medium
+     - The floor is moved below the x1 device's threshold and the clamp also holds the first
+       stage.
+     - rows ``recover_step`` and ``recover_release`` at every corner, stretch row for the
+       zero-current cell-potential error (see D5)
+   * - C4
+     - x1000 at 10 % reads 1.18 % in the Monte Carlo against 1.01 % in the budget. The
+       drain-side segment of four carries nearer 16 % more VT term than the 8 % allowed.
+     - medium
+     - The budget's segment term is corrected and checked by 100 samples of x100 and x1000 at
+       10 % at tt.
+     - the budget table, and the 100-sample record with its command
+   * - C5
+     - CI took 2827 s and 348 CPU-minutes, mostly in failed cold operating points.
+     - medium
+     - The mismatch bench continues in a DC sweep over about ten points a range, and the loop
+       grids keep the cases that set each margin after a full grid recorded outside CI.
+     - CI wall time at most 30 minutes on 8 cores and at most 200 CPU-minutes, in the README
+   * - C6
+     - No bench shows what a change of supply does to the cell potential or the output.
+     - medium
+     - Not built yet: a supply-rejection bench comes with the datasheet.
+     - open
+   * - C7
+     - Drawing the mirror multiplies the simulation time.
+     - medium
+     - The macro's configuration simulates a merged extraction (see D2).
+     - the CI time of C5 with the extracted mirror
+   * - C8
+     - The iq bench's idle current comes from ngspice's transient fallback.
+     - low
+     - iq is taken after a converged start that steps to zero current and settles.
+     - row ``iq``
+   * - C9
+     - The loop benches repeat the macro with probe pins, so a change to the macro can go
+       untested there. The operating-point check is copied into six decks.
+     - low
+     - One core subcircuit with sense pins, which ``kuras_pstat`` instantiates with the pins
+       tied. One included operating-point check.
+     - every bench
+   * - C10
+     - The controller's blanking needs the settling of every range change.
+     - medium
+     - Not built yet: comes with the controller.
+     - open
+   * - D1
+     - A wide-finger x1000 input against 0.63 um output fingers reads about -18 % at full scale
+       and -21 % at 10 %, because the model works from one finger's width.
+     - high
+     - Identical fingers on both sides of every ratio, widths on the 5 nm grid.
+     - rows ``sys_*`` and ``transfer`` on the extracted mirror
+   * - D2
+     - The per-finger extraction takes the macro from about 710 to 4,670 MOS devices, about 525
+       CPU-minutes for the mismatch bench.
+     - high
+     - A merged extraction (one instance a drawn unit, Magic's capacitance kept) in the macro's
+       configuration. The mirror's own configuration judges the per-finger extraction.
+     - CI time in the README
+   * - D3
+     - A tight V(X) to V(WE) bound in the operating-point check would reject good samples, since
+       the regulated cascode's offset is about 3 mV sigma.
+     - high
+     - The bound is 50 mV, against the 1.15 V of the state it must catch.
+     - the mismatch rows with every sample measured
+   * - D4
+     - The stability rows never saw x10 at 10 % of full scale, where the loop oscillates.
+       Power-up starts at WE = 0 V, and an open cell drifts there.
+     - high
+     - A WE loop with one steady state in every range and no limit cycle, which leaves low WE by
+       itself.
+     - ``pm_we`` at every range at 10 % and full scale; the start-up bench; an open cell that is
+       then connected
+   * - D5
+     - The recover bench holds zero current for 2 ms against Rct Cdl of 100 ms, so a 10 mV figure
+       from that window would pass a floor ten times too large.
+     - medium
+     - The zero-current cell-potential error comes from a DC sweep of the sensor current down
+       to zero.
+     - the stretch row for the zero-current error
