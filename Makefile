@@ -8,7 +8,7 @@ CELLS := bias ota_ctrl ota_we ota_rgc range_sel mirror_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists transfer budget test clean
+.PHONY: all netlists transfer budget test clean offset-ctrl
 
 all: transfer
 
@@ -38,3 +38,19 @@ test: netlists
 
 clean:
 	rm -rf build
+
+# control amplifier offset, 30 samples at each corner (outside CI)
+OFFSET_CORNERS := tt,3.3,27 ss,3.0,0 ff,3.6,70
+
+offset-ctrl: build/netlist/ota_ctrl.spice
+	@for corner in $(OFFSET_CORNERS); do \
+	  set -- $$(echo $$corner | tr , ' '); \
+	  dir=build/offset/$$1; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+	  sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlist/ota_ctrl.spice > $$dir/ota_ctrl.spice; \
+	  { echo "* offset at $$1"; echo ".lib cornerMOShv.lib mos_$$1_mismatch"; \
+	    echo ".lib cornerRES.lib res_typ"; echo ".lib cornerCAP.lib cap_typ"; \
+	    echo ".temp $$3"; echo ".param vdd=$$2"; echo ".option method=gear reltol=1e-4 rshunt=1e13"; \
+	    tail -n +2 benches/offset_ctrl.sp; } > $$dir/run.sp; \
+	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp 2>&1 | grep "^offset" | sed "s/^/$$1 /"); \
+	done
