@@ -79,3 +79,11 @@ Zero-current operating point of the iq bench (open)
   transient fallback, which signoff reports. The 200 us transient that follows gives 86.9 uA at
   tt, but a slow node may not have settled by then. The bench should reach zero current from a
   converged start, as the recover bench does.
+
+Newton converged to a non-physical point in the control amplifier alone
+  A scratch follower of ``ota_ctrl`` (30 mismatch samples at ss, 3.0 V, 0 C, no shunt
+  resistance) gave one sample 892 mV off. Its operating point had node X at -584 V and the tail
+  at -0.78 V, and a transient from the same circuit settled at 0.9 mV. Newton had accepted a
+  point far outside the devices' range, where the models carry almost no current. With the
+  1e13 ohm shunt that the macro's benches use, the same sample converges to the right point, so
+  the offset run keeps it (``make offset-ctrl``).
