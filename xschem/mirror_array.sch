@@ -17,6 +17,8 @@ C {iopin.sym} -400 -610 0 0 {name=p9 lab=VSS}
 
 T {Each range is sized at 10 % of its full scale (100 nA in the small device, gm/ID 5.7 at tt).} -40 -1000 0 0 0.25 0.25 {}
 T {Units and segments are separate instances because copies made with m share one mismatch draw.} -40 -975 0 0 0.25 0.25 {}
+T {Both sides of every ratio use identical fingers, because the model scales beta and VT with the finger width.} -40 -950 0 0 0.25 0.25 {}
+T {The cell has no wire loads of its own: they come from the extracted layout.} -40 -925 0 0 0.25 0.25 {}
 
 T {range x1} -40 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -800 0 0 {name=MI0[7:0] l=8.84u w=1.41u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -62,57 +64,57 @@ C {lab_pin.sym} 1120 -500 0 1 {name=l28 lab=VSS}
 T {W 0.66 L 33 in 4 segments, 22 um2 for 1.15 % at N = 10} 1140 -560 0 0 0.2 0.2 {}
 
 T {range x100} -40 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MI2A[9:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MI2A[9:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=WE}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=G2}
 C {lab_pin.sym} 20 -170 0 1 {name=l31 lab=x100_a[9:0]}
 C {lab_pin.sym} 20 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 -200 0 0 {name=MI2B[9:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 -200 0 0 {name=MI2B[9:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 1 {name=l33 lab=x100_a[9:0]}
 C {lab_pin.sym} 230 -200 0 0 {name=l34 lab=G2}
 C {lab_pin.sym} 270 -170 0 1 {name=l35 lab=x100_b[9:0]}
 C {lab_pin.sym} 270 -200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MI2C[9:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MI2C[9:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l37 lab=x100_b[9:0]}
 C {lab_pin.sym} 480 -200 0 0 {name=l38 lab=G2}
 C {lab_pin.sym} 520 -170 0 1 {name=l39 lab=x100_c[9:0]}
 C {lab_pin.sym} 520 -200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 -200 0 0 {name=MI2D[9:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 -200 0 0 {name=MI2D[9:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 1 {name=l41 lab=x100_c[9:0]}
 C {lab_pin.sym} 730 -200 0 0 {name=l42 lab=G2}
 C {lab_pin.sym} 770 -170 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 770 -200 0 1 {name=l44 lab=VSS}
-T {input, 10 units of 10 fingers, finger W 0.632} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=MO2[3:0] l=7.9u w=0.632u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input, 10 units of 10 fingers, finger W 0.63} 40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=MO2[3:0] l=7.9u w=0.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l45 lab=X,x100_out[2:0]}
 C {lab_pin.sym} 1080 -200 0 0 {name=l46 lab=G2}
 C {lab_pin.sym} 1120 -170 0 1 {name=l47 lab=x100_out[2:0],VSS}
 C {lab_pin.sym} 1120 -200 0 1 {name=l48 lab=VSS}
-T {W 0.632 L 31.6 in 4 segments, 20 um2 for 1.15 % at N = 100} 1140 -260 0 0 0.2 0.2 {}
+T {W 0.63 L 31.6 in 4 segments, 19.9 um2 for 1.15 % at N = 100, W on the 5 nm grid} 1140 -260 0 0 0.2 0.2 {}
 
 T {range x1000} -40 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MI3A[99:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MI3A[99:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l49 lab=WE}
 C {lab_pin.sym} -20 100 0 0 {name=l50 lab=G3}
 C {lab_pin.sym} 20 130 0 1 {name=l51 lab=x1000_a[99:0]}
 C {lab_pin.sym} 20 100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 100 0 0 {name=MI3B[99:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 100 0 0 {name=MI3B[99:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 70 0 1 {name=l53 lab=x1000_a[99:0]}
 C {lab_pin.sym} 230 100 0 0 {name=l54 lab=G3}
 C {lab_pin.sym} 270 130 0 1 {name=l55 lab=x1000_b[99:0]}
 C {lab_pin.sym} 270 100 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MI3C[99:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MI3C[99:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l57 lab=x1000_b[99:0]}
 C {lab_pin.sym} 480 100 0 0 {name=l58 lab=G3}
 C {lab_pin.sym} 520 130 0 1 {name=l59 lab=x1000_c[99:0]}
 C {lab_pin.sym} 520 100 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MI3D[99:0] l=7.9u w=6.32u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MI3D[99:0] l=7.9u w=6.3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 70 0 1 {name=l61 lab=x1000_c[99:0]}
 C {lab_pin.sym} 730 100 0 0 {name=l62 lab=G3}
 C {lab_pin.sym} 770 130 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 770 100 0 1 {name=l64 lab=VSS}
-T {input, 100 units of 10 fingers, finger W 0.632} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MO3[3:0] l=7.9u w=0.632u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input, 100 units of 10 fingers, finger W 0.63} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MO3[3:0] l=7.9u w=0.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l65 lab=X,x1000_out[2:0]}
 C {lab_pin.sym} 1080 100 0 0 {name=l66 lab=G3}
 C {lab_pin.sym} 1120 130 0 1 {name=l67 lab=x1000_out[2:0],VSS}
@@ -126,25 +128,3 @@ C {lab_pin.sym} 1480 -500 0 0 {name=l70 lab=VCAS}
 C {lab_pin.sym} 1520 -470 0 1 {name=l71 lab=X}
 C {lab_pin.sym} 1520 -500 0 1 {name=l72 lab=VSS}
 T {W/L 20 keeps VCAS at 2.73 V for 1 uA at ss, 0 C, VSB 1.7 V} 1540 -560 0 0 0.2 0.2 {}
-
-T {wire loads} 1460 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=CWE model=cparasitic C=500f spiceprefix=X}
-C {lab_pin.sym} 1500 -230 0 1 {name=l73 lab=WE}
-C {lab_pin.sym} 1500 -170 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1650 -200 0 0 {name=CX model=cparasitic C=300f spiceprefix=X}
-C {lab_pin.sym} 1650 -230 0 1 {name=l75 lab=X}
-C {lab_pin.sym} 1650 -170 0 1 {name=l76 lab=VSS}
-T {WE and X cross every array} 1540 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CG0 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l77 lab=G0}
-C {lab_pin.sym} 1500 30 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1650 0 0 0 {name=CG1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1650 -30 0 1 {name=l79 lab=G1}
-C {lab_pin.sym} 1650 30 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CG2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l81 lab=G2}
-C {lab_pin.sym} 1800 30 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1950 0 0 0 {name=CG3 model=cparasitic C=500f spiceprefix=X}
-C {lab_pin.sym} 1950 -30 0 1 {name=l83 lab=G3}
-C {lab_pin.sym} 1950 30 0 1 {name=l84 lab=VSS}
-T {G3 spans the x1000 array, G0 to G2 are short} 1540 50 0 0 0.2 0.2 {}
