@@ -2,8 +2,9 @@
 
 We size every range's small device from
     sigma^2 = (A_beta^2 + 2 A_VT^2 / Vov^2) (N + 1) / (N WL_s)
-with A_VT the pair coefficient and 2/Vov read as gm/ID from a device simulation at 10 % of full
-scale, then add the width term and the drain-side segment term of the series-segmented devices.
+with A_VT the pair coefficient and 2/Vov read as gm/ID from a simulation of the series stack at
+10 % of full scale. The same simulation gives each segment's share of the gate sensitivity, which
+scales the VT and width terms, because the segments do not share the sensitivity equally.
 """
 
 import argparse
@@ -21,7 +22,6 @@ A_BETA = 0.5             # % um
 SIGMA_DRAWN_NM = 3.0     # W and L each, not scaled with area
 
 A_VT_PAIR = math.sqrt(2.0) * A_VT_DEVICE
-DRAIN_SEGMENT = 1.08     # drain-side segment carries about half the VT sensitivity
 OTHER_TERMS_PCT = 0.3    # rgc offset through VDS, off-device leakage, gradients (RSS)
 TARGET_PCT = 1.15        # true sigma that keeps a 30-sample estimate under 1.5 %
 SEGMENT_MAX_UM = 10.0
@@ -30,10 +30,12 @@ SEGMENT_MAX_UM = 10.0
 DESIGN = {
     1: (1.41, 70.7, 8),
     10: (0.66, 33.0, 4),
-    100: (0.632, 31.6, 4),
-    1000: (0.632, 31.6, 4),
+    100: (0.63, 31.6, 4),
+    1000: (0.63, 31.6, 4),
 }
 FULL_SCALE_OUT = 1e-6
+DRAIN_VOLTAGE = 1.45
+STEP_MV = 1.0
 
 
 def vt_term(gm_id):
@@ -41,32 +43,44 @@ def vt_term(gm_id):
     return 2.0 * (A_VT_PAIR * 1e-3 * gm_id / 2.0) ** 2 * 1e4
 
 
-def mismatch_variance(ratio, area, gm_id, segments=1):
+def segment_factor(shares):
+    """Variance factor of a series stack whose segments carry these shares of the gate sensitivity.
+
+    Equal shares give 1. Each segment has 1/n of the area, so its VT sigma is sqrt(n) times the
+    whole device's, and the factor is n times the sum of the squared shares.
+    """
+    shares = list(shares)
+    total = sum(shares)
+    if not shares or total <= 0 or min(shares) < 0:
+        raise ValueError(f"bad segment shares: {shares}")
+    return len(shares) * sum((share / total) ** 2 for share in shares)
+
+
+def mismatch_variance(ratio, area, gm_id, factor=1.0):
     """VT and beta variance of the ratio in %^2, for small-device area in um^2."""
-    if ratio < 1 or area <= 0 or gm_id <= 0:
-        raise ValueError("ratio >= 1, area > 0 and gm/ID > 0 are needed")
-    vt = vt_term(gm_id) * (DRAIN_SEGMENT if segments > 1 else 1.0)
-    return (A_BETA ** 2 + vt) * (ratio + 1) / (ratio * area)
+    if ratio < 1 or area <= 0 or gm_id <= 0 or factor < 1.0 - 1e-9:
+        raise ValueError("ratio >= 1, area > 0, gm/ID > 0 and a segment factor >= 1 are needed")
+    return (A_BETA ** 2 + vt_term(gm_id) * factor) * (ratio + 1) / (ratio * area)
 
 
-def width_variance(width, segments):
-    """Drawn-width term of the small device in %^2."""
-    return (SIGMA_DRAWN_NM * 1e-3 / width * 100.0) ** 2 / segments
+def width_variance(width, segments, factor=1.0):
+    """Drawn-width term of the small device in %^2 (each segment draws its own width)."""
+    return (SIGMA_DRAWN_NM * 1e-3 / width * 100.0) ** 2 * factor / segments
 
 
-def sigma_pct(ratio, width, length, segments, gm_id):
+def sigma_pct(ratio, width, length, segments, gm_id, factor=1.0):
     area = width * length
-    variance = (mismatch_variance(ratio, area, gm_id, segments)
-                + width_variance(width, segments) + OTHER_TERMS_PCT ** 2)
+    variance = (mismatch_variance(ratio, area, gm_id, factor)
+                + width_variance(width, segments, factor) + OTHER_TERMS_PCT ** 2)
     return math.sqrt(variance)
 
 
-def required_area(ratio, gm_id, aspect, target=TARGET_PCT):
+def required_area(ratio, gm_id, aspect, factor=1.0, target=TARGET_PCT):
     """Least WL_s that meets the target with every term, at a given W/L (bisection)."""
     def sigma(area):
         width = math.sqrt(area * aspect)
         segments = max(1, math.ceil(area / width / SEGMENT_MAX_UM))
-        return sigma_pct(ratio, width, area / width, segments, gm_id)
+        return sigma_pct(ratio, width, area / width, segments, gm_id, factor)
 
     low, high = 0.1, 1e6
     if sigma(high) > target:
@@ -88,102 +102,138 @@ def linear_area(gm_id, target=TARGET_PCT):
 
 # device simulation
 
-DECK = """* gm/ID of the small mirror device
+DECK = """* gate sensitivity of each segment of the small mirror device
 .lib cornerMOShv.lib mos_tt
 .temp {temp}
-.subckt small d
+vd d 0 {drain}
+vg g 0 0.9
 {segments}
-.ends
-i1 0 d1 {current}
-i0 0 d0 {low}
-x1 d1 small
-x0 d0 small
 .control
 set num_threads=1
+dc vg 0.3 2.0 0.002
+let id = -i(vd)
+meas dc vgate find v(g) when id={current}
+alter vg $&vgate
 op
-echo "vgs $&v(d1) $&v(d0)"
+let id = -i(vd)
+echo "base $&id"
+foreach k {indices}
+  alter vs$k -{step}m
+  op
+  let id = -i(vd)
+  echo "segment $k $&id"
+  alter vs$k 0
+end
 .endc
 .end
 """
 
 
-def gm_id_from_sim(width, length, segments, current, temp=27.0):
-    """gm/ID from two operating points of the diode-connected device 2 % apart in current."""
+def stack_deck(width, length, segments, current, temp=27.0):
+    """Deck of the stack with a 0 V source in every segment's gate, drain at the mirror's VDS."""
     step = length / segments
     nodes = ["d"] + [f"n{k}" for k in range(1, segments)] + ["0"]
-    lines = [f"xm{k} {nodes[k]} d {nodes[k + 1]} 0 sg13_hv_nmos w={width}u l={step:.4f}u ng=1 m=1"
-             for k in range(segments)]
-    deck = DECK.format(temp=temp, segments="\n".join(lines), current=current, low=current / 1.02)
+    lines = []
+    for k in range(segments):
+        lines.append(f"vs{k + 1} g g{k + 1} 0")
+        lines.append(f"xm{k + 1} {nodes[k]} g{k + 1} {nodes[k + 1]} 0 sg13_hv_nmos "
+                     f"w={width}u l={step:.4f}u ng=1 m=1")
+    return DECK.format(temp=temp, drain=DRAIN_VOLTAGE, segments="\n".join(lines), current=current,
+                       indices=" ".join(str(k + 1) for k in range(segments)), step=STEP_MV)
+
+
+def simulate_stack(width, length, segments, current, temp=27.0):
+    """gm/ID and the segments' shares of the gate sensitivity, from the kit at tt."""
+    deck = stack_deck(width, length, segments, current, temp)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     with tempfile.TemporaryDirectory() as folder:
         init = os.path.join(pdk, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
         with open(init) as source, open(os.path.join(folder, ".spiceinit"), "w") as copy:
             copy.write(source.read())
-        with open(os.path.join(folder, "gmid.sp"), "w") as handle:
+        with open(os.path.join(folder, "stack.sp"), "w") as handle:
             handle.write(deck)
-        run = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=folder, capture_output=True,
+        run = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=folder, capture_output=True,
                              text=True, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk),
-                             timeout=120)
-    return parse_gm_id(run.stdout, 1.02)
+                             timeout=300)
+    return parse_stack(run.stdout, segments, STEP_MV * 1e-3)
 
 
-def parse_gm_id(text, ratio):
+def parse_stack(text, segments, step):
+    """gm/ID (1/V) and per-segment shares from the base current and each segment's raised gate."""
+    base, raised = None, {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "vgs":
-            if len(words) != 3:
-                break
-            try:
-                high, low = float(words[1]), float(words[2])
-            except ValueError:
-                break
-            if high <= low:
-                raise ValueError(f"gate voltage does not rise with current: {high} {low}")
-            return math.log(ratio) / (high - low)
-    raise ValueError("no vgs line in the simulator output")
+        try:
+            if words[:1] == ["base"] and len(words) == 2:
+                base = float(words[1])
+            elif words[:1] == ["segment"] and len(words) == 3:
+                raised[int(words[1])] = float(words[2])
+        except ValueError:
+            raise ValueError(f"bad line in the simulator output: {line!r}") from None
+    if base is None or not math.isfinite(base) or base <= 0:
+        raise ValueError("no base current in the simulator output")
+    if sorted(raised) != list(range(1, segments + 1)):
+        raise ValueError(f"expected segments 1 to {segments}, got {sorted(raised)}")
+    gains = [(raised[k] - base) / base / step for k in range(1, segments + 1)]
+    if not all(math.isfinite(gain) and gain > 0 for gain in gains):
+        raise ValueError(f"current does not rise with every segment's gate: {gains}")
+    return sum(gains), [gain / sum(gains) for gain in gains]
 
 
-def table(gm_ids, stretch_gm_id):
+def table(stacks, stretch_stack):
+    """Rows of the budget from each range's (gm/ID, segment factor), and the x1 stretch sigma."""
     rows = []
     for ratio, (width, length, segments) in DESIGN.items():
-        gm_id = gm_ids[ratio]
+        gm_id, factor = stacks[ratio]
         rows.append({
             "ratio": ratio,
             "gm_id": gm_id,
-            "wl_min": required_area(ratio, gm_id, width / length),
+            "factor": factor,
+            "wl_min": required_area(ratio, gm_id, width / length, factor),
             "wl_built": width * length,
             "input": ratio * width * length,
-            "sigma": sigma_pct(ratio, width, length, segments, gm_id),
+            "sigma": sigma_pct(ratio, width, length, segments, gm_id, factor),
         })
     width, length, segments = DESIGN[1]
-    stretch = sigma_pct(1, width, length, segments, stretch_gm_id)
+    stretch = sigma_pct(1, width, length, segments, *stretch_stack)
     return rows, stretch
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--gm-id", type=float, help="use this gm/ID instead of simulating")
+    parser.add_argument("--factor", type=float, default=1.0,
+                        help="segment factor to use with --gm-id (default 1, equal shares)")
     args = parser.parse_args(argv)
 
-    gm_ids = {}
+    stacks = {}
     for ratio, (width, length, segments) in DESIGN.items():
         if args.gm_id:
-            gm_ids[ratio] = args.gm_id
+            stacks[ratio] = (args.gm_id, args.factor)
         else:
-            gm_ids[ratio] = gm_id_from_sim(width, length, segments, 0.1 * FULL_SCALE_OUT)
+            gm_id, shares = simulate_stack(width, length, segments, 0.1 * FULL_SCALE_OUT)
+            stacks[ratio] = (gm_id, segment_factor(shares))
+            print(f"x{ratio} segment shares, drain first: "
+                  + " ".join(f"{share:.3f}" for share in shares))
     width, length, segments = DESIGN[1]
-    stretch_gm_id = args.gm_id or gm_id_from_sim(width, length, segments, 0.01 * FULL_SCALE_OUT, 70.0)
+    if args.gm_id:
+        stretch_stack = (args.gm_id, args.factor)
+    else:
+        gm_id, shares = simulate_stack(width, length, segments, 0.01 * FULL_SCALE_OUT, 70.0)
+        stretch_stack = (gm_id, segment_factor(shares))
 
-    rows, stretch = table(gm_ids, stretch_gm_id)
-    print("| range | gm/ID at 10 % (1/V) | WL_s needed (um2) | WL_s built (um2) | input (um2) | sigma (%) |")
-    print("|---|---|---|---|---|---|")
+    rows, stretch = table(stacks, stretch_stack)
+    print()
+    print("| range | gm/ID at 10 % (1/V) | segment factor | WL_s needed (um2) | WL_s built (um2) "
+          "| input (um2) | sigma (%) |")
+    print("|---|---|---|---|---|---|---|")
     for row in rows:
-        print(f"| x{row['ratio']} | {row['gm_id']:.2f} | {row['wl_min']:.1f} | {row['wl_built']:.1f} "
-              f"| {row['input']:.0f} | {row['sigma']:.2f} |")
+        print(f"| x{row['ratio']} | {row['gm_id']:.2f} | {row['factor']:.3f} | {row['wl_min']:.1f} "
+              f"| {row['wl_built']:.1f} | {row['input']:.0f} | {row['sigma']:.2f} |")
     built = sum((row["ratio"] + 1) * row["wl_built"] for row in rows)
-    linear = linear_area(max(gm_ids.values()))
+    linear = linear_area(max(stack[0] for stack in stacks.values()))
     print(f"\nmirror gate area {built:.0f} um2, linear sizing {linear:.0f} um2")
-    print(f"x1 at 10 nA and 70 C: gm/ID {stretch_gm_id:.1f} /V, sigma {stretch:.2f} %")
+    print(f"x1 at 10 nA and 70 C: gm/ID {stretch_stack[0]:.1f} /V, sigma {stretch:.2f} %")
     worst = max(row["sigma"] for row in rows)
     print(f"worst range sigma {worst:.2f} % against {TARGET_PCT} %")
     return 0 if worst <= TARGET_PCT else 1

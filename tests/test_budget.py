@@ -44,15 +44,54 @@ def test_width_term_known_answer():
     assert budget.width_variance(0.6, 4) == pytest.approx(0.25 / 4)
 
 
-def test_parse_gm_id_known_answer():
-    # 2 % more current for 3.6 mV more gate voltage: gm/ID = ln(1.02) / 3.6 mV = 5.50 /V
-    assert budget.parse_gm_id("x\nvgs 0.9036 0.9\n", 1.02) == pytest.approx(5.50, rel=2e-3)
+STACK_OUTPUT = """Doing analysis
+base 1.0E-07
+segment 1 1.00242E-07
+segment 2 1.00133E-07
+segment 3 1.00105E-07
+segment 4 1.0009E-07
+"""
 
 
-@pytest.mark.parametrize("text", ["", "vgs 0.9\n", "vgs 0.9 nan_text\n", "vgs 0.9 0.95\n"])
-def test_parse_gm_id_rejects_bad_output(text):
+def test_parse_stack_known_answer():
+    # 0.57 % more current for 1 mV on every segment in turn: gm/ID 5.70 /V, drain segment 42.5 %
+    gm_id, shares = budget.parse_stack(STACK_OUTPUT, 4, 1e-3)
+    assert gm_id == pytest.approx(5.70, rel=1e-3)
+    assert shares[0] == pytest.approx(2.42 / 5.70, rel=1e-3)
+    assert shares[3] == pytest.approx(0.90 / 5.70, rel=1e-3)
+
+
+def test_segment_factor_known_answers():
+    assert budget.segment_factor([1, 1, 1, 1]) == pytest.approx(1.0)
+    assert budget.segment_factor([1, 0, 0, 0]) == pytest.approx(4.0)
+    assert budget.segment_factor([2.42, 1.33, 1.05, 0.90]) == pytest.approx(1.174, abs=1e-3)
+
+
+def test_segment_factor_does_not_depend_on_order():
+    assert budget.segment_factor([0.9, 2.42, 1.05, 1.33]) == budget.segment_factor([2.42, 1.33, 1.05, 0.9])
+
+
+def test_segment_factor_scales_only_vt_term():
+    equal = budget.mismatch_variance(1000, 20.0, 5.5)
+    raised = budget.mismatch_variance(1000, 20.0, 5.5, 1.176)
+    assert raised - equal == pytest.approx(14.82 * 0.176 * 1.001 / 20, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STACK_OUTPUT.replace("segment 3 1.00105E-07\n", ""),
+    STACK_OUTPUT.replace("base 1.0E-07", "base nan_text"),
+    STACK_OUTPUT.replace("segment 2 1.00133E-07", "segment 2 0.99E-07"),
+])
+def test_parse_stack_rejects_bad_output(text):
     with pytest.raises(ValueError):
-        budget.parse_gm_id(text, 1.02)
+        budget.parse_stack(text, 4, 1e-3)
+
+
+@pytest.mark.parametrize("shares", [[], [0, 0], [1, -0.5]])
+def test_segment_factor_rejects_bad_shares(shares):
+    with pytest.raises(ValueError):
+        budget.segment_factor(shares)
 
 
 def test_bad_inputs_fail():
@@ -60,3 +99,5 @@ def test_bad_inputs_fail():
         budget.mismatch_variance(1000, 0.0, 5.5)
     with pytest.raises(ValueError):
         budget.mismatch_variance(1000, 20.0, -1.0)
+    with pytest.raises(ValueError):
+        budget.mismatch_variance(1000, 20.0, 5.5, 0.5)
