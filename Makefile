@@ -3,12 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := bias ota_ctrl ota_we ota_rgc range_sel mirror_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists transfer budget test clean
+GDS := build/gds/mirror_array.gds
+MERGED := build/merged/mirror_array.spice
+
+.PHONY: all netlists layout extract picture transfer budget budget-records test clean
 
 all: transfer
 
@@ -21,6 +25,20 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o ../build/netlist $*.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 
+# The merged extraction is made in the same step as the GDS, so it can never outlive a change of
+# the drawing. The kit writes its PCell modules under fixed names in TMPDIR.
+layout extract: $(MERGED)
+
+$(MERGED): layout/mirror_array.py kuras/merge.py build/netlist/mirror_array.spice
+	@mkdir -p build/gds build/merged build/tmp/layout
+	rm -f $(GDS) $@
+	TMPDIR=$(CURDIR)/build/tmp/layout KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$(GDS) -r layout/mirror_array.py
+	signoff extract signoff/mirror.toml mirror_array
+	$(PYTHON) -m kuras.merge build/extracted/mirror_array.spice $@
+
+picture: $(MERGED)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/mirror_array.png -r layout/picture.py
+
 transfer: netlists
 	signoff sim signoff/kuras.toml transfer --corner tt
 	@cat build/signoff/kuras.sim.transfer/spec/table.md
@@ -28,7 +46,14 @@ transfer: netlists
 budget:
 	$(PYTHON) -m kuras.budget
 
-test: netlists
+# 100 samples of the mirror alone at tt on the schematic, x100 and x1000 at 10 % of full scale
+budget-records: netlists
+	signoff sim signoff/mirror.toml mirror --corner tt --schematic --samples 100 -j 2 --out build/records/mc_x1000
+	signoff sim signoff/mirror.toml mirror --corner tt --schematic --samples 100 -j 2 --at ratio=100 --out build/records/mc_x100
+	$(PYTHON) -m kuras.budget --record doc/records/mirror_mc_tt.csv \
+	  e_x100_10_pct=build/records/mc_x100/spec e_x1000_10_pct=build/records/mc_x1000/spec
+
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m kuras.budget
 	@for config in $(CONFIGS); do \

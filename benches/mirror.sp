@@ -21,6 +21,10 @@ xdut we x iout vcas g0 g1 g2 g3 0 mirror_array
 .param ratio=1000
 .csparam ratio={ratio}
 
+* A start near the answer lets Newton converge without gmin stepping, three times faster on the
+* per-finger extraction.
+.nodeset v(gate)=0.95 v(we)=1.45
+
 .control
 op
 let error = (ratio * -i(vx) / i(vsense) - 1) * 100

@@ -8,8 +8,10 @@ scales the VT and width terms, because the segments do not share the sensitivity
 """
 
 import argparse
+import glob
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -180,6 +182,51 @@ def parse_stack(text, segments, step):
     return sum(gains), [gain / sum(gains) for gain in gains]
 
 
+# Monte Carlo records
+
+SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
+
+
+def sample_figures(folder, figure):
+    """{sample: value} of one printed figure, from the run.log of every sample folder."""
+    pattern = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$")
+    values = {}
+    for path in sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)):
+        match = SAMPLE_FOLDER.search(os.path.basename(os.path.dirname(path)))
+        if not match:
+            continue
+        with open(path) as handle:
+            found = [pattern.match(line) for line in handle]
+        found = [hit.group(1) for hit in found if hit]
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} lines of {figure}")
+        try:
+            number = float(found[0])
+        except ValueError:
+            raise ValueError(f"{path}: {figure} is not a number: {found[0]!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{path}: {figure} is {number}")
+        values[int(match.group(1))] = number
+    if len(values) < 2:
+        raise ValueError(f"fewer than two samples of {figure} under {folder}")
+    return values
+
+
+def write_record(path, columns, note=None):
+    """CSV of samples by figure, every column complete; returns each figure's sample sigma."""
+    samples = sorted(next(iter(columns.values())))
+    for figure, values in columns.items():
+        if sorted(values) != samples:
+            raise ValueError(f"{figure} does not have the same samples as the other figures")
+    with open(path, "w") as handle:
+        if note:
+            handle.write(f"# {note}\n")
+        handle.write("sample," + ",".join(columns) + "\n")
+        for sample in samples:
+            handle.write(f"{sample}," + ",".join(f"{columns[name][sample]:.6g}" for name in columns) + "\n")
+    return {figure: float(np.std(list(values.values()), ddof=1)) for figure, values in columns.items()}
+
+
 def table(stacks, stretch_stack):
     """Rows of the budget from each range's (gm/ID, segment factor), and the x1 stretch sigma."""
     rows = []
@@ -204,7 +251,20 @@ def main(argv=None):
     parser.add_argument("--gm-id", type=float, help="use this gm/ID instead of simulating")
     parser.add_argument("--factor", type=float, default=1.0,
                         help="segment factor to use with --gm-id (default 1, equal shares)")
+    parser.add_argument("--record", nargs="+", metavar=("CSV", "FIGURE=FOLDER"),
+                        help="write the samples of each figure found under its run folder to CSV")
     args = parser.parse_args(argv)
+
+    if args.record:
+        output, pairs = args.record[0], args.record[1:]
+        if not pairs or any("=" not in pair for pair in pairs):
+            parser.error("--record takes a CSV path and FIGURE=FOLDER pairs")
+        columns = {figure: sample_figures(folder, figure)
+                   for figure, folder in (pair.split("=", 1) for pair in pairs)}
+        note = "written by `make budget-records` (python3 -m kuras.budget --record) from signoff sim runs"
+        for figure, sigma in write_record(output, columns, note).items():
+            print(f"{figure}: sigma {sigma:.3f} % over {len(columns[figure])} samples")
+        return 0
 
     stacks = {}
     for ratio, (width, length, segments) in DESIGN.items():

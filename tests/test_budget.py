@@ -101,3 +101,45 @@ def test_bad_inputs_fail():
         budget.mismatch_variance(1000, 20.0, -1.0)
     with pytest.raises(ValueError):
         budget.mismatch_variance(1000, 20.0, 5.5, 0.5)
+
+
+def write_runs(folder, figure, values):
+    for sample, text in values.items():
+        run = folder / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"Note: op\n{figure} = {text}\nNote: done\n")
+
+
+def test_sample_figures_known_answer(tmp_path):
+    write_runs(tmp_path, "e_x100_10_pct", {1: "1.0", 2: "-1.0", 3: "3.0"})
+    values = budget.sample_figures(str(tmp_path), "e_x100_10_pct")
+    assert values == {1: 1.0, 2: -1.0, 3: 3.0}
+    sigma = budget.write_record(str(tmp_path / "record.csv"), {"e_x100_10_pct": values})
+    assert sigma["e_x100_10_pct"] == pytest.approx(2.0)
+    assert (tmp_path / "record.csv").read_text().splitlines()[1] == "1,1"
+
+
+def test_record_columns_keep_their_figures(tmp_path):
+    first = {1: 0.5, 2: 1.5}
+    second = {1: 4.0, 2: -4.0}
+    budget.write_record(str(tmp_path / "record.csv"), {"a": first, "b": second})
+    assert (tmp_path / "record.csv").read_text().splitlines()[1:] == ["1,0.5,4", "2,1.5,-4"]
+
+
+@pytest.mark.parametrize("values", [{1: "1.0", 2: "garbled"}, {1: "1.0", 2: "nan"}, {1: "1.0"}])
+def test_sample_figures_rejects_bad_runs(tmp_path, values):
+    write_runs(tmp_path, "e_x100_10_pct", values)
+    with pytest.raises(ValueError):
+        budget.sample_figures(str(tmp_path), "e_x100_10_pct")
+
+
+def test_sample_figures_needs_the_figure_in_every_run(tmp_path):
+    write_runs(tmp_path, "e_x100_10_pct", {1: "1.0", 2: "2.0"})
+    write_runs(tmp_path, "e_x1000_10_pct", {3: "1.0"})
+    with pytest.raises(ValueError):
+        budget.sample_figures(str(tmp_path), "e_x100_10_pct")
+
+
+def test_record_rejects_unequal_samples(tmp_path):
+    with pytest.raises(ValueError):
+        budget.write_record(str(tmp_path / "record.csv"), {"a": {1: 1.0, 2: 2.0}, "b": {1: 1.0, 3: 2.0}})
