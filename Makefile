@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/mirror_array.gds
 MERGED := build/merged/mirror_array.spice
 
-.PHONY: all netlists layout extract picture transfer budget budget-records test clean
+.PHONY: all netlists layout extract gds picture transfer budget budget-records test clean
 
 all: transfer
 
@@ -26,15 +26,23 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 
 # The merged extraction is made in the same step as the GDS, so it can never outlive a change of
-# the drawing. The kit writes its PCell modules under fixed names in TMPDIR.
+# the drawing, and `make gds` (the drawing alone, for the layout fault) removes it. The kit
+# writes its PCell modules under fixed names in TMPDIR.
+DRAW = TMPDIR=$(CURDIR)/build/tmp/layout KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$(GDS) -r layout/mirror_array.py
+
 layout extract: $(MERGED)
 
 $(MERGED): layout/mirror_array.py kuras/merge.py build/netlist/mirror_array.spice
 	@mkdir -p build/gds build/merged build/tmp/layout
 	rm -f $(GDS) $@
-	TMPDIR=$(CURDIR)/build/tmp/layout KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$(GDS) -r layout/mirror_array.py
+	$(DRAW)
 	signoff extract signoff/mirror.toml mirror_array
 	$(PYTHON) -m kuras.merge build/extracted/mirror_array.spice $@
+
+gds:
+	@mkdir -p build/gds build/tmp/layout
+	rm -f $(GDS) $(MERGED)
+	$(DRAW)
 
 picture: $(MERGED)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/mirror_array.png -r layout/picture.py

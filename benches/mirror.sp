@@ -1,11 +1,11 @@
 KURAS mirror: one range at 10 % of full scale, WE and X held at 1.45 V
 
 * The bench servo stands in for ota_we and drives the range's gate until the mirror input sinks
-* the sensor current. Its swing is bounded to the supply because an unbounded gain let Newton
-* settle on a gate at 100 kV. WE ends within 1 mV of 1.45 V.
+* the sensor current. Its swing is bounded to the supply, as the amplifier's is, because an
+* unbounded gain let Newton settle on a gate at 100 kV. WE ends within 1 mV of 1.45 V.
 iwe 0 we_src {ratio * 100n}
 vsense we_src we 0
-bgate gate 0 v = 1.65 + 1.65 * tanh(1000 * (v(we) - 1.45))
+bgate gate 0 v = {vdd / 2} + {vdd / 2} * tanh(1000 * (v(we) - 1.45))
 e3 g3 0 gate 0 {ratio == 1000}
 e2 g2 0 gate 0 {ratio == 100}
 vg1 g1 0 0

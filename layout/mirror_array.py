@@ -380,9 +380,12 @@ class Drawing:
                 if side == "left":
                     target = trunks["X"]
                 else:
-                    target = min((column for column in strap_columns[net] if column > max(xs)), default=None)
-                    if target is None:
+                    # The output's source taps the middle source strap, whose potential is near
+                    # the mean of the input's taps, to keep the IR drop out of the ratio.
+                    columns = [column for column in strap_columns[net] if column > max(xs)]
+                    if not columns:
                         raise LayoutError(f"no {net} strap right of x {max(xs):.2f}")
+                    target = columns[len(columns) // 2]
                 for x in xs:
                     self.via1(x, middle)
                 low, high = min(xs + [target]), max(xs + [target])
