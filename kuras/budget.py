@@ -240,6 +240,8 @@ def table(stacks, stretch_stack):
             "wl_built": width * length,
             "input": ratio * width * length,
             "sigma": sigma_pct(ratio, width, length, segments, gm_id, factor),
+            "devices": math.sqrt(mismatch_variance(ratio, width * length, gm_id, factor)
+                                 + width_variance(width, segments, factor)),
         })
     width, length, segments = DESIGN[1]
     stretch = sigma_pct(1, width, length, segments, *stretch_stack)
@@ -285,11 +287,11 @@ def main(argv=None):
     rows, stretch = table(stacks, stretch_stack)
     print()
     print("| range | gm/ID at 10 % (1/V) | segment factor | WL_s needed (um2) | WL_s built (um2) "
-          "| input (um2) | sigma (%) |")
-    print("|---|---|---|---|---|---|---|")
+          "| input (um2) | devices only (%) | sigma (%) |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in rows:
         print(f"| x{row['ratio']} | {row['gm_id']:.2f} | {row['factor']:.3f} | {row['wl_min']:.1f} "
-              f"| {row['wl_built']:.1f} | {row['input']:.0f} | {row['sigma']:.2f} |")
+              f"| {row['wl_built']:.1f} | {row['input']:.0f} | {row['devices']:.2f} | {row['sigma']:.2f} |")
     built = sum((row["ratio"] + 1) * row["wl_built"] for row in rows)
     linear = linear_area(max(stack[0] for stack in stacks.values()))
     print(f"\nmirror gate area {built:.0f} um2, linear sizing {linear:.0f} um2")
