@@ -9,9 +9,8 @@ PYTHON_LIB = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [PYTHON_LIB, PYTHON_LIB + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# finger width and length of each range (um), the same on both sides of every ratio
-SIZES = {"x1": (1.41, 8.84), "x10": (0.66, 8.25), "x100": (0.63, 7.9), "x1000": (0.63, 7.9)}
-CASCODE = {"w": "20u", "l": "1u", "ng": "2"}
+NETLIST = globals().get("netlist", "build/netlist/mirror_array.spice")
+RANGES = {"0": "x1", "1": "x10", "2": "x100", "3": "x1000"}
 
 # Unit letters, one string a row, bottom to top, with a repeat count. Both blocks mirror about
 # their centre, so the input and output of every range share one centroid.
@@ -63,6 +62,40 @@ LAYERS = {
 
 def grid(value):
     return round(value / 0.005) * 0.005
+
+
+def microns(text):
+    if not text.endswith("u"):
+        raise ValueError(f"size without u: {text}")
+    return float(text[:-1])
+
+
+def schematic_sizes(path):
+    """Finger width and length of each range, and the cascode, from the schematic's netlist.
+
+    Both sides of every ratio must use the same finger, because the model scales beta and VT
+    with the width of one finger.
+    """
+    sizes, cascode = {}, None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or not words[0].startswith("XM"):
+                continue
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            finger = (grid(microns(params["w"]) / int(params["ng"])), microns(params["l"]))
+            if words[0] == "XMC":
+                cascode = {"w": params["w"], "l": params["l"], "ng": params["ng"]}
+                continue
+            size = RANGES[words[0][3]]
+            if sizes.setdefault(size, finger) != finger:
+                raise ValueError(f"{size} mixes fingers {sizes[size]} and {finger} ({words[0]})")
+    if sorted(sizes) != sorted(RANGES.values()) or cascode is None:
+        raise ValueError(f"{path} lacks a range or the cascode")
+    return sizes, cascode
+
+
+SIZES, CASCODE = schematic_sizes(NETLIST)
 
 
 class LayoutError(Exception):
@@ -501,31 +534,37 @@ def draw(output):
         drawing.box("m3", x - TRUNK / 2, bottom, x + TRUNK / 2, high_top)
         drawing.label("m3", name, x - TRUNK / 2, high_top - 2.0, x + TRUNK / 2, high_top)
 
-    # cascode: outer stripes X, middle stripe IOUT, gate VCAS
-    x = trunks["X"] - 6.0
-    y = cascode_y
+    # cascode: even stripes X, odd stripes IOUT, gate VCAS
+    ng = int(CASCODE["ng"])
+    width, length = microns(CASCODE["w"]) / ng, microns(CASCODE["l"])
+    pitch = length + SHARED
+    span = ng * pitch + STRIPE
+    x, y = trunks["X"] - 4.0 - span, cascode_y
     drawing.pcell("nmosHV", CASCODE, x, y)
-    pitch = 1.0 + SHARED
-    for stripe in (0, 2):
+    heights = [y + 0.5 + k for k in range(int(width))]
+    for stripe in range(ng + 1):
         column = x + stripe * pitch + STRIPE / 2
-        for k in range(9):
-            drawing.stack(column, y + 1.0 + k)
-    drawing.box("m3", x, y, x + 2 * pitch + STRIPE, y + 10.0)
-    drawing.box("m3", x, y + 4.0, trunks["X"] + TRUNK / 2, y + 6.0)
-    column = x + pitch + STRIPE / 2
-    for k in range(9):
-        drawing.via1(column, y + 1.0 + k)
-    drawing.box("m2", column - 0.15, y + 0.75, column + 0.15, y + 13.0)
-    drawing.label("m2", "IOUT", column - 0.15, y + 11.0, column + 0.15, y + 13.0)
-    first, last = x + STRIPE + 0.04, x + pitch + STRIPE + 0.04 + 1.0
-    drawing.box("poly", first, y - 0.48, last, y - 0.18)
-    for centre in (first + 0.5, first + pitch + 0.5):
+        for height in heights:
+            if stripe % 2:
+                drawing.via1(column, height)
+            else:
+                drawing.stack(column, height)
+        if stripe % 2:
+            drawing.box("m2", column - 0.15, heights[0] - 0.25, column + 0.15, y + width + 3.0)
+    drawing.box("m2", x + pitch, y + width + 2.0, x + span - pitch, y + width + 3.0)
+    drawing.label("m2", "IOUT", x + pitch, y + width + 2.0, x + span - pitch, y + width + 3.0)
+    drawing.box("m3", x, y, x + span, y + width)
+    drawing.box("m3", x, y + width / 2 - 1.0, trunks["X"] + TRUNK / 2, y + width / 2 + 1.0)
+    first = x + STRIPE + 0.04
+    centres = [grid(first + k * pitch + length / 2) for k in range(ng)]
+    drawing.box("poly", first, y - 0.48, first + (ng - 1) * pitch + length, y - 0.18)
+    for centre in centres:
         drawing.box("cont", centre - 0.08, y - 0.41, centre + 0.08, y - 0.25)
-    drawing.box("m1", first - 3.0, y - 0.43, last, y - 0.23)
+    drawing.box("m1", first - 3.0, y - 0.43, first + (ng - 1) * pitch + length, y - 0.23)
     drawing.box("m1", first - 3.0, y - 1.2, first - 2.0, y - 0.23)
     drawing.label("m1", "VCAS", first - 3.0, y - 1.2, first - 2.0, y - 0.5)
-    drawing.box("tgo", x - 0.27, y - 0.82, x + 2 * pitch + STRIPE + 0.27, y + 10.52)
-    drawing.pcell("ptap1", {"w": "0.780u", "l": "10.000u"}, x - 2.0, y)
+    drawing.box("tgo", x - 0.27, y - 0.82, x + span + 0.27, y + width + 0.52)
+    drawing.pcell("ptap1", {"w": "0.780u", "l": f"{width:.3f}u"}, x - 2.0, y)
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     drawing.layout.write(output)
