@@ -5,7 +5,7 @@ Mirror layout
 ``layout/mirror_array.py``, a KLayout script that places the kit's ``nmosHV`` and ``ptap1``
 PCells and draws the wiring around them. ``make layout`` writes ``build/gds/mirror_array.gds``
 and, in the same step, Magic's extraction and the merged netlist that the macro simulates.
-The cell is 398 x 282 um (0.112 mm2).
+The cell is 399 x 282 um (0.113 mm2).
 
 .. image:: mirror_array.png
    :width: 100%
@@ -159,7 +159,23 @@ The schematic had carried 0.5 pF on G3 and 50 fF on G2, so the gate lines are no
 times heavier than the estimates. This is wiring alone, on top of the devices' own gate
 capacitance, and it loads ``ota_we`` in x1000 and x100.
 
-TIMING
+.. list-table:: Run times on the merged netlist, one process each, tt
+   :header-rows: 1
+
+   * - command
+     - wall time
+     - figures
+   * - ``signoff sim signoff/kuras.toml transfer --corner tt``
+     - 131 s (83 s with ``--schematic``)
+     - every range measured, worst error 0.0011 %
+   * - ``signoff sim signoff/kuras.toml pm_rgc --corner tt``
+     - 320 s
+     - 86.8 to 87.7 deg over the measured cases; x10 and x100 at 10 % still have no cold
+       operating point, as on the schematic
+
+The schematic run of the transfer bench no longer carries the wire loads that the cell had
+before it was drawn, so the 83 s is a little optimistic. The other loop rows (pm_we above all,
+with 12.6 pF of wiring on G3) were not run on the merged netlist here.
 
 IR drop in the straps
 ---------------------
