@@ -141,7 +141,7 @@ def dummy(size, ng):
     return Island(width, length, [(ng, ["VSS"] * (ng + 1), "VSS")], dummy=True)
 
 
-def stack_segments(size, prefix, drain, gate, count, reverse=False):
+def stack_segments(prefix, drain, gate, count, reverse=False):
     """Single-finger series stack drain -> prefix0 -> ... -> VSS."""
     nodes = [drain] + [f"{prefix}{k}" for k in range(count - 1)] + ["VSS"]
     if reverse:
@@ -184,24 +184,24 @@ def build_row(letters, counter):
     if inner in (["O"], ["o"]):
         size, gate = ("x1000", "G3") if inner == ["O"] else ("x100", "G2")
         width, length = SIZES[size]
-        island = Island(width, length, stack_segments(size, f"{size}_out_", "X", gate, 4))
+        island = Island(width, length, stack_segments(f"{size}_out_", "X", gate, 4))
         return size, [(-island.span / 2, island)], {"VSS": "right"}
     if inner and set(inner) == {"T"}:
         width, length = SIZES["x10"]
         segments = []
         for k in range(len(inner)):
             index = counter.next("x10")
-            segments += stack_segments("x10", f"x10_{index}_", "WE", "G1", 4, reverse=k % 2 == 1)
+            segments += stack_segments(f"x10_{index}_", "WE", "G1", 4, reverse=k % 2 == 1)
         island = Island(width, length, segments)
         return "x10", [(-island.span / 2, island)], {}
     if inner == ["U"]:
         width, length = SIZES["x10"]
-        island = Island(width, length, stack_segments("x10", "x10_out_", "X", "G1", 4))
+        island = Island(width, length, stack_segments("x10_out_", "X", "G1", 4))
         return "x10", [(-island.span / 2, island)], {}
     if inner == ["Q", "P", "Q"]:
         width, length = SIZES["x1"]
-        output = stack_segments("x1", "x1_out_", "X", "G0", 8)
-        inputs = Island(width, length, stack_segments("x1", "x1_in_", "WE", "G0", 8))
+        output = stack_segments("x1_out_", "X", "G0", 8)
+        inputs = Island(width, length, stack_segments("x1_in_", "WE", "G0", 8))
         first, second = Island(width, length, output[:4]), Island(width, length, output[4:])
         return "x1", [(-inputs.span / 2 - GAP - first.span, first), (-inputs.span / 2, inputs),
                       (inputs.span / 2 + GAP, second)], {}
@@ -223,7 +223,7 @@ def fill(size, start, end):
 class Row:
     def __init__(self, size, islands, routes):
         self.size = size
-        self.width, self.length = SIZES[size]
+        self.width = SIZES[size][0]
         self.islands = islands
         self.routes = routes
         self.y = None
