@@ -39,7 +39,7 @@ $(MERGED): layout/mirror_array.py kuras/merge.py build/netlist/mirror_array.spic
 	signoff extract signoff/mirror.toml mirror_array
 	$(PYTHON) -m kuras.merge build/extracted/mirror_array.spice $@
 
-gds:
+gds: build/netlist/mirror_array.spice
 	@mkdir -p build/gds build/tmp/layout
 	rm -f $(GDS) $(MERGED)
 	$(DRAW)
@@ -47,7 +47,7 @@ gds:
 picture: $(MERGED)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/mirror_array.png -r layout/picture.py
 
-transfer: netlists
+transfer: netlists layout
 	signoff sim signoff/kuras.toml transfer --corner tt
 	@cat build/signoff/kuras.sim.transfer/spec/table.md
 
