@@ -99,13 +99,13 @@ simulates Magic's per-finger extraction with the bench ``mirror``: WE and X are 
 a bench servo drives G3 until WE sinks 100 uA (10 % of x1000 full scale), and the bench prints
 N I(X) / I(WE) - 1.
 
-.. list-table:: ``signoff run signoff/mirror.toml -j 2`` (SIGNOFF PASS, 31.5 min wall, 61 CPU-minutes)
+.. list-table:: ``signoff run signoff/mirror.toml -j 2`` (SIGNOFF PASS, 29 min wall, 57 CPU-minutes)
    :header-rows: 1
 
    * - check
      - result
    * - drc (the kit's KLayout decks)
-     - no error, 33 s
+     - no error, 33 to 73 s depending on the machine's load
    * - lvs (Magic and Netgen)
      - circuits match uniquely, 26 s
    * - mirror_sigma_x1000_10, limit 1.5 %
