@@ -172,10 +172,15 @@ capacitance, and it loads ``ota_we`` in x1000 and x100.
      - 320 s
      - 86.8 to 87.7 deg over the measured cases; x10 and x100 at 10 % still have no cold
        operating point, as on the schematic
+   * - ``signoff sim signoff/kuras.toml pm_we --corner tt``
+     - 27 min
+     - worst measured case 49.0 deg (x1 at 10 %, Rs 100 ohm, Cdl 1 nF), x1000 at least 69.6 deg;
+       the 14 cases of x10 and x100 at 10 % have no cold operating point, as on the schematic
 
 The schematic run of the transfer bench no longer carries the wire loads that the cell had
-before it was drawn, so the 83 s is a little optimistic. The other loop rows (pm_we above all,
-with 12.6 pF of wiring on G3) were not run on the merged netlist here.
+before it was drawn, so the 83 s is a little optimistic. pm_we was run because G3 now carries
+12.6 pF of wiring, and its figures at tt are those of the schematic run. pm_ctrl and the other
+corners were not run on the merged netlist here.
 
 IR drop in the straps
 ---------------------
