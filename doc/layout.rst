@@ -37,7 +37,7 @@ I and O are the x1000 input and output chains, i and o those of x100, T and U th
 P and Q those of x1, and D a dummy. Every row starts and ends with a dummy, every block starts
 and ends with a dummy row, and the space that a short row leaves is filled with dummy fingers
 of that row's size. Each block mirrors about its centre, so the inputs and the output of a range
-share a centroid. The exceptions are x1000 and x100 themselves: their output rows are the two
+share a centroid. Only x1000 and x100 are a little off, because their output rows are the two
 middle rows of the lower block, so each output sits 0.90 um (half a row) above or below the
 centroid of its input. A VT gradient would have to reach about 200 mV/mm before that offset
 cost 0.1 %.
@@ -63,7 +63,7 @@ straps, 12 um wide over the x1000 and x100 chains and 1 um elsewhere. WE straps 
 WE bar between the blocks, and VSS straps run away from it to a VSS bar at the block's far edge.
 The two VSS bars meet in a trunk on the right. X and the four gates leave on the left in
 third-metal trunks, and the cascode (W 20 um, L 1 um, two fingers) sits below them with its own
-tie.
+tie, which reaches VSS through the substrate only.
 
 The x1000 and x100 outputs take their source from the middle VSS strap of the x1000 chains, at
 mid-height, through a second-metal line. The potential there is close to the mean of the
