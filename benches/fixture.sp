@@ -1,18 +1,10 @@
-* KURAS bench fixture: supplies, bias input, set points, pads and the ADC node
+* KURAS bench fixture: set points, range-bit inputs, pads and the ADC node
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-
-* bias input, 5 uA with its source impedance
-iib vdd ibias 5u
-rib vdd ibias 10meg
-cib vdd ibias 1p
-
-* set points through 10 k
-vre re_src 0 {vwe + 0.5}
-rre re_src vre_set 10k
+* set points through 10 k; VRE_SET rides on VWE_SET, so a sweep of vwe keeps the cell at 0.5 V
 vwe we_src 0 {vwe}
 rwe we_src vwe_set 10k
+vre re_src we_src 0.5
+rre re_src vre_set 10k
 
 * range bits through 1 k
 rr0 r0_src rng0 1k

@@ -2,6 +2,8 @@ KURAS lowcur: x1 at 10 nA
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 vr0 r0_src 0 0
@@ -10,28 +12,27 @@ vr1 r1_src 0 0
 * Randles cell at 10 nA
 rce ce re 1k
 rs re cell 1k
-rct cell we_cell {rct}
+rct cell faradaic {rct}
+vfaradaic faradaic we_cell 0
 cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
-.param vwe=1.45 rct=49.999meg
+.param vwe=1.45 rct=499k
 
 .control
-* Rct is swept from 1 uA down to 10 nA, so the last point starts from its converged neighbour; a
-* cold operating point at 10 nA does not converge at 70 C. The full-scale start must be settled
-* (cell potential within 50 mV of its setting, under 1 % of the cell current in Cdl).
-alterparam rct = 499.9k
-reset
-op
-let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
-let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
-let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
-if drift > 0
-  echo "opfail x1_100"
-else
-  dc rct 499.9k 49.999meg 250k
+set x_node = xdut.x
+set case = x1_1
+save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch
+
+* Rct is swept from 1 uA down to 10 nA in 18 steps, so the last point starts from its converged
+* neighbour. A cold op at 10 nA does not converge at 70 C.
+let rstep = (49.999e6 - 499e3) / 18
+let rstop = 49.999e6 + rstep / 2
+dc rct 499k $&rstop $&rstep
+.include benches/op_check.sp
+if drift = 0
   let last = length(i(vsense)) - 1
   let iwe = i(vsense)[last]
   let difference = i(vout)[last] - i(vsense)[last]

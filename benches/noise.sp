@@ -2,6 +2,8 @@ KURAS noise: input-referred noise at 100 nA in x1, Rs 1 k, Cdl 1 nF
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 vr0 r0_src 0 0

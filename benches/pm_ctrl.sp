@@ -2,6 +2,8 @@ KURAS pm_ctrl: control-loop gain at RE over ranges, currents and the Randles loa
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 * range bits at VDDD level
@@ -11,23 +13,37 @@ vr1 r1_src 0 {vddd * bit1}
 * Randles cell
 rce ce probe_a {rce}
 rs probe_a cell {rs}
-rct cell we_cell {rct}
+rct cell faradaic {rct}
+vfaradaic faradaic we_cell 0
 cdl cell we_cell {cdl}
 vsense we_cell we 0
 
 * Tian probe between the cell and the RE sense input
-vprobe probe_a re dc 0 ac {vac}
-iprobe 0 probe_a dc 0 ac {iac}
+vprobe probe_a re dc 0 ac 1
+iprobe 0 probe_a dc 0 ac 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
-.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n vac=1 iac=0
+* make loop-grid sets full_grid = 1 for the whole grid
+vfullgrid grid_flag 0 {full_grid}
+
+.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n full_grid=0
 
 .control
+set x_node = xdut.x
 set probe_node = probe_a
-.endc
+set fmax = 100meg
+
+* cases: range, % of full scale, Rs, Rce, Cdl (pF)
+* Rce = Rs at the largest Rs with 1 nF set the margin in the whole grid at tt (make loop-grid). The
+* 10 % cases of x10 and x100 had no op there and stay in with the same load.
+set cases = ( )
+set cases = ( $cases 10 100 10000 10000 1000 )
+set cases = ( $cases 1 100 10000 10000 1000 )
+set cases = ( $cases 10 10 10000 10000 1000 )
+set cases = ( $cases 100 10 1000 1000 1000 )
 
 .include benches/loop_grid.sp
-
+.endc
 
 .end

@@ -1,6 +1,8 @@
 KURAS pm_we: WE-loop gain at the WE amplifier input over ranges, currents and the Randles load range
 
-.include benches/pstat_probed.sp
+.include spice/kuras_pstat.sp
+
+.include benches/supplies.sp
 
 .include benches/fixture.sp
 
@@ -11,23 +13,41 @@ vr1 r1_src 0 {vddd * bit1}
 * Randles cell
 rce ce re {rce}
 rs re cell {rs}
-rct cell we_cell {rct}
+rct cell faradaic {rct}
+vfaradaic faradaic we_cell 0
 cdl cell we_cell {cdl}
 vsense we_cell we 0
 
 * Tian probe between WE and the WE amplifier input
-vprobe we we_sense dc 0 ac {vac}
-iprobe 0 we dc 0 ac {iac}
+vprobe we we_sense dc 0 ac 1
+iprobe 0 we dc 0 ac 0
 
-xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 we_sense x x kuras_pstat_probed
+xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 we_sense x x kuras_pstat_core
 
-.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n vac=1 iac=0
+* make loop-grid sets full_grid = 1 for the whole grid
+vfullgrid grid_flag 0 {full_grid}
+
+.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n full_grid=0
 
 .control
+set x_node = x
 set probe_node = we
-.endc
+set fmax = 100meg
+
+* cases: range, % of full scale, Rs, Rce, Cdl (pF)
+* Every range stays in at 10 % and at full scale, each with the load that set its margin in the
+* whole grid at tt (make loop-grid). x10 at 10 % had no op there, so it takes the x1 load.
+set cases = ( )
+set cases = ( $cases 1 10 100 0 1000 )
+set cases = ( $cases 1 100 100 0 0 )
+set cases = ( $cases 10 10 100 0 1000 )
+set cases = ( $cases 10 100 100 0 0 )
+set cases = ( $cases 100 10 1000 1000 1000 )
+set cases = ( $cases 100 100 100 0 1000 )
+set cases = ( $cases 1000 10 100 0 1000 )
+set cases = ( $cases 1000 100 100 0 1000 )
 
 .include benches/loop_grid.sp
-
+.endc
 
 .end

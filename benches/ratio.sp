@@ -2,6 +2,8 @@ KURAS ratio: every range at full scale, V(WE) 1.2, 1.45 and 1.7 V
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 * range bits at VDDD level
@@ -11,46 +13,39 @@ vr1 r1_src 0 {vddd * bit1}
 * Randles cell, sensor current set by Rct
 rce ce re 100
 rs re cell 100
-rct cell we_cell {rct}
+rct cell faradaic {rct}
+vfaradaic faradaic we_cell 0
 cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
-.param vwe=1.45 bit0=0 bit1=0 rct=4.9meg
+.param vwe=1.45 bit0=0 bit1=0 rct=499.9k
 
 .control
-* A point whose cold operating point is not a settled one (cell potential more than 50 mV off
-* its setting, or more than 1 % of the cell current in Cdl) is reported as opfail.
-* Gray code, RNG1 RNG0: x1 00, x10 01, x100 11, x1000 10
+set x_node = xdut.x
+
+* V(WE) is stepped in a DC sweep of both set points, which starts cold at 1.2 V
 foreach ratio 1 10 100 1000
-  alterparam bit0 = 0
-  alterparam bit1 = 0
-  if $ratio = 10
-    alterparam bit0 = 1
-  end
-  if $ratio = 100
-    alterparam bit0 = 1
-    alterparam bit1 = 1
-  end
-  if $ratio = 1000
-    alterparam bit1 = 1
-  end
+  .include benches/range_code.sp
   let resistor = 0.5 / ($ratio * 1e-6) - 100
   alterparam rct = $&resistor
-  foreach level 1.2 1.45 1.7
-    alterparam vwe = $level
-    reset
-    op
-    let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
-    let cdl_share = abs(i(vsense) * @rct[resistance] / (v(cell) - v(we_cell)) - 1)
-    let drift = (vcell_error gt 0.05) + (cdl_share gt 0.01)
-    if drift > 0
-      echo "opfail x{$ratio}_{$level}"
-    end
+  destroy all
+  reset
+  save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch we_src
+  set case = x{$ratio}_100
+  dc vwe 1.2 1.71 0.25
+  .include benches/op_check.sp
+  if drift = 0
     let iwe = i(vsense)
     let difference = $ratio * i(vout) - i(vsense)
-    echo "point $ratio $level $&iwe $&difference"
+    let level = v(we_src)
+    foreach index 0 1 2
+      let current = iwe[$index]
+      let delta = difference[$index]
+      let setting = level[$index]
+      echo "point $ratio $&setting $&current $&delta"
+    end
   end
 end
 .endc

@@ -2,6 +2,8 @@ KURAS recover: x1, zero to 100 nA, then the release of a 3 uA over-range
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 vr0 r0_src 0 0
@@ -12,10 +14,11 @@ vr1 r1_src 0 0
 * 1 uA because a cold operating point at 100 nA or zero does not converge.
 rce ce re 1k
 rs re cell 1k
-rct cell we_cell 100meg
-cdl cell we_cell 1n
-isensor cell we_cell pwl(0 1u 0.2m 1u 0.201m 100n 0.5m 100n 0.501m 0 2.5m 0 2.501m 100n
+rct cell faradaic 100meg
+isensor cell faradaic pwl(0 1u 0.2m 1u 0.201m 100n 0.5m 100n 0.501m 0 2.5m 0 2.501m 100n
 + 4.5m 100n 4.501m 3u 5.5m 3u 5.501m 100n)
+vfaradaic faradaic we_cell 0
+cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
@@ -23,16 +26,16 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45
 
 .control
-* The start must be a settled operating point (cell potential within 50 mV of its setting)
+set x_node = xdut.x
+set case = x1_1u
+save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch xdut.xcore.gin
 op
-let vcell_error = abs(v(re) - v(we) - v(vre_set) + v(vwe_set))
-if vcell_error > 0.05
-  echo "opfail x1_1u"
-else
+.include benches/op_check.sp
+if drift = 0
   tran 1u 8.5m
   let iout = i(vout)
   let vcell = v(re) - v(we)
-  let gate = v(xdut.gin)
+  let gate = v(xdut.xcore.gin)
   wrdata recover.txt iout vcell gate
   echo "event 2.5e-3 4.5e-3 5.5e-3 8.5e-3 0.5"
 end

@@ -2,6 +2,8 @@ KURAS settle: x100 to x1000 and back at 100 uA, Rs 1 k, Cdl 1 nF
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 * x100 (11) to x1000 (10) at 20 us and back at 120 us
@@ -23,7 +25,7 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 tran 20n 220u
 let iout = i(vout)
 let vcell = v(re) - v(we)
-let gate = v(xdut.gin)
+let gate = v(xdut.xcore.gin)
 wrdata settle.txt iout vcell gate
 echo "event 20e-6 120e-6 220e-6 0.5"
 .endc
