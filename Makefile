@@ -8,7 +8,7 @@ CELLS := bias ota_ctrl ota_we ota_rgc range_sel mirror_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists transfer budget test clean
+.PHONY: all netlists transfer budget test loop-grid clean
 
 all: transfer
 
@@ -24,6 +24,17 @@ build/netlist/%.spice: xschem/%.sch
 transfer: netlists
 	signoff sim signoff/kuras.toml transfer --corner tt
 	@cat build/signoff/kuras.sim.transfer/spec/table.md
+
+# The whole loop-gain grid at every corner, outside CI, for the record in doc/records. CI runs only
+# the cases listed in each loop deck.
+LOOP_GRID_JOBS ?= 2
+LOOP_GRID_CORNERS ?= tt,slow,fast
+loop-grid: netlists
+	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc --corner $(LOOP_GRID_CORNERS) \
+	  --at full_grid=1 -j $(LOOP_GRID_JOBS) --out build/loop_grid
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.figures loop-record build/loop_grid "make loop-grid (corners $(LOOP_GRID_CORNERS))" \
+	  > doc/records/loop_grid.txt
 
 budget:
 	$(PYTHON) -m kuras.budget

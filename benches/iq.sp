@@ -2,15 +2,20 @@ KURAS iq: supply current with no sensor current, from a transient
 
 .include spice/kuras_pstat.sp
 
+.include benches/supplies.sp
+
 .include benches/fixture.sp
 
 vr0 r0_src 0 0
 vr1 r1_src 0 0
 
-* cell with no Faradaic path
+* Randles cell with its Faradaic current as a source: 1 uA, where the op converges, then none from
+* 0.1 ms. Rct is left open, so no sensor current flows at all.
 rce ce re 1k
 rs re cell 1k
-cdl cell we_cell 1n
+isensor cell faradaic pwl(0 1u 0.1m 1u 0.101m 0)
+vfaradaic faradaic we_cell 0
+cdl cell we_cell 100p
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
@@ -18,13 +23,18 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45
 
 .control
-tran 100n 200u
-meas tran idd avg i(vdd) from=150u to=200u
-meas tran iddd avg i(vddd) from=150u to=200u
-let idd_ua = -idd * 1e6
-let iddd_ua = abs(iddd) * 1e6
-echo "idd_ua = $&idd_ua"
-echo "iddd_ua = $&iddd_ua"
+set x_node = xdut.x
+set case = x1_1u
+save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vdd#branch vddd#branch
+op
+.include benches/op_check.sp
+if drift = 0
+  tran 1u 2.1m 1.1m
+  let idd = -i(vdd)
+  let iddd = -i(vddd)
+  wrdata iq.txt idd iddd
+  echo "event 1.1e-3 2.1e-3"
+end
 .endc
 
 .end

@@ -44,16 +44,17 @@ def ratio_error_pct(i_we, difference):
 # transfer and mismatch
 
 def unmeasured(text):
-    """Cases that a deck reported without an operating point (opfail) or skipped (notrun)."""
+    """Cases that a deck reported without an operating point (opfail), with a transient that stopped
+    early (tranfail), or skipped (notrun)."""
     return [" ".join(line.split()[:2]) for line in text.splitlines()
-            if line.startswith(("opfail ", "notrun "))]
+            if line.startswith(("opfail ", "notrun ", "tranfail "))]
 
 
 def require_measured(text, what):
-    """Fail when the deck reported any of its `what` without an operating point."""
+    """Fail when the deck reported any of its `what` unmeasured."""
     failed = unmeasured(text)
     if failed:
-        raise BenchError(f"{what} without an operating point: {', '.join(failed)}")
+        raise BenchError(f"{what} not measured: {', '.join(failed)}")
 
 
 def transfer(text):
@@ -129,7 +130,6 @@ def phase_margin(frequency, gain):
 
 def loops(directory, text, prefix):
     """pm_min_deg over every case that the deck listed as `loop NAME FILE`."""
-    figures = {}
     cases = [line.split() for line in text.splitlines() if line.startswith("loop ")]
     failed = unmeasured(text)
     if not cases:
@@ -139,17 +139,22 @@ def loops(directory, text, prefix):
         if len(words) != 3:
             raise BenchError(f"bad loop line: {' '.join(words)}")
         _, name, filename = words
-        data = read_columns(os.path.join(directory, filename), 3)
-        frequency, gain = loop_gain(data[:, 0], data[:, 1], data[:, 2])
-        margin = phase_margin(frequency, gain)
+        try:
+            data = read_columns(os.path.join(directory, filename), 3)
+            frequency, gain = loop_gain(data[:, 0], data[:, 1], data[:, 2])
+            margin = phase_margin(frequency, gain)
+        except BenchError as error:
+            print(f"# {prefix} {name}: {error}")
+            failed.append(name)
+            continue
         print(f"# {prefix} {name}: {margin:.1f} deg")
         if worst is None or margin < worst[0]:
             worst = (margin, name)
-    print(f"# {prefix} worst measured case: {worst[1]}, {worst[0]:.1f} deg")
+    if worst:
+        print(f"# {prefix} worst measured case: {worst[1]}, {worst[0]:.1f} deg")
     if failed:
         raise BenchError(f"{len(failed)} cases unmeasured: {', '.join(failed)}")
-    figures["pm_min_deg"] = worst[0]
-    return figures
+    return {"pm_min_deg": worst[0]}
 
 
 def read_columns(path, count):
@@ -233,6 +238,67 @@ def rsel(directory, text):
     return {"third_gate_mv": peak * 1e3}
 
 
+def time_average(time, signal):
+    """Mean of a signal over its own time span, weighted by the (uneven) transient steps."""
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise BenchError("too few samples to average")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("time runs backwards")
+    return np.sum((signal[1:] + signal[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
+
+
+def startup(directory, text):
+    """Worst end-of-run output error against the op, and worst GIN ripple, over the power-up cases."""
+    require_measured(text, "cases")
+    cases = [line.split() for line in text.splitlines() if line.startswith("startup ")]
+    if not cases:
+        raise BenchError("no startup lines in the log")
+    worst_error, worst_ripple = None, None
+    for words in cases:
+        if len(words) != 4:
+            raise BenchError(f"bad startup line: {' '.join(words)}")
+        _, name, reference, filename = words
+        try:
+            reference = float(reference)
+        except ValueError:
+            raise BenchError(f"bad startup line: {' '.join(words)}") from None
+        if not math.isfinite(reference) or reference <= 0:
+            raise BenchError(f"{name}: no output current at the op ({reference:g} A)")
+        data = read_columns(os.path.join(directory, filename), 4)
+        time, i_out, gate = data[:, 0], data[:, 1], data[:, 3]
+        error = abs(time_average(time, i_out) / reference - 1) * 100
+        ripple = (np.max(gate) - np.min(gate)) * 1e3
+        print(f"# startup {name}: {error:.4g} % from the op, GIN ripple {ripple:.4g} mV")
+        if worst_error is None or error > worst_error[0]:
+            worst_error = (error, name)
+        if worst_ripple is None or ripple > worst_ripple[0]:
+            worst_ripple = (ripple, name)
+    print(f"# startup worst error: {worst_error[1]}, worst ripple: {worst_ripple[1]}")
+    return {"iout_error_pct": worst_error[0], "gin_ripple_mv": worst_ripple[0]}
+
+
+def iq(directory, text):
+    """Supply currents averaged over the last window, once the previous window agrees within 1 %."""
+    require_measured(text, "start")
+    data = read_columns(os.path.join(directory, "iq.txt"), 4)
+    time, i_vdd, i_vddd = data[:, 0], data[:, 1], data[:, 3]
+    ((start, end),) = events(text, 2)
+    middle = (start + end) / 2
+    last = time >= middle
+    before = (time >= start) & (time <= middle)
+    if last.sum() < 10 or before.sum() < 10:
+        raise BenchError(f"too few samples between {start} and {end}")
+    settled = time_average(time[last], i_vdd[last])
+    earlier = time_average(time[before], i_vdd[before])
+    if settled <= 0:
+        raise BenchError(f"no supply current ({settled:g} A)")
+    drift = abs(settled / earlier - 1) * 100
+    if drift > 1:
+        raise BenchError(f"supply current still moving: {earlier * 1e6:.4g} uA, then {settled * 1e6:.4g} uA")
+    return {"idd_ua": settled * 1e6, "iddd_ua": abs(time_average(time[last], i_vddd[last])) * 1e6,
+            "idd_drift_pct": drift}
+
+
 BENCHES = {
     "transfer": lambda directory, text: transfer(text),
     "ratio": lambda directory, text: ratio(text),
@@ -243,10 +309,70 @@ BENCHES = {
     "settle": settle,
     "recover": recover,
     "rsel": rsel,
+    "startup": startup,
+    "iq": iq,
 }
 
 
+def loop_record(folder, command):
+    """Table of every loop case that a run of the loop benches left under `folder` (bench/corner_*)."""
+    rows, missing = [], 0
+    benches = os.path.join(folder, "spec")
+    if not os.path.isdir(benches):
+        raise BenchError(f"no loop runs under {folder}")
+    for bench in sorted(os.listdir(benches)):
+        for run in sorted(os.listdir(os.path.join(benches, bench))):
+            corner = run.split("_")[0]
+            directory = os.path.join(benches, bench, run)
+            post = os.path.join(directory, "post.log")
+            log = os.path.join(directory, "run.log")
+            if not os.path.isfile(log):
+                rows.append((bench, corner, "(whole run)", "no deck log"))
+                missing += 1
+                continue
+            with open(log) as handle:
+                for line in handle:
+                    words = line.split()
+                    if len(words) == 2 and words[0] in ("opfail", "notrun"):
+                        rows.append((bench, corner, words[1], words[0]))
+                        missing += 1
+            margins = 0
+            if os.path.isfile(post):
+                with open(post) as handle:
+                    for line in handle:
+                        words = line.split()
+                        if len(words) < 4 or words[:2] != ["#", bench] or not words[2].endswith(":"):
+                            continue
+                        result = " ".join(words[3:])
+                        if len(words) == 5 and words[4] == "deg":
+                            result = f"{float(words[3]):.1f} deg"
+                            margins += 1
+                        else:
+                            missing += 1
+                        rows.append((bench, corner, words[2][:-1], result))
+            if not margins:
+                rows.append((bench, corner, "(whole run)", "no margin"))
+                missing += 1
+    if not rows:
+        raise BenchError(f"no loop runs under {folder}")
+    lines = [f"Loop-gain phase margins over the whole grid, schematic, made by: {command}", ""]
+    width = max(len(row[2]) for row in rows)
+    lines.append(f"{'bench':8} {'corner':6} {'case':{width}} margin")
+    lines += [f"{bench:8} {corner:6} {case:{width}} {result}" for bench, corner, case, result in rows]
+    lines.append("")
+    lines.append(f"{missing} cases without a margin" if missing else "every case measured")
+    return "\n".join(lines) + "\n", missing
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "loop-record":
+        try:
+            text, missing = loop_record(argv[2], argv[3])
+        except BenchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        sys.stdout.write(text)
+        return 1 if missing else 0
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m kuras.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2

@@ -211,3 +211,158 @@ def test_ratio_and_point_errors_with_a_failed_point_fail():
 def test_recover_without_operating_point_fails(tmp_path):
     with pytest.raises(figures.BenchError):
         figures.recover(str(tmp_path), "opfail x1_1u")
+
+
+def write_transient(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_time_average_weights_uneven_steps():
+    time = np.concatenate([np.linspace(0, 1, 101), [1.5, 2.0]])
+    signal = np.where(time <= 1, 1.0, 3.0)
+    # the plain mean is near 1.04, the time-weighted one 1.75
+    assert figures.time_average(time, signal) == pytest.approx((1 + 0.5 * 2 + 0.5 * 3) / 2, rel=1e-9)
+
+
+def test_time_average_backwards_time_fails():
+    with pytest.raises(figures.BenchError):
+        figures.time_average(np.array([0.0, 2.0, 1.0]), np.ones(3))
+
+
+def startup_case(tmp_path, name, reference, end_current, ripple_mv):
+    time = np.linspace(1.3e-3, 1.5e-3, 401)
+    i_out = np.full_like(time, end_current)
+    gate = 1.0 + ripple_mv / 2e3 * np.sin(2 * np.pi * time / 28.5e-6)
+    write_transient(tmp_path / f"{name}.txt", time, i_out, gate)
+    return f"startup {name} {reference:.6e} {name}.txt"
+
+
+def test_startup_known_answer(tmp_path):
+    text = startup_case(tmp_path, "x10_10", 1e-7, 1.02e-7, 8.0)
+    result = figures.startup(str(tmp_path), text)
+    assert result["iout_error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert result["gin_ripple_mv"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_startup_low_end_current_counts_as_error(tmp_path):
+    text = startup_case(tmp_path, "x1_100", 1e-6, 0.97e-6, 0.0)
+    assert figures.startup(str(tmp_path), text)["iout_error_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_startup_worst_in_both_orders(tmp_path):
+    first = startup_case(tmp_path, "a", 1e-6, 1.005e-6, 30.0)
+    second = startup_case(tmp_path, "b", 1e-6, 0.96e-6, 2.0)
+    for text in (first + "\n" + second, second + "\n" + first):
+        result = figures.startup(str(tmp_path), text)
+        assert result["iout_error_pct"] == pytest.approx(4.0, rel=1e-3)
+        assert result["gin_ripple_mv"] == pytest.approx(30.0, rel=0.01)
+
+
+@pytest.mark.parametrize("reference", ["0", "-1e-6", "x", "nan"])
+def test_startup_bad_reference_fails(tmp_path, reference):
+    startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), f"startup a {reference} a.txt")
+
+
+def test_startup_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), "startup a 1e-6 missing.txt")
+    (tmp_path / "bad.txt").write_text("1 2 3 x\n4 5 6 7\n")
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), "startup a 1e-6 bad.txt")
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), "no cases here")
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), "startup a 1e-6")
+
+
+def test_startup_with_a_failed_range_fails(tmp_path):
+    text = startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), text + "\nopfail x10")
+
+
+def iq_files(tmp_path, i_vdd, i_vddd):
+    time = np.linspace(1.1e-3, 2.1e-3, 1001)
+    write_transient(tmp_path / "iq.txt", time, i_vdd(time), np.full_like(time, i_vddd))
+    return "event 1.1e-3 2.1e-3"
+
+
+def test_iq_known_answer(tmp_path):
+    # a small ripple on a steady 86 uA, and VDDD current in the source's own sign
+    text = iq_files(tmp_path, lambda t: 86e-6 + 1e-7 * np.sin(2 * np.pi * t / 1e-5), -2e-6)
+    result = figures.iq(str(tmp_path), text)
+    assert result["idd_ua"] == pytest.approx(86.0, rel=1e-3)
+    assert result["iddd_ua"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_iq_takes_the_last_window(tmp_path):
+    # 0.5 % higher in the second half: settled, and the figure comes from the second half
+    text = iq_files(tmp_path, lambda t: np.where(t < 1.6e-3, 100e-6, 100.5e-6), 0.0)
+    assert figures.iq(str(tmp_path), text)["idd_ua"] == pytest.approx(100.5, rel=1e-3)
+
+
+def test_iq_unsettled_fails(tmp_path):
+    text = iq_files(tmp_path, lambda t: 80e-6 * (1 + (t - 1.1e-3) / 1e-3 * 0.05), 0.0)
+    with pytest.raises(figures.BenchError):
+        figures.iq(str(tmp_path), text)
+
+
+def test_iq_missing_or_wrong_input_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.iq(str(tmp_path), "event 1.1e-3 2.1e-3")
+    text = iq_files(tmp_path, lambda t: np.full_like(t, -80e-6), 0.0)
+    with pytest.raises(figures.BenchError):
+        figures.iq(str(tmp_path), text)
+    with pytest.raises(figures.BenchError):
+        figures.iq(str(tmp_path), "opfail x1_1u")
+
+
+def test_loops_report_every_case_before_failing(tmp_path, capsys):
+    frequency = np.logspace(0, 9, 400)
+    gain = two_pole(frequency, 1000, 100, 1e5)
+    np.savetxt(tmp_path / "b.txt", np.column_stack([frequency, gain.real, gain.imag]))
+    with pytest.raises(figures.BenchError):
+        figures.loops(str(tmp_path), "loop a missing.txt\nloop b b.txt", "pm")
+    printed = capsys.readouterr().out
+    assert "# pm a: missing data file" in printed
+    assert f"# pm b: {analytic_margin(1000, 100, 1e5):.1f} deg" in printed
+
+
+def loop_run(folder, bench, run, log, post=None):
+    directory = folder / "spec" / bench / run
+    directory.mkdir(parents=True)
+    (directory / "run.log").write_text(log)
+    if post is not None:
+        (directory / "post.log").write_text(post)
+
+
+def test_loop_record_lists_margins_and_misses(tmp_path):
+    loop_run(tmp_path, "pm_we", "tt_full_grid_1.0", "loop a a.txt\nloop b b.txt\n",
+             "# pm_we a: 61.23 deg\n# pm_we b: 48.96 deg\n# pm_we worst measured case: b, 49.0 deg\npm_min_deg = 48.96\n")
+    loop_run(tmp_path, "pm_ctrl", "fast_full_grid_1.0", "opfail c\nnotrun d\n")
+    text, missing = figures.loop_record(str(tmp_path), "make loop-grid")
+    lines = text.splitlines()
+    assert "make loop-grid" in lines[0]
+    assert any(line.split() == ["pm_we", "tt", "a", "61.2", "deg"] for line in lines)
+    assert any(line.split() == ["pm_we", "tt", "b", "49.0", "deg"] for line in lines)
+    assert any(line.split() == ["pm_ctrl", "fast", "c", "opfail"] for line in lines)
+    assert any(line.split() == ["pm_ctrl", "fast", "d", "notrun"] for line in lines)
+    # the fast run has no margin at all, which counts once more
+    assert missing == 3
+    assert lines[-1] == "3 cases without a margin"
+
+
+def test_loop_record_without_runs_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.loop_record(str(tmp_path), "make loop-grid")
+
+
+def test_startup_with_a_stopped_transient_fails(tmp_path):
+    text = startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
+    with pytest.raises(figures.BenchError):
+        figures.startup(str(tmp_path), text + "\ntranfail x1_100")
