@@ -9,11 +9,11 @@ KURAS iq: supply current with no sensor current, from a transient
 vr0 r0_src 0 0
 vr1 r1_src 0 0
 
-* Randles cell with its Faradaic current as a source: 1 uA, where the op converges, then none from
-* 0.1 ms. Rct is left open, so no sensor current flows at all.
+* Randles cell with its Faradaic current as a source: 1 uA, where the op converges, then a ramp to
+* none from 0.1 to 0.12 ms. Rct is left open, so no sensor current flows at all.
 rce ce re 1k
 rs re cell 1k
-isensor cell faradaic pwl(0 1u 0.1m 1u 0.101m 0)
+isensor cell faradaic pwl(0 1u 0.1m 1u 0.12m 0)
 vfaradaic faradaic we_cell 0
 cdl cell we_cell 100p
 vsense we_cell we 0

@@ -36,8 +36,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 set x_node = xdut.x
 
 * Vectors made before the first analysis sit in the constant plot and outlive every run.
-let tstop = 1e-3
-let tstart = 0.8e-3
+let tstop = 0
+let cap = 0
 let full = 0
 let resistance = 0
 let r100 = 0
@@ -57,6 +57,13 @@ foreach ratio 1 10 100 1000
     let resistance = 100
   end
   alterparam rs = $&resistance
+
+  * x1 approaches its final current with a time constant of about 0.3 ms, so it runs twice as long
+  let tstop = 1e-3
+  if $ratio = 1
+    let tstop = 2e-3
+  end
+  let cap = tstop * 3e6
   let r100 = 0.5 / full - resistance
   let r10 = 0.5 / (0.1 * full) - resistance
   let rstep = (r10 - r100) / 9
@@ -100,18 +107,20 @@ foreach ratio 1 10 100 1000
     destroy all
     reset
     save vout#branch xdut.xcore.gin
-    tran 2u $&tstop $&tstart
 
-    * a run that stops early leaves few or no samples in the window
+    * A healthy case takes under 1500 points a millisecond. The cap stops a case that oscillates,
+    * because its 10 ns steps would otherwise cost tens of minutes.
+    stop after $&cap
+    tran 2u $&tstop
+    delete all
     let reached = 0
     if length(time) > 1
       let reached = time[length(time) - 1]
+      wrdata startup_{$case}.txt i(vout) v(xdut.xcore.gin)
+      echo "startup $case $reference startup_{$case}.txt"
     end
     if reached < tstop * 0.999
       echo "tranfail $case"
-    else
-      wrdata startup_{$case}.txt i(vout) v(xdut.xcore.gin)
-      echo "startup $case $reference startup_{$case}.txt"
     end
   end
 end

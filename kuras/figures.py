@@ -248,11 +248,12 @@ def time_average(time, signal):
 
 
 def startup(directory, text):
-    """Worst end-of-run output error against the op, and worst GIN ripple, over the power-up cases."""
-    require_measured(text, "cases")
+    """Worst output error against the op and worst GIN ripple over the last fifth of each power-up
+    run. Every case is printed first, also one whose run stopped early (tranfail)."""
     cases = [line.split() for line in text.splitlines() if line.startswith("startup ")]
+    failed = unmeasured(text)
     if not cases:
-        raise BenchError("no startup lines in the log")
+        raise BenchError(f"no startup lines in the log; {len(failed)} cases unmeasured")
     worst_error, worst_ripple = None, None
     for words in cases:
         if len(words) != 4:
@@ -266,14 +267,20 @@ def startup(directory, text):
             raise BenchError(f"{name}: no output current at the op ({reference:g} A)")
         data = read_columns(os.path.join(directory, filename), 4)
         time, i_out, gate = data[:, 0], data[:, 1], data[:, 3]
-        error = abs(time_average(time, i_out) / reference - 1) * 100
-        ripple = (np.max(gate) - np.min(gate)) * 1e3
-        print(f"# startup {name}: {error:.4g} % from the op, GIN ripple {ripple:.4g} mV")
+        window = time >= time[0] + 0.8 * (time[-1] - time[0])
+        if window.sum() < 2:
+            raise BenchError(f"{name}: too few samples at the end of the run")
+        error = abs(time_average(time[window], i_out[window]) / reference - 1) * 100
+        ripple = (np.max(gate[window]) - np.min(gate[window])) * 1e3
+        print(f"# startup {name}: {error:.4g} % from the op, GIN ripple {ripple:.4g} mV "
+              f"from {time[window][0] * 1e6:.0f} to {time[-1] * 1e6:.0f} us")
         if worst_error is None or error > worst_error[0]:
             worst_error = (error, name)
         if worst_ripple is None or ripple > worst_ripple[0]:
             worst_ripple = (ripple, name)
     print(f"# startup worst error: {worst_error[1]}, worst ripple: {worst_ripple[1]}")
+    if failed:
+        raise BenchError(f"{len(failed)} cases unmeasured: {', '.join(failed)}")
     return {"iout_error_pct": worst_error[0], "gin_ripple_mv": worst_ripple[0]}
 
 

@@ -366,3 +366,13 @@ def test_startup_with_a_stopped_transient_fails(tmp_path):
     text = startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
     with pytest.raises(figures.BenchError):
         figures.startup(str(tmp_path), text + "\ntranfail x1_100")
+
+
+def test_startup_judges_the_last_fifth_only(tmp_path):
+    time = np.linspace(0, 1e-3, 1001)
+    i_out = np.where(time < 0.79e-3, 2e-6, 1e-6)
+    gate = np.where(time < 0.79e-3, time * 1e3, 0.9)
+    write_transient(tmp_path / "a.txt", time, i_out, gate)
+    result = figures.startup(str(tmp_path), "startup a 1e-6 a.txt")
+    assert result["iout_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["gin_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
