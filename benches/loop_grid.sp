@@ -70,6 +70,9 @@ while number < total
   alterparam cdl = {$cap}p
   let resistor = 0.5 / ($ratio * 1e-6 * $pct / 100) - $rsval
   alterparam rct = $&resistor
+
+  * Every case reloads the circuit, so that its op starts cold. An op that follows another case
+  * without a reload took more than twice as long.
   reset
   save re we vre_set vwe_set vsense#branch vfaradaic#branch vprobe#branch $x_node $probe_node
   op

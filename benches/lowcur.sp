@@ -27,11 +27,19 @@ set case = x1_1
 save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch
 
 * Rct is swept from 1 uA down to 10 nA in 18 steps, so the last point starts from its converged
-* neighbour. A cold op at 10 nA does not converge at 70 C.
+* neighbour. A cold op at 10 nA does not converge at 70 C. The sweep goes on past its first point
+* only when that is settled.
 let rstep = (49.999e6 - 499e3) / 18
 let rstop = 49.999e6 + rstep / 2
+stop after 1
 dc rct 499k $&rstop $&rstep
+delete all
 .include benches/op_check.sp
+if drift = 0
+  resume
+  set case = x1_sweep
+  .include benches/op_check.sp
+end
 if drift = 0
   let last = length(i(vsense)) - 1
   let iwe = i(vsense)[last]

@@ -35,7 +35,7 @@ set probe_node = probe_a
 set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
-* Rce = Rs at the largest Rs with 1 nF set the margin in the whole grid at tt (make loop-grid). The
+* Rce = Rs at the largest Rs with 1 nF set the margin in the whole grid at tt. The
 * 10 % cases of x10 and x100 had no op there and stay in with the same load.
 set cases = ( )
 set cases = ( $cases 10 100 10000 10000 1000 )

@@ -36,7 +36,7 @@ set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
 * Every range stays in at 10 % and at full scale, each with the load that set its margin in the
-* whole grid at tt (make loop-grid). x10 at 10 % had no op there, so it takes the x1 load.
+* whole grid at tt. x10 at 10 % had no op there, so it takes the x1 load.
 set cases = ( )
 set cases = ( $cases 1 10 100 0 1000 )
 set cases = ( $cases 1 100 100 0 0 )

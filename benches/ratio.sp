@@ -25,7 +25,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .control
 set x_node = xdut.x
 
-* V(WE) is stepped in a DC sweep of both set points, which starts cold at 1.2 V
+* V(WE) is stepped in a DC sweep of both set points, which starts cold at 1.2 V and goes on past its
+* first point only when that is settled
 foreach ratio 1 10 100 1000
   .include benches/range_code.sp
   let resistor = 0.5 / ($ratio * 1e-6) - 100
@@ -34,16 +35,23 @@ foreach ratio 1 10 100 1000
   reset
   save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch we_src
   set case = x{$ratio}_100
+  stop after 1
   dc vwe 1.2 1.71 0.25
+  delete all
   .include benches/op_check.sp
+  if drift = 0
+    resume
+    set case = x{$ratio}_sweep
+    .include benches/op_check.sp
+  end
   if drift = 0
     let iwe = i(vsense)
     let difference = $ratio * i(vout) - i(vsense)
-    let level = v(we_src)
+    let setpoint = v(we_src)
     foreach index 0 1 2
       let current = iwe[$index]
       let delta = difference[$index]
-      let setting = level[$index]
+      let setting = setpoint[$index]
       echo "point $ratio $&setting $&current $&delta"
     end
   end

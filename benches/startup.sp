@@ -48,7 +48,8 @@ let value = 0
 let reached = 0
 
 * Each range's references: a cold op at full scale and a DC sweep of Rct down to 10 %, every point of
-* which is checked. A cold op at 10 % of x10 does not converge.
+* which is checked. A cold op at 10 % of x10 does not converge. The sweep goes on past its first
+* point only when that is settled.
 foreach ratio 1 10 100 1000
   .include benches/range_code.sp
   let full = $ratio * 1e-6
@@ -74,8 +75,15 @@ foreach ratio 1 10 100 1000
   reset
   save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch
   set case = x{$ratio}
+  stop after 1
   dc rct $&r100 $&rstop $&rstep
+  delete all
   .include benches/op_check.sp
+  if drift = 0
+    resume
+    set case = x{$ratio}_sweep
+    .include benches/op_check.sp
+  end
   if drift > 0
     continue
   end

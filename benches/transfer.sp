@@ -28,7 +28,8 @@ set x_node = xdut.x
 
 * Each range starts cold at full scale and steps down to 10 % in a DC sweep of the EMF, so every
 * further point starts from its converged neighbour. A cold op at 10 % of x10 does not converge.
-* The sweep's first point is the cold op.
+* The sweep pauses after its first point, the cold op, and goes on only when that is settled,
+* because every point after a failed one fails again and costs a minute or more.
 foreach ratio 1 10 100 1000
   .include benches/range_code.sp
   let full = $ratio * 1e-6
@@ -38,8 +39,15 @@ foreach ratio 1 10 100 1000
   reset
   save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch
   set case = x{$ratio}_100
+  stop after 1
   dc vfaradaic 0 0.46 0.05
+  delete all
   .include benches/op_check.sp
+  if drift = 0
+    resume
+    set case = x{$ratio}_sweep
+    .include benches/op_check.sp
+  end
   if drift = 0
     let iwe = i(vsense)
     let difference = $ratio * i(vout) - i(vsense)

@@ -28,9 +28,17 @@ set x_node = xdut.x
 set case = x1_1u
 save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x
 
-* The sweep starts cold at 1 uA, which converges, and every point is checked. Its last point is zero.
+* The sweep starts cold at 1 uA, which converges, and goes on only when that point is settled.
+* Every point is checked, and the last one is zero.
+stop after 1
 dc isensor 1u -25n -50n
+delete all
 .include benches/op_check.sp
+if drift = 0
+  resume
+  set case = x1_sweep
+  .include benches/op_check.sp
+end
 if drift = 0
   let last = length(i(vsense)) - 1
   let vcell_error_mv = (v(re)[last] - v(we)[last] - v(vre_set)[last] + v(vwe_set)[last]) * 1e3
