@@ -10,7 +10,10 @@ Power-up stops with a timestep too small at VWE_SET (open)
   transients of x10 at full scale (at 34 us), x10 at 10 % (8 us), x10 at 10 % with the cell opened
   (305 us) and x100 at 10 % (30 us) stop with a timestep too small at node VWE_SET. The bench
   reports them as ``tranfail``. This looks like the same fault as the stops at IBIAS in the recover
-  bench and is left to the circuit. The bench must not be eased round it.
+  bench and is left to the circuit. The bench must not be eased round it. At slow only x1 and
+  x1000 at full scale come through. There x1 at 10 % stays on the clamp floor after the ramp (GIN
+  0.655 V, IOUT 3.6 nA against 100 nA) while ngspice takes 10 ns steps, so the point cap stops it
+  at 74 us.
 
 x1000 at 10 % oscillates after power-up (open)
   A 0.3 ms power-up of x1000 at 100 uA (Rs 100 ohm, Cdl 100 pF, scratch run of the startup deck)
