@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/mirror_array.gds
 MERGED := build/merged/mirror_array.spice
 
-.PHONY: all netlists layout extract gds picture transfer budget budget-records offset-ctrl test clean
+.PHONY: all netlists layout extract gds picture transfer budget budget-records offset-ctrl loop-grid test clean
 
 all: transfer
 
@@ -50,6 +50,17 @@ picture: $(MERGED)
 transfer: netlists layout
 	signoff sim signoff/kuras.toml transfer --corner tt
 	@cat build/signoff/kuras.sim.transfer/spec/table.md
+
+# The whole loop-gain grid at every corner, outside CI, for the record in doc/records. CI runs only
+# the cases listed in each loop deck.
+LOOP_GRID_JOBS ?= 2
+LOOP_GRID_CORNERS ?= tt,slow,fast
+loop-grid: netlists
+	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc --corner $(LOOP_GRID_CORNERS) \
+	  --at full_grid=1 -j $(LOOP_GRID_JOBS) --out build/loop_grid
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.figures loop-record build/loop_grid "make loop-grid (corners $(LOOP_GRID_CORNERS))" \
+	  > doc/records/loop_grid.txt
 
 budget:
 	$(PYTHON) -m kuras.budget
