@@ -55,7 +55,7 @@ transfer: netlists layout
 # the cases listed in each loop deck.
 LOOP_GRID_JOBS ?= 2
 LOOP_GRID_CORNERS ?= tt,slow,fast
-loop-grid: netlists
+loop-grid: netlists layout
 	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc --corner $(LOOP_GRID_CORNERS) \
 	  --at full_grid=1 -j $(LOOP_GRID_JOBS) --out build/loop_grid
 	@mkdir -p doc/records
