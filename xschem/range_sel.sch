@@ -6,13 +6,11 @@ S {}
 E {}
 T {level shifters} 0 -1160 0 0 0.3 0.3 {}
 T {Gray decoder} 1000 -1160 0 0 0.3 0.3 {}
+T {Two decoders share each top device, so q0 and q1 never float.} 1000 -680 0 0 0.2 0.2 {}
 T {enable filter and gate switch, one column per range} 0 -560 0 0 0.3 0.3 {}
 T {A range is enabled only after its code has held for about 40 ns, which hides the shifter skew
 of a two-bit change. It is released about 250 ns after its code goes away, so the new gate
 is joined to GIN before the old one is cut off.} 0 -530 0 0 0.2 0.2 {}
-T {gate clamp} 2600 -1160 0 0 0.3 0.3 {}
-T {The clamps copy the reference chain, so GIN stays within about VGS(MNR0) and V(P).
-MNC1 alone is left in x1000, which lowers the floor there to keep the off leakage small.} 2600 -1130 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -400 -1020 0 0 {name=p3 lab=VSS}
@@ -110,7 +108,7 @@ C {lab_pin.sym} 1060 -1070 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1020 -1040 0 0 {name=l50 lab=a}
 C {lab_pin.sym} 1060 -1010 0 1 {name=l51 lab=q0}
 C {lab_pin.sym} 1060 -1040 0 1 {name=l52 lab=VDD}
-T {minimum} 1090 -1050 0 0 0.2 0.2 {}
+T {minimum, also feeds MP17} 1090 -1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -940 0 0 {name=MP11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -970 0 1 {name=l53 lab=q0}
 C {lab_pin.sym} 1020 -940 0 0 {name=l54 lab=b}
@@ -136,7 +134,7 @@ C {lab_pin.sym} 1460 -1070 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1420 -1040 0 0 {name=l66 lab=ab}
 C {lab_pin.sym} 1460 -1010 0 1 {name=l67 lab=q1}
 C {lab_pin.sym} 1460 -1040 0 1 {name=l68 lab=VDD}
-T {minimum} 1490 -1050 0 0 0.2 0.2 {}
+T {minimum, also feeds MP15} 1490 -1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -940 0 0 {name=MP13 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -970 0 1 {name=l69 lab=q1}
 C {lab_pin.sym} 1420 -940 0 0 {name=l70 lab=b}
@@ -157,14 +155,8 @@ C {lab_pin.sym} 1460 -740 0 1 {name=l80 lab=VSS}
 T {minimum} 1490 -750 0 0 0.2 0.2 {}
 
 T {11, x100} 1800 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -1040 0 0 {name=MP14 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -1070 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1820 -1040 0 0 {name=l82 lab=ab}
-C {lab_pin.sym} 1860 -1010 0 1 {name=l83 lab=q2}
-C {lab_pin.sym} 1860 -1040 0 1 {name=l84 lab=VDD}
-T {minimum} 1890 -1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -940 0 0 {name=MP15 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -970 0 1 {name=l85 lab=q2}
+C {lab_pin.sym} 1860 -970 0 1 {name=l85 lab=q1}
 C {lab_pin.sym} 1820 -940 0 0 {name=l86 lab=bb}
 C {lab_pin.sym} 1860 -910 0 1 {name=l87 lab=k2}
 C {lab_pin.sym} 1860 -940 0 1 {name=l88 lab=VDD}
@@ -183,14 +175,8 @@ C {lab_pin.sym} 1860 -740 0 1 {name=l96 lab=VSS}
 T {minimum} 1890 -750 0 0 0.2 0.2 {}
 
 T {10, x1000} 2200 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -1040 0 0 {name=MP16 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -1070 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 2220 -1040 0 0 {name=l98 lab=a}
-C {lab_pin.sym} 2260 -1010 0 1 {name=l99 lab=q3}
-C {lab_pin.sym} 2260 -1040 0 1 {name=l100 lab=VDD}
-T {minimum} 2290 -1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -940 0 0 {name=MP17 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -970 0 1 {name=l101 lab=q3}
+C {lab_pin.sym} 2260 -970 0 1 {name=l101 lab=q0}
 C {lab_pin.sym} 2220 -940 0 0 {name=l102 lab=bb}
 C {lab_pin.sym} 2260 -910 0 1 {name=l103 lab=k3}
 C {lab_pin.sym} 2260 -940 0 1 {name=l104 lab=VDD}
@@ -496,72 +482,6 @@ C {lab_pin.sym} 2200 510 0 1 {name=l287 lab=G3}
 C {lab_pin.sym} 2200 570 0 1 {name=l288 lab=VSS}
 T {G3 wire} 2230 530 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -1040 0 0 {name=MP60 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -1070 0 1 {name=l289 lab=VDD}
-C {lab_pin.sym} 2620 -1040 0 0 {name=l290 lab=VSS}
-C {lab_pin.sym} 2660 -1010 0 1 {name=l291 lab=h1}
-C {lab_pin.sym} 2660 -1040 0 1 {name=l292 lab=VDD}
-T {reference chain, four long devices} 2690 -1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -940 0 0 {name=MP61 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -970 0 1 {name=l293 lab=h1}
-C {lab_pin.sym} 2620 -940 0 0 {name=l294 lab=VSS}
-C {lab_pin.sym} 2660 -910 0 1 {name=l295 lab=h2}
-C {lab_pin.sym} 2660 -940 0 1 {name=l296 lab=VDD}
-T {as MP60} 2690 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -840 0 0 {name=MP62 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -870 0 1 {name=l297 lab=h2}
-C {lab_pin.sym} 2620 -840 0 0 {name=l298 lab=VSS}
-C {lab_pin.sym} 2660 -810 0 1 {name=l299 lab=h3}
-C {lab_pin.sym} 2660 -840 0 1 {name=l300 lab=VDD}
-T {as MP60} 2690 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -740 0 0 {name=MP63 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -770 0 1 {name=l301 lab=h3}
-C {lab_pin.sym} 2620 -740 0 0 {name=l302 lab=VSS}
-C {lab_pin.sym} 2660 -710 0 1 {name=l303 lab=p}
-C {lab_pin.sym} 2660 -740 0 1 {name=l304 lab=VDD}
-T {as MP60} 2690 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -640 0 0 {name=MP64 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -670 0 1 {name=l305 lab=p}
-C {lab_pin.sym} 2620 -640 0 0 {name=l306 lab=r1}
-C {lab_pin.sym} 2660 -610 0 1 {name=l307 lab=r1}
-C {lab_pin.sym} 2660 -640 0 1 {name=l308 lab=p}
-T {replica of MP65} 2690 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -540 0 0 {name=MN60 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -570 0 1 {name=l309 lab=r1}
-C {lab_pin.sym} 2620 -540 0 0 {name=l310 lab=r1}
-C {lab_pin.sym} 2660 -510 0 1 {name=l311 lab=r0}
-C {lab_pin.sym} 2660 -540 0 1 {name=l312 lab=VSS}
-T {replica of MNC0} 2690 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -440 0 0 {name=MN61 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -470 0 1 {name=l313 lab=r0}
-C {lab_pin.sym} 2620 -440 0 0 {name=l314 lab=r0}
-C {lab_pin.sym} 2660 -410 0 1 {name=l315 lab=VSS}
-C {lab_pin.sym} 2660 -440 0 1 {name=l316 lab=VSS}
-T {wide, floor near 0.5 V} 2690 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -1040 0 0 {name=MPE l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3060 -1070 0 1 {name=l317 lab=VDD}
-C {lab_pin.sym} 3020 -1040 0 0 {name=l318 lab=SEL3}
-C {lab_pin.sym} 3060 -1010 0 1 {name=l319 lab=cl}
-C {lab_pin.sym} 3060 -1040 0 1 {name=l320 lab=VDD}
-T {low drop at 40 uA} 3090 -1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -900 0 0 {name=MNC0 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3060 -930 0 1 {name=l321 lab=cl}
-C {lab_pin.sym} 3020 -900 0 0 {name=l322 lab=r1}
-C {lab_pin.sym} 3060 -870 0 1 {name=l323 lab=GIN}
-C {lab_pin.sym} 3060 -900 0 1 {name=l324 lab=VSS}
-T {40x replica, outruns the OTA sink} 3090 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -760 0 0 {name=MNC1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3060 -790 0 1 {name=l325 lab=VDD}
-C {lab_pin.sym} 3020 -760 0 0 {name=l326 lab=r1}
-C {lab_pin.sym} 3060 -730 0 1 {name=l327 lab=GIN}
-C {lab_pin.sym} 3060 -760 0 1 {name=l328 lab=VSS}
-T {4x replica, lower floor} 3090 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -620 0 0 {name=MP65 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3060 -650 0 1 {name=l329 lab=GIN}
-C {lab_pin.sym} 3020 -620 0 0 {name=l330 lab=r1}
-C {lab_pin.sym} 3060 -590 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 3060 -620 0 1 {name=l332 lab=GIN}
-T {20x replica, outruns the 16 uA source} 3090 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3440 -620 0 0 {name=C14 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3440 -650 0 1 {name=l333 lab=GIN}
 C {lab_pin.sym} 3440 -590 0 1 {name=l334 lab=VSS}
