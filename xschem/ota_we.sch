@@ -412,6 +412,8 @@ C {lab_pin.sym} 2960 -260 0 1 {name=l246 lab=VSS}
 T {1:1 out of na} 2990 -270 0 0 0.2 0.2 {}
 
 T {idle hold levels} 3300 -500 0 0 0.3 0.3 {}
+T {The c side of an idle branch is held through about 1 Gohm (MN34 and its copies at the
+current density of MN90 divided by 740), so the branch keeps its last state for milliseconds.} 3300 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -380 0 0 {name=MP25 l=2u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -410 0 1 {name=l247 lab=VDD}
 C {lab_pin.sym} 3320 -380 0 0 {name=l248 lab=IB}
@@ -430,231 +432,291 @@ C {lab_pin.sym} 3620 -380 0 0 {name=l256 lab=IB}
 C {lab_pin.sym} 3660 -350 0 1 {name=l257 lab=vh2}
 C {lab_pin.sym} 3660 -380 0 1 {name=l258 lab=VDD}
 T {0.4 uA} 3690 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -260 0 0 {name=MN26 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -260 0 0 {name=MN26 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 -290 0 1 {name=l259 lab=vh2}
 C {lab_pin.sym} 3620 -260 0 0 {name=l260 lab=vh2}
-C {lab_pin.sym} 3660 -230 0 1 {name=l261 lab=vh2s}
+C {lab_pin.sym} 3660 -230 0 1 {name=l261 lab=VSS}
 C {lab_pin.sym} 3660 -260 0 1 {name=l262 lab=VSS}
-T {mid gate span, 1.2 V} 3690 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -140 0 0 {name=MN29 l=10u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3660 -170 0 1 {name=l263 lab=vh2s}
-C {lab_pin.sym} 3620 -140 0 0 {name=l264 lab=vh2}
-C {lab_pin.sym} 3660 -110 0 1 {name=l265 lab=VSS}
-C {lab_pin.sym} 3660 -140 0 1 {name=l266 lab=VSS}
-T {second segment} 3690 -150 0 0 0.2 0.2 {}
+T {gate level near 10 % of full scale} 3690 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3940 -480 0 0 {name=MP28 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3960 -510 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 3920 -480 0 0 {name=l264 lab=IB}
+C {lab_pin.sym} 3960 -450 0 1 {name=l265 lab=ga}
+C {lab_pin.sym} 3960 -480 0 1 {name=l266 lab=VDD}
+T {15 nA} 3990 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3940 -380 0 0 {name=MP29 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3960 -410 0 1 {name=l267 lab=ga}
+C {lab_pin.sym} 3920 -380 0 0 {name=l268 lab=IB}
+C {lab_pin.sym} 3960 -350 0 1 {name=l269 lab=gc}
+C {lab_pin.sym} 3960 -380 0 1 {name=l270 lab=VDD}
+T {second segment} 3990 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -260 0 0 {name=MN90 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3960 -290 0 1 {name=l271 lab=gc}
+C {lab_pin.sym} 3920 -260 0 0 {name=l272 lab=gc}
+C {lab_pin.sym} 3960 -230 0 1 {name=l273 lab=vh2}
+C {lab_pin.sym} 3960 -260 0 1 {name=l274 lab=VSS}
+T {740 times the W/L of MN34} 3990 -270 0 0 0.2 0.2 {}
 
 T {compensation, one branch per range} 800 -60 0 0 0.3 0.3 {}
-T {An idle branch is cut off on both sides and held at vh1 and vh2, near the working levels
-of n1 and the gate, so every node keeps a DC path and the capacitor a defined charge.} 800 -30 0 0 0.2 0.2 {}
+T {An idle branch is cut off on both sides. Its n1 side is held at vh1, the level of n1, and
+its gate side leaks slowly to vh2, so every node has a DC path and the branch keeps its state.} 800 -30 0 0 0.2 0.2 {}
 T {x1} 800 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 120 0 0 {name=MN30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 90 0 1 {name=l267 lab=a0}
-C {lab_pin.sym} 820 120 0 0 {name=l268 lab=SEL0}
-C {lab_pin.sym} 860 150 0 1 {name=l269 lab=n1}
-C {lab_pin.sym} 860 120 0 1 {name=l270 lab=VSS}
+C {lab_pin.sym} 860 90 0 1 {name=l275 lab=a0}
+C {lab_pin.sym} 820 120 0 0 {name=l276 lab=SEL0}
+C {lab_pin.sym} 860 150 0 1 {name=l277 lab=n1}
+C {lab_pin.sym} 860 120 0 1 {name=l278 lab=VSS}
 T {minimum, n1 side} 890 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=200e-6 l=200e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 200 0 1 {name=l271 lab=a0}
-C {lab_pin.sym} 860 260 0 1 {name=l272 lab=b0}
+C {lab_pin.sym} 860 200 0 1 {name=l279 lab=a0}
+C {lab_pin.sym} 860 260 0 1 {name=l280 lab=b0}
 T {60 pF, zero near 4 krad/s} 890 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=1234e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 300 0 1 {name=l273 lab=b0}
-C {lab_pin.sym} 860 360 0 1 {name=l274 lab=c0}
+C {lab_pin.sym} 860 300 0 1 {name=l281 lab=b0}
+C {lab_pin.sym} 860 360 0 1 {name=l282 lab=c0}
 T {4 Mohm, Kp about 5, noise limit} 890 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 410 0 1 {name=l275 lab=OUT}
-C {lab_pin.sym} 820 440 0 0 {name=l276 lab=SEL0}
-C {lab_pin.sym} 860 470 0 1 {name=l277 lab=c0}
-C {lab_pin.sym} 860 440 0 1 {name=l278 lab=VSS}
+C {lab_pin.sym} 860 410 0 1 {name=l283 lab=OUT}
+C {lab_pin.sym} 820 440 0 0 {name=l284 lab=SEL0}
+C {lab_pin.sym} 860 470 0 1 {name=l285 lab=c0}
+C {lab_pin.sym} 860 440 0 1 {name=l286 lab=VSS}
 T {minimum} 890 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 540 0 0 {name=MP31 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 510 0 1 {name=l279 lab=c0}
-C {lab_pin.sym} 820 540 0 0 {name=l280 lab=selb0}
-C {lab_pin.sym} 860 570 0 1 {name=l281 lab=OUT}
-C {lab_pin.sym} 860 540 0 1 {name=l282 lab=VDD}
+C {lab_pin.sym} 860 510 0 1 {name=l287 lab=c0}
+C {lab_pin.sym} 820 540 0 0 {name=l288 lab=selb0}
+C {lab_pin.sym} 860 570 0 1 {name=l289 lab=OUT}
+C {lab_pin.sym} 860 540 0 1 {name=l290 lab=VDD}
 T {minimum} 890 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 640 0 0 {name=MP32 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 610 0 1 {name=l283 lab=VDD}
-C {lab_pin.sym} 820 640 0 0 {name=l284 lab=SEL0}
-C {lab_pin.sym} 860 670 0 1 {name=l285 lab=selb0}
-C {lab_pin.sym} 860 640 0 1 {name=l286 lab=VDD}
+C {lab_pin.sym} 860 610 0 1 {name=l291 lab=VDD}
+C {lab_pin.sym} 820 640 0 0 {name=l292 lab=SEL0}
+C {lab_pin.sym} 860 670 0 1 {name=l293 lab=selb0}
+C {lab_pin.sym} 860 640 0 1 {name=l294 lab=VDD}
 T {minimum} 890 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 740 0 0 {name=MN32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 710 0 1 {name=l287 lab=selb0}
-C {lab_pin.sym} 820 740 0 0 {name=l288 lab=SEL0}
-C {lab_pin.sym} 860 770 0 1 {name=l289 lab=VSS}
-C {lab_pin.sym} 860 740 0 1 {name=l290 lab=VSS}
+C {lab_pin.sym} 860 710 0 1 {name=l295 lab=selb0}
+C {lab_pin.sym} 820 740 0 0 {name=l296 lab=SEL0}
+C {lab_pin.sym} 860 770 0 1 {name=l297 lab=VSS}
+C {lab_pin.sym} 860 740 0 1 {name=l298 lab=VSS}
 T {minimum} 890 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 840 0 0 {name=MN33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=l291 lab=a0}
-C {lab_pin.sym} 820 840 0 0 {name=l292 lab=selb0}
-C {lab_pin.sym} 860 870 0 1 {name=l293 lab=vh1}
-C {lab_pin.sym} 860 840 0 1 {name=l294 lab=VSS}
+C {lab_pin.sym} 860 810 0 1 {name=l299 lab=a0}
+C {lab_pin.sym} 820 840 0 0 {name=l300 lab=selb0}
+C {lab_pin.sym} 860 870 0 1 {name=l301 lab=vh1}
+C {lab_pin.sym} 860 840 0 1 {name=l302 lab=VSS}
 T {hold, minimum} 890 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 940 0 0 {name=MN34 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 910 0 1 {name=l295 lab=c0}
-C {lab_pin.sym} 820 940 0 0 {name=l296 lab=selb0}
-C {lab_pin.sym} 860 970 0 1 {name=l297 lab=vh2}
-C {lab_pin.sym} 860 940 0 1 {name=l298 lab=VSS}
-T {hold, minimum} 890 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 940 0 0 {name=MN34 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 910 0 1 {name=l303 lab=c0}
+C {lab_pin.sym} 820 940 0 0 {name=l304 lab=hg0}
+C {lab_pin.sym} 860 970 0 1 {name=l305 lab=vh2}
+C {lab_pin.sym} 860 940 0 1 {name=l306 lab=VSS}
+T {about 1 Gohm when idle} 890 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MP35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1010 0 1 {name=l307 lab=gc}
+C {lab_pin.sym} 820 1040 0 0 {name=l308 lab=SEL0}
+C {lab_pin.sym} 860 1070 0 1 {name=l309 lab=hg0}
+C {lab_pin.sym} 860 1040 0 1 {name=l310 lab=VDD}
+T {minimum} 890 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1140 0 0 {name=MN35 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1110 0 1 {name=l311 lab=hg0}
+C {lab_pin.sym} 820 1140 0 0 {name=l312 lab=SEL0}
+C {lab_pin.sym} 860 1170 0 1 {name=l313 lab=VSS}
+C {lab_pin.sym} 860 1140 0 1 {name=l314 lab=VSS}
+T {minimum} 890 1130 0 0 0.2 0.2 {}
 
 T {x10} 1200 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 120 0 0 {name=MN40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 90 0 1 {name=l299 lab=a1}
-C {lab_pin.sym} 1220 120 0 0 {name=l300 lab=SEL1}
-C {lab_pin.sym} 1260 150 0 1 {name=l301 lab=n1}
-C {lab_pin.sym} 1260 120 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 1260 90 0 1 {name=l315 lab=a1}
+C {lab_pin.sym} 1220 120 0 0 {name=l316 lab=SEL1}
+C {lab_pin.sym} 1260 150 0 1 {name=l317 lab=n1}
+C {lab_pin.sym} 1260 120 0 1 {name=l318 lab=VSS}
 T {minimum, n1 side} 1290 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 230 0 0 {name=C1 model=cap_cmim w=120e-6 l=120e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 200 0 1 {name=l303 lab=a1}
-C {lab_pin.sym} 1260 260 0 1 {name=l304 lab=b1}
+C {lab_pin.sym} 1260 200 0 1 {name=l319 lab=a1}
+C {lab_pin.sym} 1260 260 0 1 {name=l320 lab=b1}
 T {22 pF, zero near 5 krad/s} 1290 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 330 0 0 {name=R1 w=0.5e-6 l=2780e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 300 0 1 {name=l305 lab=b1}
-C {lab_pin.sym} 1260 360 0 1 {name=l306 lab=c1}
+C {lab_pin.sym} 1260 300 0 1 {name=l321 lab=b1}
+C {lab_pin.sym} 1260 360 0 1 {name=l322 lab=c1}
 T {9 Mohm, Kp about 1.1} 1290 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 330 0 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1460 300 0 1 {name=l307 lab=b1}
-C {lab_pin.sym} 1460 360 0 1 {name=l308 lab=c1}
+C {lab_pin.sym} 1460 300 0 1 {name=l323 lab=b1}
+C {lab_pin.sym} 1460 360 0 1 {name=l324 lab=c1}
 T {20 fF across R1 damps the n1 resonance} 1490 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 440 0 0 {name=MN41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 1 {name=l309 lab=OUT}
-C {lab_pin.sym} 1220 440 0 0 {name=l310 lab=SEL1}
-C {lab_pin.sym} 1260 470 0 1 {name=l311 lab=c1}
-C {lab_pin.sym} 1260 440 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 1260 410 0 1 {name=l325 lab=OUT}
+C {lab_pin.sym} 1220 440 0 0 {name=l326 lab=SEL1}
+C {lab_pin.sym} 1260 470 0 1 {name=l327 lab=c1}
+C {lab_pin.sym} 1260 440 0 1 {name=l328 lab=VSS}
 T {minimum} 1290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 540 0 0 {name=MP41 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 510 0 1 {name=l313 lab=c1}
-C {lab_pin.sym} 1220 540 0 0 {name=l314 lab=selb1}
-C {lab_pin.sym} 1260 570 0 1 {name=l315 lab=OUT}
-C {lab_pin.sym} 1260 540 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 1260 510 0 1 {name=l329 lab=c1}
+C {lab_pin.sym} 1220 540 0 0 {name=l330 lab=selb1}
+C {lab_pin.sym} 1260 570 0 1 {name=l331 lab=OUT}
+C {lab_pin.sym} 1260 540 0 1 {name=l332 lab=VDD}
 T {minimum} 1290 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 640 0 0 {name=MP42 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 610 0 1 {name=l317 lab=VDD}
-C {lab_pin.sym} 1220 640 0 0 {name=l318 lab=SEL1}
-C {lab_pin.sym} 1260 670 0 1 {name=l319 lab=selb1}
-C {lab_pin.sym} 1260 640 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 1260 610 0 1 {name=l333 lab=VDD}
+C {lab_pin.sym} 1220 640 0 0 {name=l334 lab=SEL1}
+C {lab_pin.sym} 1260 670 0 1 {name=l335 lab=selb1}
+C {lab_pin.sym} 1260 640 0 1 {name=l336 lab=VDD}
 T {minimum} 1290 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 740 0 0 {name=MN42 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 710 0 1 {name=l321 lab=selb1}
-C {lab_pin.sym} 1220 740 0 0 {name=l322 lab=SEL1}
-C {lab_pin.sym} 1260 770 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 1260 740 0 1 {name=l324 lab=VSS}
+C {lab_pin.sym} 1260 710 0 1 {name=l337 lab=selb1}
+C {lab_pin.sym} 1220 740 0 0 {name=l338 lab=SEL1}
+C {lab_pin.sym} 1260 770 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 1260 740 0 1 {name=l340 lab=VSS}
 T {minimum} 1290 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 840 0 0 {name=MN43 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 810 0 1 {name=l325 lab=a1}
-C {lab_pin.sym} 1220 840 0 0 {name=l326 lab=selb1}
-C {lab_pin.sym} 1260 870 0 1 {name=l327 lab=vh1}
-C {lab_pin.sym} 1260 840 0 1 {name=l328 lab=VSS}
+C {lab_pin.sym} 1260 810 0 1 {name=l341 lab=a1}
+C {lab_pin.sym} 1220 840 0 0 {name=l342 lab=selb1}
+C {lab_pin.sym} 1260 870 0 1 {name=l343 lab=vh1}
+C {lab_pin.sym} 1260 840 0 1 {name=l344 lab=VSS}
 T {hold, minimum} 1290 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 940 0 0 {name=MN44 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 910 0 1 {name=l329 lab=c1}
-C {lab_pin.sym} 1220 940 0 0 {name=l330 lab=selb1}
-C {lab_pin.sym} 1260 970 0 1 {name=l331 lab=vh2}
-C {lab_pin.sym} 1260 940 0 1 {name=l332 lab=VSS}
-T {hold, minimum} 1290 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 940 0 0 {name=MN44 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 910 0 1 {name=l345 lab=c1}
+C {lab_pin.sym} 1220 940 0 0 {name=l346 lab=hg1}
+C {lab_pin.sym} 1260 970 0 1 {name=l347 lab=vh2}
+C {lab_pin.sym} 1260 940 0 1 {name=l348 lab=VSS}
+T {about 1 Gohm when idle} 1290 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1040 0 0 {name=MP45 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1010 0 1 {name=l349 lab=gc}
+C {lab_pin.sym} 1220 1040 0 0 {name=l350 lab=SEL1}
+C {lab_pin.sym} 1260 1070 0 1 {name=l351 lab=hg1}
+C {lab_pin.sym} 1260 1040 0 1 {name=l352 lab=VDD}
+T {minimum} 1290 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1140 0 0 {name=MN45 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1110 0 1 {name=l353 lab=hg1}
+C {lab_pin.sym} 1220 1140 0 0 {name=l354 lab=SEL1}
+C {lab_pin.sym} 1260 1170 0 1 {name=l355 lab=VSS}
+C {lab_pin.sym} 1260 1140 0 1 {name=l356 lab=VSS}
+T {minimum} 1290 1130 0 0 0.2 0.2 {}
 
 T {x100} 1600 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 120 0 0 {name=MN50 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 90 0 1 {name=l333 lab=a2}
-C {lab_pin.sym} 1620 120 0 0 {name=l334 lab=SEL2}
-C {lab_pin.sym} 1660 150 0 1 {name=l335 lab=n1}
-C {lab_pin.sym} 1660 120 0 1 {name=l336 lab=VSS}
+C {lab_pin.sym} 1660 90 0 1 {name=l357 lab=a2}
+C {lab_pin.sym} 1620 120 0 0 {name=l358 lab=SEL2}
+C {lab_pin.sym} 1660 150 0 1 {name=l359 lab=n1}
+C {lab_pin.sym} 1660 120 0 1 {name=l360 lab=VSS}
 T {minimum, n1 side} 1690 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 230 0 0 {name=C2 model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1660 200 0 1 {name=l337 lab=a2}
-C {lab_pin.sym} 1660 260 0 1 {name=l338 lab=b2}
+C {lab_pin.sym} 1660 200 0 1 {name=l361 lab=a2}
+C {lab_pin.sym} 1660 260 0 1 {name=l362 lab=b2}
 T {16 pF, zero near 80 krad/s} 1690 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1660 330 0 0 {name=R2 w=0.5e-6 l=244e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1660 300 0 1 {name=l339 lab=b2}
-C {lab_pin.sym} 1660 360 0 1 {name=l340 lab=c2}
+C {lab_pin.sym} 1660 300 0 1 {name=l363 lab=b2}
+C {lab_pin.sym} 1660 360 0 1 {name=l364 lab=c2}
 T {790 kohm, Kp about 0.27} 1690 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 440 0 0 {name=MN51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 410 0 1 {name=l341 lab=OUT}
-C {lab_pin.sym} 1620 440 0 0 {name=l342 lab=SEL2}
-C {lab_pin.sym} 1660 470 0 1 {name=l343 lab=c2}
-C {lab_pin.sym} 1660 440 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 1660 410 0 1 {name=l365 lab=OUT}
+C {lab_pin.sym} 1620 440 0 0 {name=l366 lab=SEL2}
+C {lab_pin.sym} 1660 470 0 1 {name=l367 lab=c2}
+C {lab_pin.sym} 1660 440 0 1 {name=l368 lab=VSS}
 T {minimum} 1690 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 540 0 0 {name=MP51 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 510 0 1 {name=l345 lab=c2}
-C {lab_pin.sym} 1620 540 0 0 {name=l346 lab=selb2}
-C {lab_pin.sym} 1660 570 0 1 {name=l347 lab=OUT}
-C {lab_pin.sym} 1660 540 0 1 {name=l348 lab=VDD}
+C {lab_pin.sym} 1660 510 0 1 {name=l369 lab=c2}
+C {lab_pin.sym} 1620 540 0 0 {name=l370 lab=selb2}
+C {lab_pin.sym} 1660 570 0 1 {name=l371 lab=OUT}
+C {lab_pin.sym} 1660 540 0 1 {name=l372 lab=VDD}
 T {minimum} 1690 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 640 0 0 {name=MP52 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 610 0 1 {name=l349 lab=VDD}
-C {lab_pin.sym} 1620 640 0 0 {name=l350 lab=SEL2}
-C {lab_pin.sym} 1660 670 0 1 {name=l351 lab=selb2}
-C {lab_pin.sym} 1660 640 0 1 {name=l352 lab=VDD}
+C {lab_pin.sym} 1660 610 0 1 {name=l373 lab=VDD}
+C {lab_pin.sym} 1620 640 0 0 {name=l374 lab=SEL2}
+C {lab_pin.sym} 1660 670 0 1 {name=l375 lab=selb2}
+C {lab_pin.sym} 1660 640 0 1 {name=l376 lab=VDD}
 T {minimum} 1690 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 740 0 0 {name=MN52 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 710 0 1 {name=l353 lab=selb2}
-C {lab_pin.sym} 1620 740 0 0 {name=l354 lab=SEL2}
-C {lab_pin.sym} 1660 770 0 1 {name=l355 lab=VSS}
-C {lab_pin.sym} 1660 740 0 1 {name=l356 lab=VSS}
+C {lab_pin.sym} 1660 710 0 1 {name=l377 lab=selb2}
+C {lab_pin.sym} 1620 740 0 0 {name=l378 lab=SEL2}
+C {lab_pin.sym} 1660 770 0 1 {name=l379 lab=VSS}
+C {lab_pin.sym} 1660 740 0 1 {name=l380 lab=VSS}
 T {minimum} 1690 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 840 0 0 {name=MN53 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 810 0 1 {name=l357 lab=a2}
-C {lab_pin.sym} 1620 840 0 0 {name=l358 lab=selb2}
-C {lab_pin.sym} 1660 870 0 1 {name=l359 lab=vh1}
-C {lab_pin.sym} 1660 840 0 1 {name=l360 lab=VSS}
+C {lab_pin.sym} 1660 810 0 1 {name=l381 lab=a2}
+C {lab_pin.sym} 1620 840 0 0 {name=l382 lab=selb2}
+C {lab_pin.sym} 1660 870 0 1 {name=l383 lab=vh1}
+C {lab_pin.sym} 1660 840 0 1 {name=l384 lab=VSS}
 T {hold, minimum} 1690 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 940 0 0 {name=MN54 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 910 0 1 {name=l361 lab=c2}
-C {lab_pin.sym} 1620 940 0 0 {name=l362 lab=selb2}
-C {lab_pin.sym} 1660 970 0 1 {name=l363 lab=vh2}
-C {lab_pin.sym} 1660 940 0 1 {name=l364 lab=VSS}
-T {hold, minimum} 1690 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 940 0 0 {name=MN54 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 910 0 1 {name=l385 lab=c2}
+C {lab_pin.sym} 1620 940 0 0 {name=l386 lab=hg2}
+C {lab_pin.sym} 1660 970 0 1 {name=l387 lab=vh2}
+C {lab_pin.sym} 1660 940 0 1 {name=l388 lab=VSS}
+T {about 1 Gohm when idle} 1690 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1040 0 0 {name=MP55 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1010 0 1 {name=l389 lab=gc}
+C {lab_pin.sym} 1620 1040 0 0 {name=l390 lab=SEL2}
+C {lab_pin.sym} 1660 1070 0 1 {name=l391 lab=hg2}
+C {lab_pin.sym} 1660 1040 0 1 {name=l392 lab=VDD}
+T {minimum} 1690 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 1140 0 0 {name=MN55 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 1110 0 1 {name=l393 lab=hg2}
+C {lab_pin.sym} 1620 1140 0 0 {name=l394 lab=SEL2}
+C {lab_pin.sym} 1660 1170 0 1 {name=l395 lab=VSS}
+C {lab_pin.sym} 1660 1140 0 1 {name=l396 lab=VSS}
+T {minimum} 1690 1130 0 0 0.2 0.2 {}
 
 T {x1000} 2000 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MN60 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 90 0 1 {name=l365 lab=a3}
-C {lab_pin.sym} 2020 120 0 0 {name=l366 lab=SEL3}
-C {lab_pin.sym} 2060 150 0 1 {name=l367 lab=n1}
-C {lab_pin.sym} 2060 120 0 1 {name=l368 lab=VSS}
+C {lab_pin.sym} 2060 90 0 1 {name=l397 lab=a3}
+C {lab_pin.sym} 2020 120 0 0 {name=l398 lab=SEL3}
+C {lab_pin.sym} 2060 150 0 1 {name=l399 lab=n1}
+C {lab_pin.sym} 2060 120 0 1 {name=l400 lab=VSS}
 T {minimum, n1 side} 2090 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2060 230 0 0 {name=C3 model=cap_cmim w=77e-6 l=77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2060 200 0 1 {name=l369 lab=a3}
-C {lab_pin.sym} 2060 260 0 1 {name=l370 lab=b3}
+C {lab_pin.sym} 2060 200 0 1 {name=l401 lab=a3}
+C {lab_pin.sym} 2060 260 0 1 {name=l402 lab=b3}
 T {8.8 pF, zero near 500 krad/s} 2090 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2060 330 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2060 300 0 1 {name=l371 lab=b3}
-C {lab_pin.sym} 2060 360 0 1 {name=l372 lab=c3}
+C {lab_pin.sym} 2060 300 0 1 {name=l403 lab=b3}
+C {lab_pin.sym} 2060 360 0 1 {name=l404 lab=c3}
 T {227 kohm, Kp about 0.16} 2090 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MN61 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 410 0 1 {name=l373 lab=OUT}
-C {lab_pin.sym} 2020 440 0 0 {name=l374 lab=SEL3}
-C {lab_pin.sym} 2060 470 0 1 {name=l375 lab=c3}
-C {lab_pin.sym} 2060 440 0 1 {name=l376 lab=VSS}
+C {lab_pin.sym} 2060 410 0 1 {name=l405 lab=OUT}
+C {lab_pin.sym} 2020 440 0 0 {name=l406 lab=SEL3}
+C {lab_pin.sym} 2060 470 0 1 {name=l407 lab=c3}
+C {lab_pin.sym} 2060 440 0 1 {name=l408 lab=VSS}
 T {minimum} 2090 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 540 0 0 {name=MP61 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 510 0 1 {name=l377 lab=c3}
-C {lab_pin.sym} 2020 540 0 0 {name=l378 lab=selb3}
-C {lab_pin.sym} 2060 570 0 1 {name=l379 lab=OUT}
-C {lab_pin.sym} 2060 540 0 1 {name=l380 lab=VDD}
+C {lab_pin.sym} 2060 510 0 1 {name=l409 lab=c3}
+C {lab_pin.sym} 2020 540 0 0 {name=l410 lab=selb3}
+C {lab_pin.sym} 2060 570 0 1 {name=l411 lab=OUT}
+C {lab_pin.sym} 2060 540 0 1 {name=l412 lab=VDD}
 T {minimum} 2090 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 640 0 0 {name=MP62 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 610 0 1 {name=l381 lab=VDD}
-C {lab_pin.sym} 2020 640 0 0 {name=l382 lab=SEL3}
-C {lab_pin.sym} 2060 670 0 1 {name=l383 lab=selb3}
-C {lab_pin.sym} 2060 640 0 1 {name=l384 lab=VDD}
+C {lab_pin.sym} 2060 610 0 1 {name=l413 lab=VDD}
+C {lab_pin.sym} 2020 640 0 0 {name=l414 lab=SEL3}
+C {lab_pin.sym} 2060 670 0 1 {name=l415 lab=selb3}
+C {lab_pin.sym} 2060 640 0 1 {name=l416 lab=VDD}
 T {minimum} 2090 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 740 0 0 {name=MN62 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 710 0 1 {name=l385 lab=selb3}
-C {lab_pin.sym} 2020 740 0 0 {name=l386 lab=SEL3}
-C {lab_pin.sym} 2060 770 0 1 {name=l387 lab=VSS}
-C {lab_pin.sym} 2060 740 0 1 {name=l388 lab=VSS}
+C {lab_pin.sym} 2060 710 0 1 {name=l417 lab=selb3}
+C {lab_pin.sym} 2020 740 0 0 {name=l418 lab=SEL3}
+C {lab_pin.sym} 2060 770 0 1 {name=l419 lab=VSS}
+C {lab_pin.sym} 2060 740 0 1 {name=l420 lab=VSS}
 T {minimum} 2090 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 840 0 0 {name=MN63 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 810 0 1 {name=l389 lab=a3}
-C {lab_pin.sym} 2020 840 0 0 {name=l390 lab=selb3}
-C {lab_pin.sym} 2060 870 0 1 {name=l391 lab=vh1}
-C {lab_pin.sym} 2060 840 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 2060 810 0 1 {name=l421 lab=a3}
+C {lab_pin.sym} 2020 840 0 0 {name=l422 lab=selb3}
+C {lab_pin.sym} 2060 870 0 1 {name=l423 lab=vh1}
+C {lab_pin.sym} 2060 840 0 1 {name=l424 lab=VSS}
 T {hold, minimum} 2090 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 940 0 0 {name=MN64 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 910 0 1 {name=l393 lab=c3}
-C {lab_pin.sym} 2020 940 0 0 {name=l394 lab=selb3}
-C {lab_pin.sym} 2060 970 0 1 {name=l395 lab=vh2}
-C {lab_pin.sym} 2060 940 0 1 {name=l396 lab=VSS}
-T {hold, minimum} 2090 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 940 0 0 {name=MN64 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 910 0 1 {name=l425 lab=c3}
+C {lab_pin.sym} 2020 940 0 0 {name=l426 lab=hg3}
+C {lab_pin.sym} 2060 970 0 1 {name=l427 lab=vh2}
+C {lab_pin.sym} 2060 940 0 1 {name=l428 lab=VSS}
+T {about 1 Gohm when idle} 2090 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1040 0 0 {name=MP65 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1010 0 1 {name=l429 lab=gc}
+C {lab_pin.sym} 2020 1040 0 0 {name=l430 lab=SEL3}
+C {lab_pin.sym} 2060 1070 0 1 {name=l431 lab=hg3}
+C {lab_pin.sym} 2060 1040 0 1 {name=l432 lab=VDD}
+T {minimum} 2090 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1140 0 0 {name=MN65 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 1110 0 1 {name=l433 lab=hg3}
+C {lab_pin.sym} 2020 1140 0 0 {name=l434 lab=SEL3}
+C {lab_pin.sym} 2060 1170 0 1 {name=l435 lab=VSS}
+C {lab_pin.sym} 2060 1140 0 1 {name=l436 lab=VSS}
+T {minimum} 2090 1130 0 0 0.2 0.2 {}
 
