@@ -7,8 +7,8 @@ E {}
 T {bias} 0 -1560 0 0 0.3 0.3 {}
 T {tail, one leg per range} 600 -1560 0 0 0.3 0.3 {}
 T {boost source, one leg per range} 1500 -1560 0 0 0.3 0.3 {}
-T {Each leg caps the boost so that it moves the gate by at most about 0.5 V through the
-selected Rz. A 2 uA boost in every range made the x10 loop run a limit cycle.} 1500 -1530 0 0 0.2 0.2 {}
+T {Each leg caps the boost for its range. A 2 uA boost in every range made the x10 loop run
+a limit cycle, so x10 gets 40 nA, which moves the gate by 0.4 V through R1.} 1500 -1530 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -1020 0 0 {name=p3 lab=INP}
@@ -318,9 +318,8 @@ C {lab_pin.sym} 1060 -380 0 1 {name=l186 lab=VSS}
 T {beats MP24 and MN10 together} 1090 -390 0 0 0.2 0.2 {}
 
 T {gate clamp} 1400 -500 0 0 0.3 0.3 {}
-T {The clamps act on na, so the first stage itself holds OUT at the floor or the ceiling
-and the selected capacitor keeps its charge. The floor sits where the x1 input carries
-about 0.1 nA, the ceiling one VSG of MP84 below VDD.} 1400 -470 0 0 0.2 0.2 {}
+T {The clamp acts on na, so the first stage itself holds OUT at the floor and the selected
+capacitor keeps its charge. The floor sits where the x1 input carries about 0.1 nA.} 1400 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -380 0 0 {name=MP80 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -410 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 1420 -380 0 0 {name=l188 lab=IB}
@@ -375,93 +374,51 @@ C {lab_pin.sym} 2020 -260 0 0 {name=l220 lab=f}
 C {lab_pin.sym} 2060 -230 0 1 {name=l221 lab=na}
 C {lab_pin.sym} 2060 -260 0 1 {name=l222 lab=VDD}
 T {1:1 into na} 2090 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -380 0 0 {name=MP84 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -410 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 2320 -380 0 0 {name=l224 lab=cm}
-C {lab_pin.sym} 2360 -350 0 1 {name=l225 lab=cm}
-C {lab_pin.sym} 2360 -380 0 1 {name=l226 lab=VDD}
-T {wide, sets the ceiling} 2390 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -260 0 0 {name=MP85 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -290 0 1 {name=l227 lab=cm}
-C {lab_pin.sym} 2320 -260 0 0 {name=l228 lab=cr}
-C {lab_pin.sym} 2360 -230 0 1 {name=l229 lab=cr}
-C {lab_pin.sym} 2360 -260 0 1 {name=l230 lab=VDD}
-T {replica of MP86 at 1/5} 2390 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -140 0 0 {name=MN84 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 -170 0 1 {name=l231 lab=cr}
-C {lab_pin.sym} 2320 -140 0 0 {name=l232 lab=fm}
-C {lab_pin.sym} 2360 -110 0 1 {name=l233 lab=VSS}
-C {lab_pin.sym} 2360 -140 0 1 {name=l234 lab=VSS}
-T {about 20 nA} 2390 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -380 0 0 {name=MP86 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -410 0 1 {name=l235 lab=OUT}
-C {lab_pin.sym} 2620 -380 0 0 {name=l236 lab=cr}
-C {lab_pin.sym} 2660 -350 0 1 {name=l237 lab=h}
-C {lab_pin.sym} 2660 -380 0 1 {name=l238 lab=VDD}
-T {ceiling device} 2690 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2640 -260 0 0 {name=MN88 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -290 0 1 {name=l239 lab=h}
-C {lab_pin.sym} 2620 -260 0 0 {name=l240 lab=fm}
-C {lab_pin.sym} 2660 -230 0 1 {name=l241 lab=VSS}
-C {lab_pin.sym} 2660 -260 0 1 {name=l242 lab=VSS}
-T {10 nA keeps h defined} 2690 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -380 0 0 {name=MN86 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 -410 0 1 {name=l243 lab=h}
-C {lab_pin.sym} 2920 -380 0 0 {name=l244 lab=h}
-C {lab_pin.sym} 2960 -350 0 1 {name=l245 lab=VSS}
-C {lab_pin.sym} 2960 -380 0 1 {name=l246 lab=VSS}
-T {unit} 2990 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -260 0 0 {name=MN87 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 -290 0 1 {name=l247 lab=na}
-C {lab_pin.sym} 2920 -260 0 0 {name=l248 lab=h}
-C {lab_pin.sym} 2960 -230 0 1 {name=l249 lab=VSS}
-C {lab_pin.sym} 2960 -260 0 1 {name=l250 lab=VSS}
-T {1:1 out of na} 2990 -270 0 0 0.2 0.2 {}
 
 T {idle hold levels} 3300 -500 0 0 0.3 0.3 {}
 T {The c side of an idle branch is held through about 1 Gohm (MN34 and its copies at the
 current density of MN90 divided by 740), so the branch keeps its last state for milliseconds.} 3300 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -380 0 0 {name=MP25 l=2u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3360 -410 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} 3320 -380 0 0 {name=l252 lab=IB}
-C {lab_pin.sym} 3360 -350 0 1 {name=l253 lab=vh1}
-C {lab_pin.sym} 3360 -380 0 1 {name=l254 lab=VDD}
+C {lab_pin.sym} 3360 -410 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 3320 -380 0 0 {name=l224 lab=IB}
+C {lab_pin.sym} 3360 -350 0 1 {name=l225 lab=vh1}
+C {lab_pin.sym} 3360 -380 0 1 {name=l226 lab=VDD}
 T {0.8 uA} 3390 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3340 -260 0 0 {name=MN25 l=0.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3360 -290 0 1 {name=l255 lab=vh1}
-C {lab_pin.sym} 3320 -260 0 0 {name=l256 lab=vh1}
-C {lab_pin.sym} 3360 -230 0 1 {name=l257 lab=VSS}
-C {lab_pin.sym} 3360 -260 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 3360 -290 0 1 {name=l227 lab=vh1}
+C {lab_pin.sym} 3320 -260 0 0 {name=l228 lab=vh1}
+C {lab_pin.sym} 3360 -230 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 3360 -260 0 1 {name=l230 lab=VSS}
 T {n1 level, 1/20 of MN10} 3390 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 -380 0 0 {name=MP26 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3660 -410 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 3620 -380 0 0 {name=l260 lab=IB}
-C {lab_pin.sym} 3660 -350 0 1 {name=l261 lab=vh2}
-C {lab_pin.sym} 3660 -380 0 1 {name=l262 lab=VDD}
+C {lab_pin.sym} 3660 -410 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 3620 -380 0 0 {name=l232 lab=IB}
+C {lab_pin.sym} 3660 -350 0 1 {name=l233 lab=vh2}
+C {lab_pin.sym} 3660 -380 0 1 {name=l234 lab=VDD}
 T {0.4 uA} 3690 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -260 0 0 {name=MN26 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3660 -290 0 1 {name=l263 lab=vh2}
-C {lab_pin.sym} 3620 -260 0 0 {name=l264 lab=vh2}
-C {lab_pin.sym} 3660 -230 0 1 {name=l265 lab=VSS}
-C {lab_pin.sym} 3660 -260 0 1 {name=l266 lab=VSS}
+C {lab_pin.sym} 3660 -290 0 1 {name=l235 lab=vh2}
+C {lab_pin.sym} 3620 -260 0 0 {name=l236 lab=vh2}
+C {lab_pin.sym} 3660 -230 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 3660 -260 0 1 {name=l238 lab=VSS}
 T {gate level near 10 % of full scale} 3690 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3940 -480 0 0 {name=MP28 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3960 -510 0 1 {name=l267 lab=VDD}
-C {lab_pin.sym} 3920 -480 0 0 {name=l268 lab=IB}
-C {lab_pin.sym} 3960 -450 0 1 {name=l269 lab=ga}
-C {lab_pin.sym} 3960 -480 0 1 {name=l270 lab=VDD}
+C {lab_pin.sym} 3960 -510 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 3920 -480 0 0 {name=l240 lab=IB}
+C {lab_pin.sym} 3960 -450 0 1 {name=l241 lab=ga}
+C {lab_pin.sym} 3960 -480 0 1 {name=l242 lab=VDD}
 T {15 nA} 3990 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3940 -380 0 0 {name=MP29 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3960 -410 0 1 {name=l271 lab=ga}
-C {lab_pin.sym} 3920 -380 0 0 {name=l272 lab=IB}
-C {lab_pin.sym} 3960 -350 0 1 {name=l273 lab=gc}
-C {lab_pin.sym} 3960 -380 0 1 {name=l274 lab=VDD}
+C {lab_pin.sym} 3960 -410 0 1 {name=l243 lab=ga}
+C {lab_pin.sym} 3920 -380 0 0 {name=l244 lab=IB}
+C {lab_pin.sym} 3960 -350 0 1 {name=l245 lab=gc}
+C {lab_pin.sym} 3960 -380 0 1 {name=l246 lab=VDD}
 T {second segment} 3990 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -260 0 0 {name=MN90 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -290 0 1 {name=l275 lab=gc}
-C {lab_pin.sym} 3920 -260 0 0 {name=l276 lab=gc}
-C {lab_pin.sym} 3960 -230 0 1 {name=l277 lab=vh2}
-C {lab_pin.sym} 3960 -260 0 1 {name=l278 lab=VSS}
+C {lab_pin.sym} 3960 -290 0 1 {name=l247 lab=gc}
+C {lab_pin.sym} 3920 -260 0 0 {name=l248 lab=gc}
+C {lab_pin.sym} 3960 -230 0 1 {name=l249 lab=vh2}
+C {lab_pin.sym} 3960 -260 0 1 {name=l250 lab=VSS}
 T {740 times the W/L of MN34} 3990 -270 0 0 0.2 0.2 {}
 
 T {compensation, one branch per range} 800 -60 0 0 0.3 0.3 {}
@@ -469,261 +426,261 @@ T {An idle branch is cut off on both sides. Its n1 side is held at vh1, the leve
 its gate side leaks slowly to vh2, so every node has a DC path and the branch keeps its state.} 800 -30 0 0 0.2 0.2 {}
 T {x1} 800 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 120 0 0 {name=MN30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 90 0 1 {name=l279 lab=a0}
-C {lab_pin.sym} 820 120 0 0 {name=l280 lab=SEL0}
-C {lab_pin.sym} 860 150 0 1 {name=l281 lab=n1}
-C {lab_pin.sym} 860 120 0 1 {name=l282 lab=VSS}
+C {lab_pin.sym} 860 90 0 1 {name=l251 lab=a0}
+C {lab_pin.sym} 820 120 0 0 {name=l252 lab=SEL0}
+C {lab_pin.sym} 860 150 0 1 {name=l253 lab=n1}
+C {lab_pin.sym} 860 120 0 1 {name=l254 lab=VSS}
 T {minimum, n1 side} 890 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=200e-6 l=200e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 200 0 1 {name=l283 lab=a0}
-C {lab_pin.sym} 860 260 0 1 {name=l284 lab=b0}
-T {60 pF, zero near 4 krad/s} 890 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=1234e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 300 0 1 {name=l285 lab=b0}
-C {lab_pin.sym} 860 360 0 1 {name=l286 lab=c0}
-T {4 Mohm, Kp about 5, noise limit} 890 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 200 0 1 {name=l255 lab=a0}
+C {lab_pin.sym} 860 260 0 1 {name=l256 lab=b0}
+T {60 pF, zero near 2.4 krad/s} 890 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=2160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 300 0 1 {name=l257 lab=b0}
+C {lab_pin.sym} 860 360 0 1 {name=l258 lab=c0}
+T {7 Mohm, Kp about 9, phase margin at fast} 890 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 410 0 1 {name=l287 lab=OUT}
-C {lab_pin.sym} 820 440 0 0 {name=l288 lab=SEL0}
-C {lab_pin.sym} 860 470 0 1 {name=l289 lab=c0}
-C {lab_pin.sym} 860 440 0 1 {name=l290 lab=VSS}
+C {lab_pin.sym} 860 410 0 1 {name=l259 lab=OUT}
+C {lab_pin.sym} 820 440 0 0 {name=l260 lab=SEL0}
+C {lab_pin.sym} 860 470 0 1 {name=l261 lab=c0}
+C {lab_pin.sym} 860 440 0 1 {name=l262 lab=VSS}
 T {minimum} 890 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 540 0 0 {name=MP31 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 510 0 1 {name=l291 lab=c0}
-C {lab_pin.sym} 820 540 0 0 {name=l292 lab=selb0}
-C {lab_pin.sym} 860 570 0 1 {name=l293 lab=OUT}
-C {lab_pin.sym} 860 540 0 1 {name=l294 lab=VDD}
+C {lab_pin.sym} 860 510 0 1 {name=l263 lab=c0}
+C {lab_pin.sym} 820 540 0 0 {name=l264 lab=selb0}
+C {lab_pin.sym} 860 570 0 1 {name=l265 lab=OUT}
+C {lab_pin.sym} 860 540 0 1 {name=l266 lab=VDD}
 T {minimum} 890 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 640 0 0 {name=MP32 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 610 0 1 {name=l295 lab=VDD}
-C {lab_pin.sym} 820 640 0 0 {name=l296 lab=SEL0}
-C {lab_pin.sym} 860 670 0 1 {name=l297 lab=selb0}
-C {lab_pin.sym} 860 640 0 1 {name=l298 lab=VDD}
+C {lab_pin.sym} 860 610 0 1 {name=l267 lab=VDD}
+C {lab_pin.sym} 820 640 0 0 {name=l268 lab=SEL0}
+C {lab_pin.sym} 860 670 0 1 {name=l269 lab=selb0}
+C {lab_pin.sym} 860 640 0 1 {name=l270 lab=VDD}
 T {minimum} 890 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 740 0 0 {name=MN32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 710 0 1 {name=l299 lab=selb0}
-C {lab_pin.sym} 820 740 0 0 {name=l300 lab=SEL0}
-C {lab_pin.sym} 860 770 0 1 {name=l301 lab=VSS}
-C {lab_pin.sym} 860 740 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 860 710 0 1 {name=l271 lab=selb0}
+C {lab_pin.sym} 820 740 0 0 {name=l272 lab=SEL0}
+C {lab_pin.sym} 860 770 0 1 {name=l273 lab=VSS}
+C {lab_pin.sym} 860 740 0 1 {name=l274 lab=VSS}
 T {minimum} 890 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 840 0 0 {name=MN33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=l303 lab=a0}
-C {lab_pin.sym} 820 840 0 0 {name=l304 lab=selb0}
-C {lab_pin.sym} 860 870 0 1 {name=l305 lab=vh1}
-C {lab_pin.sym} 860 840 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 860 810 0 1 {name=l275 lab=a0}
+C {lab_pin.sym} 820 840 0 0 {name=l276 lab=selb0}
+C {lab_pin.sym} 860 870 0 1 {name=l277 lab=vh1}
+C {lab_pin.sym} 860 840 0 1 {name=l278 lab=VSS}
 T {hold, minimum} 890 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 940 0 0 {name=MN34 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 910 0 1 {name=l307 lab=c0}
-C {lab_pin.sym} 820 940 0 0 {name=l308 lab=hg0}
-C {lab_pin.sym} 860 970 0 1 {name=l309 lab=vh2}
-C {lab_pin.sym} 860 940 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 860 910 0 1 {name=l279 lab=c0}
+C {lab_pin.sym} 820 940 0 0 {name=l280 lab=hg0}
+C {lab_pin.sym} 860 970 0 1 {name=l281 lab=vh2}
+C {lab_pin.sym} 860 940 0 1 {name=l282 lab=VSS}
 T {about 1 Gohm when idle} 890 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MP35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1010 0 1 {name=l311 lab=gc}
-C {lab_pin.sym} 820 1040 0 0 {name=l312 lab=SEL0}
-C {lab_pin.sym} 860 1070 0 1 {name=l313 lab=hg0}
-C {lab_pin.sym} 860 1040 0 1 {name=l314 lab=VDD}
+C {lab_pin.sym} 860 1010 0 1 {name=l283 lab=gc}
+C {lab_pin.sym} 820 1040 0 0 {name=l284 lab=SEL0}
+C {lab_pin.sym} 860 1070 0 1 {name=l285 lab=hg0}
+C {lab_pin.sym} 860 1040 0 1 {name=l286 lab=VDD}
 T {minimum} 890 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1140 0 0 {name=MN35 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1110 0 1 {name=l315 lab=hg0}
-C {lab_pin.sym} 820 1140 0 0 {name=l316 lab=SEL0}
-C {lab_pin.sym} 860 1170 0 1 {name=l317 lab=VSS}
-C {lab_pin.sym} 860 1140 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 860 1110 0 1 {name=l287 lab=hg0}
+C {lab_pin.sym} 820 1140 0 0 {name=l288 lab=SEL0}
+C {lab_pin.sym} 860 1170 0 1 {name=l289 lab=VSS}
+C {lab_pin.sym} 860 1140 0 1 {name=l290 lab=VSS}
 T {minimum} 890 1130 0 0 0.2 0.2 {}
 
 T {x10} 1200 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 120 0 0 {name=MN40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 90 0 1 {name=l319 lab=a1}
-C {lab_pin.sym} 1220 120 0 0 {name=l320 lab=SEL1}
-C {lab_pin.sym} 1260 150 0 1 {name=l321 lab=n1}
-C {lab_pin.sym} 1260 120 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 1260 90 0 1 {name=l291 lab=a1}
+C {lab_pin.sym} 1220 120 0 0 {name=l292 lab=SEL1}
+C {lab_pin.sym} 1260 150 0 1 {name=l293 lab=n1}
+C {lab_pin.sym} 1260 120 0 1 {name=l294 lab=VSS}
 T {minimum, n1 side} 1290 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 230 0 0 {name=C1 model=cap_cmim w=120e-6 l=120e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 200 0 1 {name=l323 lab=a1}
-C {lab_pin.sym} 1260 260 0 1 {name=l324 lab=b1}
+C {lab_pin.sym} 1260 200 0 1 {name=l295 lab=a1}
+C {lab_pin.sym} 1260 260 0 1 {name=l296 lab=b1}
 T {22 pF, zero near 5 krad/s} 1290 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1260 330 0 0 {name=R1 w=0.5e-6 l=2780e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 300 0 1 {name=l325 lab=b1}
-C {lab_pin.sym} 1260 360 0 1 {name=l326 lab=c1}
+C {lab_pin.sym} 1260 300 0 1 {name=l297 lab=b1}
+C {lab_pin.sym} 1260 360 0 1 {name=l298 lab=c1}
 T {9 Mohm, Kp about 1.1} 1290 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 330 0 0 {name=C5 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1460 300 0 1 {name=l327 lab=b1}
-C {lab_pin.sym} 1460 360 0 1 {name=l328 lab=c1}
+C {lab_pin.sym} 1460 300 0 1 {name=l299 lab=b1}
+C {lab_pin.sym} 1460 360 0 1 {name=l300 lab=c1}
 T {20 fF across R1 damps the n1 resonance} 1490 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 440 0 0 {name=MN41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 1 {name=l329 lab=OUT}
-C {lab_pin.sym} 1220 440 0 0 {name=l330 lab=SEL1}
-C {lab_pin.sym} 1260 470 0 1 {name=l331 lab=c1}
-C {lab_pin.sym} 1260 440 0 1 {name=l332 lab=VSS}
+C {lab_pin.sym} 1260 410 0 1 {name=l301 lab=OUT}
+C {lab_pin.sym} 1220 440 0 0 {name=l302 lab=SEL1}
+C {lab_pin.sym} 1260 470 0 1 {name=l303 lab=c1}
+C {lab_pin.sym} 1260 440 0 1 {name=l304 lab=VSS}
 T {minimum} 1290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 540 0 0 {name=MP41 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 510 0 1 {name=l333 lab=c1}
-C {lab_pin.sym} 1220 540 0 0 {name=l334 lab=selb1}
-C {lab_pin.sym} 1260 570 0 1 {name=l335 lab=OUT}
-C {lab_pin.sym} 1260 540 0 1 {name=l336 lab=VDD}
+C {lab_pin.sym} 1260 510 0 1 {name=l305 lab=c1}
+C {lab_pin.sym} 1220 540 0 0 {name=l306 lab=selb1}
+C {lab_pin.sym} 1260 570 0 1 {name=l307 lab=OUT}
+C {lab_pin.sym} 1260 540 0 1 {name=l308 lab=VDD}
 T {minimum} 1290 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 640 0 0 {name=MP42 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 610 0 1 {name=l337 lab=VDD}
-C {lab_pin.sym} 1220 640 0 0 {name=l338 lab=SEL1}
-C {lab_pin.sym} 1260 670 0 1 {name=l339 lab=selb1}
-C {lab_pin.sym} 1260 640 0 1 {name=l340 lab=VDD}
+C {lab_pin.sym} 1260 610 0 1 {name=l309 lab=VDD}
+C {lab_pin.sym} 1220 640 0 0 {name=l310 lab=SEL1}
+C {lab_pin.sym} 1260 670 0 1 {name=l311 lab=selb1}
+C {lab_pin.sym} 1260 640 0 1 {name=l312 lab=VDD}
 T {minimum} 1290 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 740 0 0 {name=MN42 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 710 0 1 {name=l341 lab=selb1}
-C {lab_pin.sym} 1220 740 0 0 {name=l342 lab=SEL1}
-C {lab_pin.sym} 1260 770 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 1260 740 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 1260 710 0 1 {name=l313 lab=selb1}
+C {lab_pin.sym} 1220 740 0 0 {name=l314 lab=SEL1}
+C {lab_pin.sym} 1260 770 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 1260 740 0 1 {name=l316 lab=VSS}
 T {minimum} 1290 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 840 0 0 {name=MN43 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 810 0 1 {name=l345 lab=a1}
-C {lab_pin.sym} 1220 840 0 0 {name=l346 lab=selb1}
-C {lab_pin.sym} 1260 870 0 1 {name=l347 lab=vh1}
-C {lab_pin.sym} 1260 840 0 1 {name=l348 lab=VSS}
+C {lab_pin.sym} 1260 810 0 1 {name=l317 lab=a1}
+C {lab_pin.sym} 1220 840 0 0 {name=l318 lab=selb1}
+C {lab_pin.sym} 1260 870 0 1 {name=l319 lab=vh1}
+C {lab_pin.sym} 1260 840 0 1 {name=l320 lab=VSS}
 T {hold, minimum} 1290 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 940 0 0 {name=MN44 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 910 0 1 {name=l349 lab=c1}
-C {lab_pin.sym} 1220 940 0 0 {name=l350 lab=hg1}
-C {lab_pin.sym} 1260 970 0 1 {name=l351 lab=vh2}
-C {lab_pin.sym} 1260 940 0 1 {name=l352 lab=VSS}
+C {lab_pin.sym} 1260 910 0 1 {name=l321 lab=c1}
+C {lab_pin.sym} 1220 940 0 0 {name=l322 lab=hg1}
+C {lab_pin.sym} 1260 970 0 1 {name=l323 lab=vh2}
+C {lab_pin.sym} 1260 940 0 1 {name=l324 lab=VSS}
 T {about 1 Gohm when idle} 1290 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1040 0 0 {name=MP45 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l353 lab=gc}
-C {lab_pin.sym} 1220 1040 0 0 {name=l354 lab=SEL1}
-C {lab_pin.sym} 1260 1070 0 1 {name=l355 lab=hg1}
-C {lab_pin.sym} 1260 1040 0 1 {name=l356 lab=VDD}
+C {lab_pin.sym} 1260 1010 0 1 {name=l325 lab=gc}
+C {lab_pin.sym} 1220 1040 0 0 {name=l326 lab=SEL1}
+C {lab_pin.sym} 1260 1070 0 1 {name=l327 lab=hg1}
+C {lab_pin.sym} 1260 1040 0 1 {name=l328 lab=VDD}
 T {minimum} 1290 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1140 0 0 {name=MN45 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1110 0 1 {name=l357 lab=hg1}
-C {lab_pin.sym} 1220 1140 0 0 {name=l358 lab=SEL1}
-C {lab_pin.sym} 1260 1170 0 1 {name=l359 lab=VSS}
-C {lab_pin.sym} 1260 1140 0 1 {name=l360 lab=VSS}
+C {lab_pin.sym} 1260 1110 0 1 {name=l329 lab=hg1}
+C {lab_pin.sym} 1220 1140 0 0 {name=l330 lab=SEL1}
+C {lab_pin.sym} 1260 1170 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 1260 1140 0 1 {name=l332 lab=VSS}
 T {minimum} 1290 1130 0 0 0.2 0.2 {}
 
 T {x100} 1600 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 120 0 0 {name=MN50 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 90 0 1 {name=l361 lab=a2}
-C {lab_pin.sym} 1620 120 0 0 {name=l362 lab=SEL2}
-C {lab_pin.sym} 1660 150 0 1 {name=l363 lab=n1}
-C {lab_pin.sym} 1660 120 0 1 {name=l364 lab=VSS}
+C {lab_pin.sym} 1660 90 0 1 {name=l333 lab=a2}
+C {lab_pin.sym} 1620 120 0 0 {name=l334 lab=SEL2}
+C {lab_pin.sym} 1660 150 0 1 {name=l335 lab=n1}
+C {lab_pin.sym} 1660 120 0 1 {name=l336 lab=VSS}
 T {minimum, n1 side} 1690 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 230 0 0 {name=C2 model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1660 200 0 1 {name=l365 lab=a2}
-C {lab_pin.sym} 1660 260 0 1 {name=l366 lab=b2}
-T {16 pF, zero near 80 krad/s} 1690 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1660 330 0 0 {name=R2 w=0.5e-6 l=244e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1660 300 0 1 {name=l367 lab=b2}
-C {lab_pin.sym} 1660 360 0 1 {name=l368 lab=c2}
-T {790 kohm, Kp about 0.27} 1690 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 200 0 1 {name=l337 lab=a2}
+C {lab_pin.sym} 1660 260 0 1 {name=l338 lab=b2}
+T {16 pF, zero near 48 krad/s} 1690 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1660 330 0 0 {name=R2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1660 300 0 1 {name=l339 lab=b2}
+C {lab_pin.sym} 1660 360 0 1 {name=l340 lab=c2}
+T {1.3 Mohm, Kp about 0.45} 1690 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 440 0 0 {name=MN51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 410 0 1 {name=l369 lab=OUT}
-C {lab_pin.sym} 1620 440 0 0 {name=l370 lab=SEL2}
-C {lab_pin.sym} 1660 470 0 1 {name=l371 lab=c2}
-C {lab_pin.sym} 1660 440 0 1 {name=l372 lab=VSS}
+C {lab_pin.sym} 1660 410 0 1 {name=l341 lab=OUT}
+C {lab_pin.sym} 1620 440 0 0 {name=l342 lab=SEL2}
+C {lab_pin.sym} 1660 470 0 1 {name=l343 lab=c2}
+C {lab_pin.sym} 1660 440 0 1 {name=l344 lab=VSS}
 T {minimum} 1690 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 540 0 0 {name=MP51 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 510 0 1 {name=l373 lab=c2}
-C {lab_pin.sym} 1620 540 0 0 {name=l374 lab=selb2}
-C {lab_pin.sym} 1660 570 0 1 {name=l375 lab=OUT}
-C {lab_pin.sym} 1660 540 0 1 {name=l376 lab=VDD}
+C {lab_pin.sym} 1660 510 0 1 {name=l345 lab=c2}
+C {lab_pin.sym} 1620 540 0 0 {name=l346 lab=selb2}
+C {lab_pin.sym} 1660 570 0 1 {name=l347 lab=OUT}
+C {lab_pin.sym} 1660 540 0 1 {name=l348 lab=VDD}
 T {minimum} 1690 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 640 0 0 {name=MP52 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 610 0 1 {name=l377 lab=VDD}
-C {lab_pin.sym} 1620 640 0 0 {name=l378 lab=SEL2}
-C {lab_pin.sym} 1660 670 0 1 {name=l379 lab=selb2}
-C {lab_pin.sym} 1660 640 0 1 {name=l380 lab=VDD}
+C {lab_pin.sym} 1660 610 0 1 {name=l349 lab=VDD}
+C {lab_pin.sym} 1620 640 0 0 {name=l350 lab=SEL2}
+C {lab_pin.sym} 1660 670 0 1 {name=l351 lab=selb2}
+C {lab_pin.sym} 1660 640 0 1 {name=l352 lab=VDD}
 T {minimum} 1690 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 740 0 0 {name=MN52 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 710 0 1 {name=l381 lab=selb2}
-C {lab_pin.sym} 1620 740 0 0 {name=l382 lab=SEL2}
-C {lab_pin.sym} 1660 770 0 1 {name=l383 lab=VSS}
-C {lab_pin.sym} 1660 740 0 1 {name=l384 lab=VSS}
+C {lab_pin.sym} 1660 710 0 1 {name=l353 lab=selb2}
+C {lab_pin.sym} 1620 740 0 0 {name=l354 lab=SEL2}
+C {lab_pin.sym} 1660 770 0 1 {name=l355 lab=VSS}
+C {lab_pin.sym} 1660 740 0 1 {name=l356 lab=VSS}
 T {minimum} 1690 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 840 0 0 {name=MN53 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 810 0 1 {name=l385 lab=a2}
-C {lab_pin.sym} 1620 840 0 0 {name=l386 lab=selb2}
-C {lab_pin.sym} 1660 870 0 1 {name=l387 lab=vh1}
-C {lab_pin.sym} 1660 840 0 1 {name=l388 lab=VSS}
+C {lab_pin.sym} 1660 810 0 1 {name=l357 lab=a2}
+C {lab_pin.sym} 1620 840 0 0 {name=l358 lab=selb2}
+C {lab_pin.sym} 1660 870 0 1 {name=l359 lab=vh1}
+C {lab_pin.sym} 1660 840 0 1 {name=l360 lab=VSS}
 T {hold, minimum} 1690 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 940 0 0 {name=MN54 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 910 0 1 {name=l389 lab=c2}
-C {lab_pin.sym} 1620 940 0 0 {name=l390 lab=hg2}
-C {lab_pin.sym} 1660 970 0 1 {name=l391 lab=vh2}
-C {lab_pin.sym} 1660 940 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 1660 910 0 1 {name=l361 lab=c2}
+C {lab_pin.sym} 1620 940 0 0 {name=l362 lab=hg2}
+C {lab_pin.sym} 1660 970 0 1 {name=l363 lab=vh2}
+C {lab_pin.sym} 1660 940 0 1 {name=l364 lab=VSS}
 T {about 1 Gohm when idle} 1690 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1040 0 0 {name=MP55 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 1010 0 1 {name=l393 lab=gc}
-C {lab_pin.sym} 1620 1040 0 0 {name=l394 lab=SEL2}
-C {lab_pin.sym} 1660 1070 0 1 {name=l395 lab=hg2}
-C {lab_pin.sym} 1660 1040 0 1 {name=l396 lab=VDD}
+C {lab_pin.sym} 1660 1010 0 1 {name=l365 lab=gc}
+C {lab_pin.sym} 1620 1040 0 0 {name=l366 lab=SEL2}
+C {lab_pin.sym} 1660 1070 0 1 {name=l367 lab=hg2}
+C {lab_pin.sym} 1660 1040 0 1 {name=l368 lab=VDD}
 T {minimum} 1690 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 1140 0 0 {name=MN55 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 1110 0 1 {name=l397 lab=hg2}
-C {lab_pin.sym} 1620 1140 0 0 {name=l398 lab=SEL2}
-C {lab_pin.sym} 1660 1170 0 1 {name=l399 lab=VSS}
-C {lab_pin.sym} 1660 1140 0 1 {name=l400 lab=VSS}
+C {lab_pin.sym} 1660 1110 0 1 {name=l369 lab=hg2}
+C {lab_pin.sym} 1620 1140 0 0 {name=l370 lab=SEL2}
+C {lab_pin.sym} 1660 1170 0 1 {name=l371 lab=VSS}
+C {lab_pin.sym} 1660 1140 0 1 {name=l372 lab=VSS}
 T {minimum} 1690 1130 0 0 0.2 0.2 {}
 
 T {x1000} 2000 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MN60 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 90 0 1 {name=l401 lab=a3}
-C {lab_pin.sym} 2020 120 0 0 {name=l402 lab=SEL3}
-C {lab_pin.sym} 2060 150 0 1 {name=l403 lab=n1}
-C {lab_pin.sym} 2060 120 0 1 {name=l404 lab=VSS}
+C {lab_pin.sym} 2060 90 0 1 {name=l373 lab=a3}
+C {lab_pin.sym} 2020 120 0 0 {name=l374 lab=SEL3}
+C {lab_pin.sym} 2060 150 0 1 {name=l375 lab=n1}
+C {lab_pin.sym} 2060 120 0 1 {name=l376 lab=VSS}
 T {minimum, n1 side} 2090 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2060 230 0 0 {name=C3 model=cap_cmim w=77e-6 l=77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2060 200 0 1 {name=l405 lab=a3}
-C {lab_pin.sym} 2060 260 0 1 {name=l406 lab=b3}
+C {lab_pin.sym} 2060 200 0 1 {name=l377 lab=a3}
+C {lab_pin.sym} 2060 260 0 1 {name=l378 lab=b3}
 T {8.8 pF, zero near 500 krad/s} 2090 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2060 330 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2060 300 0 1 {name=l407 lab=b3}
-C {lab_pin.sym} 2060 360 0 1 {name=l408 lab=c3}
+C {lab_pin.sym} 2060 300 0 1 {name=l379 lab=b3}
+C {lab_pin.sym} 2060 360 0 1 {name=l380 lab=c3}
 T {227 kohm, Kp about 0.16} 2090 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MN61 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 410 0 1 {name=l409 lab=OUT}
-C {lab_pin.sym} 2020 440 0 0 {name=l410 lab=SEL3}
-C {lab_pin.sym} 2060 470 0 1 {name=l411 lab=c3}
-C {lab_pin.sym} 2060 440 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 2060 410 0 1 {name=l381 lab=OUT}
+C {lab_pin.sym} 2020 440 0 0 {name=l382 lab=SEL3}
+C {lab_pin.sym} 2060 470 0 1 {name=l383 lab=c3}
+C {lab_pin.sym} 2060 440 0 1 {name=l384 lab=VSS}
 T {minimum} 2090 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 540 0 0 {name=MP61 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 510 0 1 {name=l413 lab=c3}
-C {lab_pin.sym} 2020 540 0 0 {name=l414 lab=selb3}
-C {lab_pin.sym} 2060 570 0 1 {name=l415 lab=OUT}
-C {lab_pin.sym} 2060 540 0 1 {name=l416 lab=VDD}
+C {lab_pin.sym} 2060 510 0 1 {name=l385 lab=c3}
+C {lab_pin.sym} 2020 540 0 0 {name=l386 lab=selb3}
+C {lab_pin.sym} 2060 570 0 1 {name=l387 lab=OUT}
+C {lab_pin.sym} 2060 540 0 1 {name=l388 lab=VDD}
 T {minimum} 2090 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 640 0 0 {name=MP62 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 610 0 1 {name=l417 lab=VDD}
-C {lab_pin.sym} 2020 640 0 0 {name=l418 lab=SEL3}
-C {lab_pin.sym} 2060 670 0 1 {name=l419 lab=selb3}
-C {lab_pin.sym} 2060 640 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 2060 610 0 1 {name=l389 lab=VDD}
+C {lab_pin.sym} 2020 640 0 0 {name=l390 lab=SEL3}
+C {lab_pin.sym} 2060 670 0 1 {name=l391 lab=selb3}
+C {lab_pin.sym} 2060 640 0 1 {name=l392 lab=VDD}
 T {minimum} 2090 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 740 0 0 {name=MN62 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 710 0 1 {name=l421 lab=selb3}
-C {lab_pin.sym} 2020 740 0 0 {name=l422 lab=SEL3}
-C {lab_pin.sym} 2060 770 0 1 {name=l423 lab=VSS}
-C {lab_pin.sym} 2060 740 0 1 {name=l424 lab=VSS}
+C {lab_pin.sym} 2060 710 0 1 {name=l393 lab=selb3}
+C {lab_pin.sym} 2020 740 0 0 {name=l394 lab=SEL3}
+C {lab_pin.sym} 2060 770 0 1 {name=l395 lab=VSS}
+C {lab_pin.sym} 2060 740 0 1 {name=l396 lab=VSS}
 T {minimum} 2090 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 840 0 0 {name=MN63 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 810 0 1 {name=l425 lab=a3}
-C {lab_pin.sym} 2020 840 0 0 {name=l426 lab=selb3}
-C {lab_pin.sym} 2060 870 0 1 {name=l427 lab=vh1}
-C {lab_pin.sym} 2060 840 0 1 {name=l428 lab=VSS}
+C {lab_pin.sym} 2060 810 0 1 {name=l397 lab=a3}
+C {lab_pin.sym} 2020 840 0 0 {name=l398 lab=selb3}
+C {lab_pin.sym} 2060 870 0 1 {name=l399 lab=vh1}
+C {lab_pin.sym} 2060 840 0 1 {name=l400 lab=VSS}
 T {hold, minimum} 2090 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 940 0 0 {name=MN64 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 910 0 1 {name=l429 lab=c3}
-C {lab_pin.sym} 2020 940 0 0 {name=l430 lab=hg3}
-C {lab_pin.sym} 2060 970 0 1 {name=l431 lab=vh2}
-C {lab_pin.sym} 2060 940 0 1 {name=l432 lab=VSS}
+C {lab_pin.sym} 2060 910 0 1 {name=l401 lab=c3}
+C {lab_pin.sym} 2020 940 0 0 {name=l402 lab=hg3}
+C {lab_pin.sym} 2060 970 0 1 {name=l403 lab=vh2}
+C {lab_pin.sym} 2060 940 0 1 {name=l404 lab=VSS}
 T {about 1 Gohm when idle} 2090 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1040 0 0 {name=MP65 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 1010 0 1 {name=l433 lab=gc}
-C {lab_pin.sym} 2020 1040 0 0 {name=l434 lab=SEL3}
-C {lab_pin.sym} 2060 1070 0 1 {name=l435 lab=hg3}
-C {lab_pin.sym} 2060 1040 0 1 {name=l436 lab=VDD}
+C {lab_pin.sym} 2060 1010 0 1 {name=l405 lab=gc}
+C {lab_pin.sym} 2020 1040 0 0 {name=l406 lab=SEL3}
+C {lab_pin.sym} 2060 1070 0 1 {name=l407 lab=hg3}
+C {lab_pin.sym} 2060 1040 0 1 {name=l408 lab=VDD}
 T {minimum} 2090 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1140 0 0 {name=MN65 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 1110 0 1 {name=l437 lab=hg3}
-C {lab_pin.sym} 2020 1140 0 0 {name=l438 lab=SEL3}
-C {lab_pin.sym} 2060 1170 0 1 {name=l439 lab=VSS}
-C {lab_pin.sym} 2060 1140 0 1 {name=l440 lab=VSS}
+C {lab_pin.sym} 2060 1110 0 1 {name=l409 lab=hg3}
+C {lab_pin.sym} 2020 1140 0 0 {name=l410 lab=SEL3}
+C {lab_pin.sym} 2060 1170 0 1 {name=l411 lab=VSS}
+C {lab_pin.sym} 2060 1140 0 1 {name=l412 lab=VSS}
 T {minimum} 2090 1130 0 0 0.2 0.2 {}
 
