@@ -39,12 +39,12 @@ C {lab_pin.sym} 60 -1130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 60 -1160 0 1 {name=l12 lab=VSS}
 T {1/17 of MN11} 90 -1170 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1480 0 0 {name=MP10 l=10u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1480 0 0 {name=MP10 l=10u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1510 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 620 -1480 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 660 -1450 0 1 {name=l15 lab=t0}
 C {lab_pin.sym} 660 -1480 0 1 {name=l16 lab=VDD}
-T {x1, 480 nA} 690 -1490 0 0 0.2 0.2 {}
+T {x1, 240 nA} 690 -1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1380 0 0 {name=MP11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1410 0 1 {name=l17 lab=t0}
 C {lab_pin.sym} 620 -1380 0 0 {name=l18 lab=selb0}
@@ -434,11 +434,11 @@ T {minimum, n1 side} 890 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=200e-6 l=200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l255 lab=a0}
 C {lab_pin.sym} 860 260 0 1 {name=l256 lab=b0}
-T {60 pF, zero near 2.4 krad/s} 890 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=2160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {60 pF, zero near 2.1 krad/s} 890 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=2468e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 300 0 1 {name=l257 lab=b0}
 C {lab_pin.sym} 860 360 0 1 {name=l258 lab=c0}
-T {7 Mohm, Kp about 9, phase margin at fast} 890 320 0 0 0.2 0.2 {}
+T {8 Mohm, Kp about 5} 890 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l259 lab=OUT}
 C {lab_pin.sym} 820 440 0 0 {name=l260 lab=SEL0}
