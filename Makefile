@@ -12,7 +12,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/mirror_array.gds
 MERGED := build/merged/mirror_array.spice
 
-.PHONY: all netlists layout extract gds picture transfer budget budget-records offset-ctrl loop-grid test clean
+NODESETS := build/nodeset/pstat.inc
+
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid test clean
 
 all: transfer
 
@@ -47,7 +49,15 @@ gds: build/netlist/mirror_array.spice
 picture: $(MERGED)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/mirror_array.png -r layout/picture.py
 
-transfer: netlists layout
+# Nodesets for the benches: a cold op of each range at tt from benches/nodeset.sp, checked as every
+# bench checks its own, and written as a first guess for Newton (see kuras/nodesets.py)
+nodesets: $(NODESETS)
+
+$(NODESETS): $(NETLISTS) $(MERGED) spice/kuras_pstat.sp benches/nodeset.sp benches/fixture.sp \
+    benches/supplies.sp benches/op_check.sp kuras/nodesets.py
+	$(PYTHON) -m kuras.nodesets build/nodeset
+
+transfer: netlists layout nodesets
 	signoff sim signoff/kuras.toml transfer --corner tt
 	@cat build/signoff/kuras.sim.transfer/spec/table.md
 
@@ -55,7 +65,7 @@ transfer: netlists layout
 # the cases listed in each loop deck.
 LOOP_GRID_JOBS ?= 2
 LOOP_GRID_CORNERS ?= tt,slow,fast
-loop-grid: netlists layout
+loop-grid: netlists layout nodesets
 	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc --corner $(LOOP_GRID_CORNERS) \
 	  --at full_grid=1 -j $(LOOP_GRID_JOBS) --out build/loop_grid
 	@mkdir -p doc/records
@@ -72,7 +82,7 @@ budget-records: netlists
 	$(PYTHON) -m kuras.budget --record doc/records/mirror_mc_tt.csv \
 	  e_x100_10_pct=build/records/mc_x100/spec e_x1000_10_pct=build/records/mc_x1000/spec
 
-test: netlists layout
+test: netlists layout nodesets
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m kuras.budget
 	@for config in $(CONFIGS); do \

@@ -6,8 +6,8 @@ KURAS lowcur: x1 at 10 nA
 
 .include benches/fixture.sp
 
-vr0 r0_src 0 0
-vr1 r1_src 0 0
+vr0 r0_src 0 {vddd * bit0}
+vr1 r1_src 0 {vddd * bit1}
 
 * Randles cell at 10 nA
 rce ce re 1k
@@ -18,8 +18,11 @@ cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
+* Newton starts from the nodesets of make nodesets (a cold op of each range at tt); each op is
+* still found by Newton here and checked
+.include build/nodeset/pstat.inc
 
-.param vwe=1.45 rct=499k
+.param vwe=1.45 bit0=0 bit1=0 rct=499k
 
 .control
 set x_node = xdut.x

@@ -6,8 +6,8 @@ KURAS recover: x1, zero to 100 nA, then the release of a 3 uA over-range
 
 .include benches/fixture.sp
 
-vr0 r0_src 0 0
-vr1 r1_src 0 0
+vr0 r0_src 0 {vddd * bit0}
+vr1 r1_src 0 {vddd * bit1}
 
 * Randles cell with its Faradaic current as a source: 1 uA, 100 nA from 0.2 ms, zero from
 * 0.5 ms, 100 nA again from 2.5 ms, 3 uA from 4.5 ms and 100 nA from 5.5 ms. The run starts at
@@ -22,8 +22,11 @@ cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
+* Newton starts from the nodesets of make nodesets (a cold op of each range at tt); each op is
+* still found by Newton here and checked
+.include build/nodeset/pstat.inc
 
-.param vwe=1.45
+.param vwe=1.45 bit0=0 bit1=0
 
 .control
 set x_node = xdut.x

@@ -431,14 +431,18 @@ C {lab_pin.sym} 820 120 0 0 {name=l252 lab=SEL0}
 C {lab_pin.sym} 860 150 0 1 {name=l253 lab=n1}
 C {lab_pin.sym} 860 120 0 1 {name=l254 lab=VSS}
 T {minimum, n1 side} 890 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=200e-6 l=200e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=147e-6 l=147e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l255 lab=a0}
 C {lab_pin.sym} 860 260 0 1 {name=l256 lab=b0}
-T {60 pF, zero near 2.1 krad/s} 890 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=2468e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {130 pF in four units, zero near 1.3 krad/s} 890 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=1851e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 300 0 1 {name=l257 lab=b0}
 C {lab_pin.sym} 860 360 0 1 {name=l258 lab=c0}
-T {8 Mohm, Kp about 5} 890 320 0 0 0.2 0.2 {}
+T {6 Mohm: Kp low enough for Cdl 0 at slow, R0 C0 for 1 nF at fast} 890 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 330 0 0 {name=C9 model=cap_cmim w=1.85e-6 l=1.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 300 0 1 {name=l520 lab=b0}
+C {lab_pin.sym} 1060 360 0 1 {name=l521 lab=c0}
+T {5 fF across R0 damps the n1 resonance near 2 MHz} 1010 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l259 lab=OUT}
 C {lab_pin.sym} 820 440 0 0 {name=l260 lab=SEL0}

@@ -1,0 +1,67 @@
+import re
+
+import pytest
+
+from kuras import nodesets
+
+IC = """* Intermediate Transient Solution
+* Recorded at simulation time: 0
+.ic v(vdd) = 3.3
+.ic v(we) = 1.45
+.ic v(xdut.xcore.gin) = 0.931
+.ic v(xdut.xcore.xwe.n1) = 1.2e-3
+"""
+
+
+def value(line, bit0, bit1):
+    """The nodeset's value for the given range bits, by evaluating its expression."""
+    expression = re.search(r"\{(.*)\}", line).group(1)
+    return eval(expression, {"bit0": bit0, "bit1": bit1})
+
+
+def points():
+    voltages = {1: 0.5, 10: 1.0, 100: 2.0, 1000: 3.0}
+    return {ratio: {"xdut.xcore.gin": volts, "xdut.xcore.only_here": 9.0, "we": 1.4 + volts / 100}
+            for ratio, volts in voltages.items()}
+
+
+def test_reads_wrnodev_output():
+    nodes = nodesets.read_ic(IC)
+    assert nodes == {"vdd": 3.3, "we": 1.45, "xdut.xcore.gin": 0.931, "xdut.xcore.xwe.n1": 1.2e-3}
+
+
+@pytest.mark.parametrize("text", ["", "* only a comment\n", ".ic v(we) = 1.45\n.ic v(re) 1.95\n",
+                                  ".ic v(we) = one\n", "v(we) = 1.45\n"])
+def test_garbled_or_empty_output_fails(text):
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.read_ic(text)
+
+
+def test_each_range_code_picks_its_own_point():
+    lines = nodesets.combine(points(), "xdut.xcore.", "xdut.")
+    gin = [line for line in lines if "v(xdut.gin)" in line]
+    assert len(gin) == 1
+    # Gray code, bit1 bit0: x1 00, x10 01, x100 11, x1000 10
+    assert value(gin[0], 0, 0) == pytest.approx(0.5)
+    assert value(gin[0], 1, 0) == pytest.approx(1.0)
+    assert value(gin[0], 1, 1) == pytest.approx(2.0)
+    assert value(gin[0], 0, 1) == pytest.approx(3.0)
+
+
+def test_prefix_is_replaced_and_fixture_nodes_follow():
+    lines = nodesets.combine(points(), "xdut.xcore.", "xdut.xcore.", [("we", "we")])
+    assert lines[0].startswith(".nodeset v(xdut.xcore.gin) = {")
+    assert lines[-1].startswith(".nodeset v(we) = {")
+    assert value(lines[-1], 0, 1) == pytest.approx(1.43)
+    assert not any("vdd" in line for line in lines)
+
+
+def test_missing_range_or_node_fails():
+    partial = points()
+    del partial[100]
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.combine(partial, "xdut.xcore.", "xdut.")
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.combine(points(), "xdut.xcore.", "xdut.", [("re", "re")])
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.combine(points(), "xnone.", "xdut.")
