@@ -6,8 +6,8 @@ KURAS iq: supply current with no sensor current, from a transient
 
 .include benches/fixture.sp
 
-vr0 r0_src 0 0
-vr1 r1_src 0 0
+vr0 r0_src 0 {vddd * bit0}
+vr1 r1_src 0 {vddd * bit1}
 
 * Randles cell with its Faradaic current as a source: 1 uA, where the op converges, then a ramp to
 * none from 0.1 to 0.12 ms. Rct is left open, so no sensor current flows at all.
@@ -19,8 +19,11 @@ cdl cell we_cell 100p
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
+* Newton starts from the nodesets of make nodesets (a cold op of each range at tt); each op is
+* still found by Newton here and checked
+.include build/nodeset/pstat.inc
 
-.param vwe=1.45
+.param vwe=1.45 bit0=0 bit1=0
 
 .control
 set x_node = xdut.x
@@ -29,7 +32,7 @@ save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vdd#branch vddd
 op
 .include benches/op_check.sp
 if drift = 0
-  tran 1u 2.1m 1.1m
+  tran 2u 2.1m 1.1m
   let idd = -i(vdd)
   let iddd = -i(vddd)
   wrdata iq.txt idd iddd

@@ -35,7 +35,8 @@ save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch xdu
 op
 .include benches/op_check.sp
 if drift = 0
-  tran 1u 8.5m
+  * a 2 us step resolves recoveries of hundreds of us
+  tran 2u 8.5m
   let iout = i(vout)
   let vcell = v(re) - v(we)
   let gate = v(xdut.xcore.gin)

@@ -26,7 +26,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45 bit0=1 bit1=1
 
 .control
-tran 20n 220u
+* only the vectors that the figures need; the step of 50 ns resolves 1 % settling of a few us
+save vout#branch re we xdut.xcore.gin
+tran 50n 220u
 let iout = i(vout)
 let vcell = v(re) - v(we)
 let gate = v(xdut.xcore.gin)

@@ -2,13 +2,16 @@
 
 A cold operating point of the whole macro needs ngspice's gmin stepping, about 1,950 Newton
 iterations and 15 to 20 s, and the benches need hundreds of them (every range, case, corner and
-mismatch sample). This script runs benches/nodeset.sp once for each range at the typical corner
-from a cold start, checks each point as every bench does, and writes the node voltages inside the
-macro as .nodeset lines whose value follows the range bits:
+mismatch sample). This script runs benches/nodeset.sp once for each range at each of the
+specification's three corners from a cold start, checks each point as every bench does, and
+writes the node voltages inside the macro as .nodeset lines whose value follows the range bits,
 
     V = (1-b0)(1-b1) V(x1) + b0 (1-b1) V(x10) + b0 b1 V(x100) + (1-b0) b1 V(x1000)
 
-(the range code is Gray: x1 00, x10 01, x100 11, x1000 10 as bit1 bit0). A nodeset is only the
+(the range code is Gray: x1 00, x10 01, x100 11, x1000 10 as bit1 bit0), and the corner, which a
+deck tells by its supply: below 3.15 V the slow corner's values, above 3.45 V the fast corner's,
+and the typical ones between. A guess from a tt start at the slow corner fell back to gmin
+stepping. A nodeset is only the
 first guess of Newton's iteration, which ngspice releases before it converges, so every bench still
 finds its own operating point and checks it. Two files are written, one for benches that place
 kuras_pstat (nodes under xdut.xcore.) and one for those that place kuras_pstat_core (xdut.).
@@ -23,6 +26,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 RANGES = {1: (0, 0), 10: (1, 0), 100: (1, 1), 1000: (0, 1)}  # ratio: (bit0, bit1)
+# the corners of the specification's limits file: process, res/cap/hbt, diode, temp, vdd, vddd
+CORNERS = {
+    "tt": ("tt", "typ", "tt", 27, 3.3, 1.2),
+    "slow": ("ss", "wcs", "ss", 0, 3.0, 1.08),
+    "fast": ("ff", "bcs", "ff", 70, 3.6, 1.32),
+}
+SELECT = "(vdd < 3.15) ? ({slow}) : ((vdd > 3.45) ? ({fast}) : ({tt}))"
 WEIGHT = {1: "(1-bit0)*(1-bit1)", 10: "bit0*(1-bit1)", 100: "bit0*bit1", 1000: "(1-bit0)*bit1"}
 CELLS = ("bias", "ota_ctrl", "ota_we", "ota_rgc", "range_sel")
 PREFIX = "xdut.xcore."
@@ -56,16 +66,25 @@ def read_ic(text):
     return nodes
 
 
-def combine(points, prefix, replace, extra=()):
-    """.nodeset lines for the macro's inner nodes, each a sum over the ranges weighted by the bits.
+def weighted(points, name):
+    """One corner's value of a node: the sum over the ranges weighted by the range bits."""
+    return " + ".join(f"{WEIGHT[ratio]}*{points[ratio][name]:.6g}" for ratio in sorted(RANGES))
 
-    points maps each ratio to its node voltages. Only nodes under prefix that every range has are
-    written, with prefix replaced by replace, and after them the nodes named in extra, each a pair
-    (name in points, name to write).
+
+def combine(corners, prefix, replace, extra=()):
+    """.nodeset lines for the macro's inner nodes, each chosen by corner and range bits.
+
+    corners maps each corner name to its points, which map each ratio to its node voltages. Only
+    nodes under prefix that every case has are written, with prefix replaced by replace, and
+    after them the nodes named in extra, each a pair (name in points, name to write).
     """
-    if sorted(points) != sorted(RANGES):
-        raise NodesetError(f"ranges given {sorted(points)}, needed {sorted(RANGES)}")
-    common = set.intersection(*(set(nodes) for nodes in points.values()))
+    if sorted(corners) != sorted(CORNERS):
+        raise NodesetError(f"corners given {sorted(corners)}, needed {sorted(CORNERS)}")
+    for corner, points in corners.items():
+        if sorted(points) != sorted(RANGES):
+            raise NodesetError(f"{corner}: ranges given {sorted(points)}, needed {sorted(RANGES)}")
+    common = set.intersection(*(set(nodes) for points in corners.values()
+                                for nodes in points.values()))
     names = sorted(name for name in common if name.startswith(prefix))
     if not names:
         raise NodesetError(f"no node under {prefix}")
@@ -76,18 +95,21 @@ def combine(points, prefix, replace, extra=()):
         pairs.append((name, written))
     lines = []
     for name, written in pairs:
-        terms = " + ".join(f"{WEIGHT[ratio]}*{points[ratio][name]:.6g}" for ratio in sorted(RANGES))
+        terms = SELECT.format(**{corner: weighted(points, name) for corner, points in corners.items()})
         lines.append(f".nodeset v({written}) = {{{terms}}}")
     return lines
 
 
-def header(root, netlists):
+def header(root, netlists, corner):
+    process, passives, diode, temp, vdd, vddd = CORNERS[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {models}/{name}" for name in (
-        "cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
-        "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")]
-    lines += [".option method=gear reltol=1e-4 rshunt=1e13", ".temp 27", ".param vdd=3.3 vddd=1.2"]
+        f"cornerMOSlv.lib mos_{process}", f"cornerMOShv.lib mos_{process}",
+        f"cornerRES.lib res_{passives}", f"cornerCAP.lib cap_{passives}",
+        f"cornerHBT.lib hbt_{passives}", f"cornerDIO.lib dio_{diode}")]
+    lines += [".option method=gear reltol=1e-4 rshunt=1e13", f".temp {temp}",
+              f".param vdd={vdd} vddd={vddd}"]
     lines += [f".include {path}" for path in netlists]
     lines.append(f".include {root}/spice/kuras_pstat.sp")
     return lines
@@ -103,12 +125,12 @@ def restored(source, target):
         handle.write(text)
 
 
-def run_range(folder, ratio, lines, deck):
+def run_range(folder, corner, ratio, lines, deck):
     bit0, bit1 = RANGES[ratio]
-    work = os.path.join(folder, f"x{ratio}")
+    work = os.path.join(folder, corner, f"x{ratio}")
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(f"* nodeset source, x{ratio} at 100 % of full scale, tt, 3.3 V, 27 C\n")
+        handle.write(f"* nodeset source, x{ratio} at 100 % of full scale, {corner}\n")
         handle.write("\n".join(lines + [f".param bit0={bit0} bit1={bit1} full={ratio}u"]) + "\n")
         handle.write(deck.split("\n", 1)[1])
     ic = os.path.join(work, "nodes.ic")
@@ -121,7 +143,7 @@ def run_range(folder, ratio, lines, deck):
     with open(os.path.join(work, "run.log")) as log:
         text = log.read()
     if result.returncode != 0 or "nodeset source failed" in text or not os.path.exists(ic):
-        raise NodesetError(f"x{ratio}: no settled cold operating point, see {work}/run.log")
+        raise NodesetError(f"{corner} x{ratio}: no settled cold operating point, see {work}/run.log")
     with open(ic) as handle:
         return read_ic(handle.read())
 
@@ -131,6 +153,7 @@ def main(argv=None):
     parser.add_argument("folder", help="output folder, for example build/nodeset")
     parser.add_argument("--mirror", default="build/merged/mirror_array.spice",
                         help="the mirror's netlist (the merged extraction by default)")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args(argv)
     root = os.getcwd()
     folder = os.path.abspath(args.folder)
@@ -152,11 +175,13 @@ def main(argv=None):
         handle.write(f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
     with open("benches/nodeset.sp") as handle:
         deck = handle.read()
-    lines = header(root, netlists)
     try:
-        with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
-            jobs = {ratio: pool.submit(run_range, folder, ratio, lines, deck) for ratio in RANGES}
-            points = {ratio: job.result() for ratio, job in jobs.items()}
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = {(corner, ratio): pool.submit(run_range, folder, corner, ratio,
+                                                 header(root, netlists, corner), deck)
+                    for corner in CORNERS for ratio in RANGES}
+            points = {corner: {ratio: jobs[corner, ratio].result() for ratio in RANGES}
+                      for corner in CORNERS}
         written = {}
         fixture = [(name, name) for name in FIXTURE]
         for name, replace, extra in (("pstat.inc", PREFIX, fixture),
@@ -169,7 +194,8 @@ def main(argv=None):
     except (NodesetError, subprocess.TimeoutExpired) as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1
-    print(f"nodesets: {written['pstat.inc']} nodes from a cold op of each range, in {folder}")
+    print(f"nodesets: {written['pstat.inc']} nodes from a cold op of each range at each corner,"
+          f" in {folder}")
     return 0
 
 

@@ -13,16 +13,24 @@ IC = """* Intermediate Transient Solution
 """
 
 
-def value(line, bit0, bit1):
-    """The nodeset's value for the given range bits, by evaluating its expression."""
+def value(line, bit0, bit1, vdd=3.3):
+    """The nodeset's value for the given range bits and supply, by evaluating its expression."""
     expression = re.search(r"\{(.*)\}", line).group(1)
-    return eval(expression, {"bit0": bit0, "bit1": bit1})
+    # numparam's a ? b : c, in Python's words
+    python = re.sub(r"\((vdd [<>] [0-9.]+)\) \? \((.*?)\) : ", r"(\2) if (\1) else ", expression)
+    python = re.sub(r"\((vdd [<>] [0-9.]+)\) \? \((.*)\) : \((.*)\)\)$", r"(\2) if (\1) else (\3))", python)
+    return eval(python, {"bit0": bit0, "bit1": bit1, "vdd": vdd})
 
 
-def points():
+def points(offset=0.0):
     voltages = {1: 0.5, 10: 1.0, 100: 2.0, 1000: 3.0}
-    return {ratio: {"xdut.xcore.gin": volts, "xdut.xcore.only_here": 9.0, "we": 1.4 + volts / 100}
+    return {ratio: {"xdut.xcore.gin": volts + offset, "xdut.xcore.only_here": 9.0,
+                    "we": 1.4 + volts / 100}
             for ratio, volts in voltages.items()}
+
+
+def corners():
+    return {"tt": points(), "slow": points(0.1), "fast": points(0.2)}
 
 
 def test_reads_wrnodev_output():
@@ -38,7 +46,7 @@ def test_garbled_or_empty_output_fails(text):
 
 
 def test_each_range_code_picks_its_own_point():
-    lines = nodesets.combine(points(), "xdut.xcore.", "xdut.")
+    lines = nodesets.combine(corners(), "xdut.xcore.", "xdut.")
     gin = [line for line in lines if "v(xdut.gin)" in line]
     assert len(gin) == 1
     # Gray code, bit1 bit0: x1 00, x10 01, x100 11, x1000 10
@@ -48,20 +56,33 @@ def test_each_range_code_picks_its_own_point():
     assert value(gin[0], 0, 1) == pytest.approx(3.0)
 
 
+def test_supply_picks_the_corner():
+    gin = [line for line in nodesets.combine(corners(), "xdut.xcore.", "xdut.")
+           if "v(xdut.gin)" in line][0]
+    assert value(gin, 1, 0, vdd=3.0) == pytest.approx(1.1)
+    assert value(gin, 1, 0, vdd=3.3) == pytest.approx(1.0)
+    assert value(gin, 1, 0, vdd=3.6) == pytest.approx(1.2)
+    assert value(gin, 0, 1, vdd=3.6) == pytest.approx(3.2)
+
+
 def test_prefix_is_replaced_and_fixture_nodes_follow():
-    lines = nodesets.combine(points(), "xdut.xcore.", "xdut.xcore.", [("we", "we")])
+    lines = nodesets.combine(corners(), "xdut.xcore.", "xdut.xcore.", [("we", "we")])
     assert lines[0].startswith(".nodeset v(xdut.xcore.gin) = {")
     assert lines[-1].startswith(".nodeset v(we) = {")
     assert value(lines[-1], 0, 1) == pytest.approx(1.43)
-    assert not any("vdd" in line for line in lines)
+    assert not any("v(vdd)" in line for line in lines)
 
 
-def test_missing_range_or_node_fails():
-    partial = points()
-    del partial[100]
+def test_missing_range_corner_or_node_fails():
+    partial = corners()
+    del partial["slow"][100]
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.combine(partial, "xdut.xcore.", "xdut.")
+    partial = corners()
+    del partial["fast"]
     with pytest.raises(nodesets.NodesetError):
         nodesets.combine(partial, "xdut.xcore.", "xdut.")
     with pytest.raises(nodesets.NodesetError):
-        nodesets.combine(points(), "xdut.xcore.", "xdut.", [("re", "re")])
+        nodesets.combine(corners(), "xdut.xcore.", "xdut.", [("re", "re")])
     with pytest.raises(nodesets.NodesetError):
-        nodesets.combine(points(), "xnone.", "xdut.")
+        nodesets.combine(corners(), "xnone.", "xdut.")
