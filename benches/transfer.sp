@@ -29,9 +29,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .control
 set x_node = xdut.x
 
-* Each range starts cold at full scale and steps down to 10 % in a DC sweep of the EMF, so every
-* further point starts from its converged neighbour. A cold op at 10 % of x10 does not converge.
-* The sweep pauses after its first point, the cold op, and goes on only when that is settled,
+* Each range starts at full scale (Newton from the nodesets) and steps down to 10 % in a DC sweep
+* of the EMF, so every further point starts from its converged neighbour. The sweep pauses after
+* its first point, the op, and goes on only when that is settled,
 * because every point after a failed one fails again and costs a minute or more.
 foreach ratio 1 10 100 1000
   .include benches/range_code.sp
@@ -39,7 +39,10 @@ foreach ratio 1 10 100 1000
   let resistor = 0.5 / full - 100
   alterparam rct = $&resistor
   destroy all
-  reset
+  * x1 is the circuit as loaded (bits 00, Rct 499.9 kohm), so only the other ranges reload it
+  if $ratio > 1
+    reset
+  end
   save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch
   set case = x{$ratio}_100
   stop after 1

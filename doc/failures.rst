@@ -22,7 +22,7 @@ A zero-ohm Rce stopped the operating point of the loop benches
   that made the operating point fail in cases that converge with any finite value. Fix: the
   grids use 1 milliohm for Rce = 0, which changes no loop figure.
 
-Cold operating point of x10 at 10 % of full scale does not converge (open)
+Cold operating point of x10 at 10 % of full scale does not converge (closed)
   At x10 with 1 uA (also 0.5 and 1.2 uA) at tt, slow and fast, Newton, gmin stepping and source
   stepping all fail, and the default transient operating point (10 us) ends unsettled with WE
   near 1.83 V and GIN at the clamp, so the cell current reads 24 times too high. Cause, as far as
@@ -34,8 +34,11 @@ Cold operating point of x10 at 10 % of full scale does not converge (open)
   gmin stepping off, a final gmin of 1e-15, twice the x10 tail current, an operating point right
   after a converged DC sweep (ngspice starts every operating point cold), and a 4 ms ramped
   transient operating point (6 minutes, 45 % off). A 1:1 boost comparator converges but leaves
-  a 5e-4 offset in the ratio and was not taken. Still open: the loop benches print ``opfail``
-  for such a case, their figures fail, and the rows stand in the pending list.
+  a 5e-4 offset in the ratio and was not taken. Closed by the WE amplifier rework below (the
+  boost grows smoothly and is capped per range, and the idle nodes are held): the loop benches
+  now measure x10 and x100 at 10 % at every corner, for example 70.4 degrees for x10 at 10 % with
+  1 nF at tt (``signoff sim signoff/kuras.toml pm_we --corner tt``, schematic blocks with the
+  merged extracted mirror).
 
 Zero sensor current in x1 has no cold operating point
   The recover bench first started at zero current in x1, and its operating point failed in the
@@ -49,7 +52,7 @@ The operating-point check rejected good Monte Carlo samples
   now looks for what an unsettled transient operating point leaves behind, a cell potential more
   than 50 mV off its setting or more than 1 % of the cell current flowing in Cdl.
 
-Cold operating points fail at 70 C (open)
+Cold operating points fail at 70 C (closed)
   At 70 C the cold operating point of the macro fails even where it converges at 27 C, at x1
   with 1 uA and at x1000 full scale. This stops every bench at the fast corner (ff, 3.6 V, 70 C)
   except the transients that settle from their own start, and the lowcur row at 70 C. The lowcur
@@ -62,9 +65,11 @@ Cold operating points fail at 70 C (open)
   regulated cascode is the first place to look. That state still passes the benches' own
   operating-point check (cell potential 7 mV off, 0.3 % of the current in Cdl), so the check must
   also hold X to WE. In the CI run, signoff's note on a transient fallback named only the iq
-  bench.
+  bench. Cause, found in the rework below: the idle compensation nodes of ``ota_we`` had no DC
+  path. The check now holds X to WE within 50 mV, and the fast corner runs every bench (transfer
+  0.035 % at fast, ``signoff sim signoff/kuras.toml transfer --corner fast``).
 
-The gate clamp does not stop the wind-up in x1 (open)
+The gate clamp does not stop the wind-up in x1 (partly fixed, open)
   The recover bench (CI run of 2026-12-22, schematic) shows the R4 case still failing. With zero
   sensor current in x1, GIN sits on the clamp's floor near 0.64 V, where the x1 mirror still
   sinks 3 nA (slow) to 8 nA (tt), so the cell potential drifts 61 to 78 mV above 0.5 V. After
@@ -75,13 +80,20 @@ The gate clamp does not stop the wind-up in x1 (open)
   IBIAS. After the release the gate undershoots below the clamp, to 0.29 V at tt and 0.26 V at
   slow. Not fixed yet. The floor
   must sit below the x1 device's threshold, and the clamp must act on the first stage as well,
-  so that the integrator cannot wind up behind it.
+  so that the integrator cannot wind up behind it. The rework below moved the clamp onto the
+  first stage with a floor of about 0.1 nA, and the cell error at zero current is now 0.32 mV
+  (row ``vcell_zero``). Recovery still misses our own targets: 1449 us from zero to 100 nA and
+  2625 us after the over-range release at tt (``signoff sim signoff/kuras.toml recover --corner
+  tt``). The step from 1 uA to 100 nA before the zero phase leaves the cell about 57 mV off, and
+  only the sensor current can bring it back, because the mirror only sinks.
 
-Zero-current operating point of the iq bench (open)
+Zero-current operating point of the iq bench (closed)
   The iq bench has no sensor current, and its cold operating point converges only by ngspice's
   transient fallback, which signoff reports. The 200 us transient that follows gives 86.9 uA at
   tt, but a slow node may not have settled by then. The bench should reach zero current from a
-  converged start, as the recover bench does.
+  converged start, as the recover bench does. It now does: the op at 1 uA converges, the
+  sensor current ramps to zero and the transient runs to its end, giving 87.9 uA at tt
+  (``signoff sim signoff/kuras.toml iq --corner tt``).
 
 Newton converged to a non-physical point in the control amplifier alone
   A scratch follower of ``ota_ctrl`` (30 mismatch samples at ss, 3.0 V, 0 C, no shunt
@@ -97,7 +109,7 @@ Benches
 Every figure here is from the schematic at tt, from ``signoff sim signoff/kuras.toml BENCH --corner
 tt`` unless another command is named.
 
-Power-up stops with a timestep too small at VWE_SET (open)
+Power-up stops with a timestep too small at VWE_SET (cause open)
   The startup bench ramps VDD, VDDD, IBIAS and the range bits from 0 in 20 us. x1 at full scale
   and 10 %, x100 at full scale and x1000 at full scale reach their op within the run, but the
   transients of x10 at full scale (at 34 us), x10 at 10 % (8 us), x10 at 10 % with the cell opened
@@ -107,6 +119,16 @@ Power-up stops with a timestep too small at VWE_SET (open)
   x1000 at full scale come through. There x1 at 10 % stays on the clamp floor after the ramp (GIN
   0.655 V, IOUT 3.6 nA against 100 nA) while ngspice takes 10 ns steps, so the point cap stops it
   at 74 us.
+
+  A second fault was in the bench: every source had a DC value beside its ramp, and ngspice
+  takes the DC value for the transient's first point, so each run started powered, dropped its
+  supplies to zero at once and ramped them up again. The bench now sets the DC values of VDD,
+  VDDD, IBIAS and the range bits to zero before each transient. The true power-up stopped the
+  same way (x10 at full scale at 8.0 us, x1000 at 10 % at 8.5 us, tt), also with ngspice's KLU
+  solver in place of its sparse one (x1 at full scale at 6.3 us). The ramp of VDD is now written
+  as 400 pieces of 50 ns, the same waveform, so that the step stays at 50 ns or below while the
+  supply comes up; x10 at full scale then runs to its end with the sparse solver. Which device
+  or node turns the solution into NaN is still not found.
 
 x1000 at 10 % oscillates after power-up (open)
   A 0.3 ms power-up of x1000 at 100 uA (Rs 100 ohm, Cdl 100 pF, scratch run of the startup deck)
@@ -118,18 +140,21 @@ x1000 at 10 % oscillates after power-up (open)
   bench run for over 20 minutes, so the bench now stops every transient after 3000 points a
   millisecond (a healthy case takes under 1500) and reports it as ``tranfail``. Still open.
 
-Zero current in x1 has no reachable DC solution (open)
+Zero current in x1 has no reachable DC solution (closed)
   The zero bench sweeps the x1 sensor current from 1 uA to zero beside Rct 100 Mohm. Down to 5 nA
   of sensor current the cell potential stays within 0.6 mV of its setting, but the point at zero
   jumps to an unsettled solution (cell potential 0.47 V below its setting, 2.47 uA into WE against
   0.3 nA in Rct), with steps of 50 nA or 5 nA alike. The op check reports ``opfail``, so row
-  ``vcell_zero`` is not measured until the WE loop has a DC state at zero current.
+  ``vcell_zero`` is not measured until the WE loop has a DC state at zero current. Closed by the
+  clamp on the first stage (WE loop rework below): the sweep reaches zero with 0.32 mV of cell
+  error at tt and 0.31 mV at slow (``signoff sim signoff/kuras.toml zero``).
 
-Idle current from a converged start stops at IBIAS (open)
+Idle current from a converged start stops at IBIAS (closed)
   The iq bench now starts from a converged op at 1 uA in x1 and takes the sensor current to zero.
   The transient stops with a timestep too small at node IBIAS 35 us after a 1 ns step to zero,
   and 56 us after a 20 us ramp. Row ``iq`` is therefore not measured until the circuit is fixed.
-  The earlier figure of 86.9 uA came from ngspice's transient fallback and is not kept.
+  The earlier figure of 86.9 uA came from ngspice's transient fallback and is not kept. With the
+  reworked WE amplifier the transient runs to its end (87.9 uA at tt).
 
 The op check let a case without an op through to its AC runs
   In the loop grid at tt an op of x100 at 10 % aborted, so its vectors were missing, the check
@@ -158,6 +183,151 @@ Reloading the circuit for every cold op
   About 6 s of each reload goes into subcircuit expansion and parsing, so we tried ``alter`` in
   place of ``alterparam`` and ``reset``. The next op then starts from the last case's solution and
   took about 8 s against 3.5 s cold, so the benches keep the reload.
+
+WE loop rework
+--------------
+
+Each entry is a failure met while reworking ``ota_we``, ``range_sel`` and their loop. Figures
+are from the schematic blocks with the merged extracted mirror.
+
+Idle compensation nodes had no DC path
+  At 70 C the macro had no operating point, and at tt x1000 full scale failed from 60 C. The
+  nodes a0 to a3 and c0 to c3 of the idle branches of ``ota_we`` sat between an open switch and
+  their capacitor or resistor, with only leakage and the 1e13 ohm shunt to set them. The node
+  cl of the gate clamp in ``range_sel`` floated the same way in x1000. Fix: the n1 side of an
+  idle branch is switched to vh1, a replica of the n1 level, and the gate side leaks to vh2
+  (about the gate at 10 % of full scale) through about 1 Gohm, so the branch keeps its last
+  state for milliseconds. The clamp with cl left ``range_sel``. Every range now converges cold
+  at 10 % and full scale at tt and fast.
+
+Holding the gate side firmly lost the range's state
+  The first hold tied both sides of an idle branch firmly to fixed levels. The change from x1000
+  back to x100 then started from the hold level instead of the x100 gate, and settle_back took
+  89 us at tt against 50 us. Fix: the weak hold above. settle_back is now 25 us at tt.
+
+Floating nodes in the Gray decoder and the new clamp
+  Two series PMOS in a decoder NOR leave their middle node floating when both are off, which
+  happens in one decoder for every code. The first version of the new clamp had diode nodes
+  that carry no current while the clamp is idle. At 0 C these nodes are held only by
+  leakage of about 1e-17 S, and one cold operating point took 21 minutes. Fix: each top PMOS of
+  the decoder now feeds two decoders (so its drain always has a conducting path), and the
+  clamp's diode node f gets a trickle current of 15 nA that the clamp must exceed before it
+  acts.
+
+Limit cycle in x10
+  A power-up or a long zero current at x10 with 1 uA ended in a steady 28.5 us oscillation. The
+  slew boost steered 2 uA into n1 or na whenever the input was more than about 50 mV off. In
+  x10 that current through the 9 Mohm of the PI resistor is an 18 V step, so the boost acted as
+  a relay with a huge gain and a slow comparator in the loop. Fix: the boost now grows
+  smoothly from zero (a rectifying mirror of the copy currents, 20 to 1) and is capped per
+  range by its own source leg (0.5 uA, 40 nA, 0.5 uA and 2 uA). In x10 the 40 nA moves the gate
+  by 0.4 V through R1. A power-up at x10 with 1 uA now settles to 100.1 nA with 0.2 mV of
+  ripple on GIN at tt.
+
+WE held low
+  With WE near 0 V the first stage cannot pull the gate down, because n1 cannot rise above cs
+  and cs follows WE down. Below about 0.75 V on n1 the second stage cannot sink the 16 uA of its
+  source. The old boost escaped only by raising cs with its 2 uA. Fix: a detector on the WE input
+  (MN27) pulls OUT down through MN28 below about 0.6 V and turns the floor clamp off meanwhile.
+
+Boost mirrors slammed n1 and na at power-up
+  The first smooth boost fed its mirrors from VDD. Its gate nodes start at 0 V, so both mirrors
+  conducted fully while the supply ramped, n1 and na went to the rail and the x1000 loop sat on
+  the floor with WE at RE. Fix: both mirrors take their current from the capped boost source.
+
+Gate clamp let the integrator wind up
+  At zero current in x1 the floor of the old clamp sank 3 to 8 nA and held the gate while the
+  first stage and its capacitor wound up behind it. Fix: the floor clamp moved into ``ota_we``
+  and acts on na, so the first stage itself holds OUT at the floor and the selected capacitor
+  keeps its charge. The floor is a replica of the x1 input at about 0.1 nA. A DC sweep of the
+  sensor current from 100 nA to zero in x1 (Rct 100 Mohm) now leaves 0.28 mV of cell error at tt
+  and 0.33 mV at fast. The recover bench still misses its own 1000 us targets (1799 us and
+  2409 us at tt), because the 1 uA to 100 nA step before the zero-current phase leaves the cell
+  about 57 mV off, and only the sensor current can bring it back, since the mirror only sinks.
+
+Ceiling clamp broke a cold operating point (removed)
+  A ceiling clamp of the same kind, one VSG below VDD, made the cold operating point of x10 at
+  full scale fall back to a transient one at the slow corner. Without it, or without the low-WE
+  release, the point converges. The ceiling was removed, since it only acted near the output
+  stage's own limit and a 3 uA over-range in x1 is regulated without it. Above about three times
+  full scale the output saturates and the integrator can still wind up (open).
+
+Phase margin at the fast corner
+  With 1 nF at 10 % of full scale the WE loop had 35 degrees in x1 and 44 degrees in x100 at the
+  fast corner (52 and 53 degrees at tt). The kit's resistors run about 10 % low at 70 C and lower
+  again at bcs, which lowers the proportional gain and raises the PI zero together. Fix: R0 from
+  4 to 7 Mohm and R2 from 790 kohm to 1.3 Mohm, which gave 55 and 52 degrees in a run of those
+  two cases. The larger R0 adds noise at the gate in x1, where the noise stretch row was already
+  unmet.
+
+Release and floor clamp fought in the quiescent state
+  The iq bench has no Faradaic path, so its operating point has WE at 0 V. There the release
+  pulled OUT down while the floor clamp drove na, and the supply current was 151 uA. Fix: the
+  release flag pulls the floor reference down (MN89). The operating point now draws 88.7 uA.
+
+Offset of the WE amplifier
+  vcell_sigma was 4.6 mV against 3.0 mV. The 1 um x 8 um loads of the first stage gave about
+  3.5 mV alone. Fix: an 8 um x 10 um pair and loads of W/L 0.032 in six segments (70 um2). See
+  the section "WE amplifier offset" of the offset budget page.
+
+Timestep too small at IBIAS (open)
+  Power-up transients stop with a timestep too small named at IBIAS. With ngspice's debug
+  output the solution vector is NaN at that point, and IBIAS is only the first free node that
+  is checked. The failure needs a large step (0.2 to 0.5 us) while the supply is near 1 V. It
+  appears with gear and with trapezoidal integration, with ideal resistors and capacitors in
+  place of the kit's, and with shunts from 1e9 to 1e13 ohm, and it disappears when any one of
+  several unrelated groups of ``ota_we`` is removed. A search that removed devices one group at
+  a time ended at 28 devices spread over the whole amplifier, so no single device was found.
+  With a maximum step of 50 ns every power-up we ran completes. The recover bench, which
+  stopped the same way before, now runs to the end at tt.
+
+Shunt resistance still needed at 0 C
+  Without the 1e13 ohm shunt the cold operating point at the slow corner took 35 minutes, and
+  one with the final circuit was stopped after 10 minutes. The series nodes of the idle ranges'
+  mirror stacks are held only by leakage there, and ``mirror_array`` is outside this work. The
+  shunt stays, with its reason written beside it.
+
+Corners and mismatch
+--------------------
+
+Figures are from ``signoff sim signoff/kuras.toml BENCH --corner CORNER``: schematic blocks with
+the merged extracted mirror.
+
+The x1 WE loop rang near 2 MHz with no Cdl
+  With Rs 100 ohm, Cdl 0 and 1 uA in x1, pm_we read -58.9 degrees at tt. The loop gain stays
+  near 9 from 1 to 100 kHz (the proportional gain of the 8 Mohm PI resistor times the mirror's
+  gm and the 500 kohm cell), crosses at 500 kHz with 62 degrees, and then rises above one again
+  near 2 MHz, where the first-stage output n1 and the gate resonate through the long R0 and its
+  distributed capacitance (GIN 35 times the probe's voltage at 1.9 MHz). 5 fF across R0, as
+  across R1 in x10, removes the second crossing (peak 0.49), but at slow the plateau rises to 13
+  and the margin fell to 31 degrees, while a smaller R0 (6 Mohm) that mended slow took the case
+  with 1 nF at 10 % at fast to 38 degrees. Both depend on R0: the plateau on R0, the 1 nF case on
+  R0 squared times C0. Fix: R0 6 Mohm and C0 130 pF (four 147 um units) keep R0 squared times
+  C0 and lower the plateau by a quarter, with the 5 fF kept. pm_we now reads 61.3, 49.3 and 53.4
+  degrees at tt, slow and fast over the bench's cases. The larger C0 costs 46,000 um2 of MIM;
+  the smaller R0 brought the noise at 100 nA in x1 from 63.8 to 37.1 pA at tt.
+
+Cold operating points took most of the run time
+  A cold op of the whole macro needs ngspice's dynamic gmin stepping, about 1,950 Newton
+  iterations and 15 to 20 s, and every bench case, corner and mismatch sample starts with one (an
+  AC analysis repeats it). Fix: ``make nodesets`` runs a cold op of each range at each corner
+  from benches/nodeset.sp, checks it as the benches do, and writes nodesets whose values follow
+  the range bits and the supply (kuras/nodesets.py). Newton still finds and the bench still
+  checks every op. A cold op then takes about 2.6 s, and the transfer bench 24 s against 89 s.
+  Two first tries failed: nodesets on the macro's inner nodes alone still needed gmin stepping
+  until the fixture nodes (WE, RE, CE, the set points and IBIAS) had theirs, and nodesets from
+  tt fell back to gmin stepping at slow (pm_we at slow took 750 s against 187 s at tt), so each
+  corner has its own values.
+
+Nodesets would steer the power-up
+  With the nodesets in the startup bench, the first point of a power-up (supplies at zero) fell
+  into gmin stepping. The startup bench has none, and its reference ops start cold.
+
+Benches saved every node
+  The settle and range-select benches saved all vectors of the macro with the per-finger mirror
+  in memory. They now save the vectors they measure, settle steps at 50 ns instead of 20 ns, and
+  recover at 2 us instead of 1 us. settle took 139 s against 365 s at tt with the same figures
+  (15.8 us and 2.2 us); recover 132 s against 257 s (1449 us and 2625 us).
 
 Mirror layout
 -------------
