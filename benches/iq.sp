@@ -32,11 +32,11 @@ save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vdd#branch vddd
 op
 .include benches/op_check.sp
 if drift = 0
-  tran 2u 2.1m 1.1m
+  tran 2u 1.1m 0.6m
   let idd = -i(vdd)
   let iddd = -i(vddd)
   wrdata iq.txt idd iddd
-  echo "event 1.1e-3 2.1e-3"
+  echo "event 0.6e-3 1.1e-3"
 end
 .endc
 

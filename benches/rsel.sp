@@ -23,8 +23,9 @@ xsel vdd vddd 0 rng0 rng1 gin g0 g1 g2 g3 sel0 sel1 sel2 sel3 range_sel
 xmirror we x iout vcas g0 g1 g2 g3 0 mirror_array
 
 .control
+* a 10 ns step resolves the gates, whose lines settle in hundreds of ns
 save g0 g1 g2 g3
-tran 5n 20u
+tran 10n 20u
 wrdata rsel.txt v(g0) v(g1) v(g2) v(g3)
 echo "event 1e-6 6e-6 1 3"
 echo "event 6e-6 8.5e-6 3 1"

@@ -26,9 +26,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45 bit0=1 bit1=1
 
 .control
-* only the vectors that the figures need; the step of 50 ns resolves 1 % settling of a few us
+* only the vectors that the figures need; a step of 100 ns resolves 1 % settling of a few us
 save vout#branch re we xdut.xcore.gin
-tran 50n 220u
+tran 100n 220u
 let iout = i(vout)
 let vcell = v(re) - v(we)
 let gate = v(xdut.xcore.gin)

@@ -122,7 +122,10 @@ vconnect connect 0 pwl(0 {1 - open} {tconnect} {1 - open} {tconnect + 1u} 1)
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 * No nodesets here: they would also steer the power-up's first point, whose supplies are at zero.
 
-.param vwe=1.45 bit0=0 bit1=0 rs=1k rct=499k open=0 tconnect=0.3m
+* only = 0 runs every range; a ratio (1, 10, 100 or 1000) runs that range alone, so that the
+* sign-off can run the ranges side by side. The source carries it into .control.
+vonly only_flag 0 {only}
+.param vwe=1.45 bit0=0 bit1=0 rs=1k rct=499k open=0 tconnect=0.3m only=0
 
 .control
 set x_node = xdut.x
@@ -140,9 +143,14 @@ let value = 0
 let reached = 0
 
 * Each range's references: a cold op at full scale and a DC sweep of Rct down to 10 %, every point of
-* which is checked. A cold op at 10 % of x10 does not converge. The sweep goes on past its first
-* point only when that is settled.
+* which is checked. The sweep goes on past its first point only when that is settled.
+let only = @vonly[dc]
 foreach ratio 1 10 100 1000
+  if only > 0
+    if only <> $ratio
+      continue
+    end
+  end
   .include benches/range_code.sp
   let full = $ratio * 1e-6
   let resistance = 1000

@@ -105,24 +105,30 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
        cold operating point, and a power-up into x10 at 1 uA ends in a 28.5 us limit cycle.
        Power-up transients stop with a timestep too small at IBIAS.
      - high
-     - Every idle node is held near its working level. The WE loop is made to have one steady
-       state in every range, with no limit cycle, and to leave low WE by itself.
+     - Every idle node is held near its working level (the n1 side at a replica of n1, the gate
+       side through about 1 Gohm). The slew boost grows smoothly and is capped per range, which
+       removed the x10 limit cycle, and a detector on WE releases the loop from low WE. The
+       power-up's stop is still open: with a 50 ns step during the supply ramp the transients
+       run, without it ngspice finds NaN near VDD = 1.3 V (design failures page).
      - every bench at every corner with no opfail or notrun; the operating-point check holds
        V(X) to V(WE) within 50 mV; rows ``startup`` and ``startup_ripple``
    * - C2
      - vcell_sigma reads 4.6 mV against 3.0 mV. The WE amplifier's 1u/8u loads alone give about
        3.5 mV.
      - high
-     - The WE amplifier's pair and loads are sized for offset. The control amplifier reads
-       0.92 mV (tt, slow and fast, 30 samples of the amplifier alone). Budget on the Offset
-       budget page, true sigma at most 2.3 mV.
+     - The WE amplifier's pair (8 um x 10 um) and loads (W/L 0.032, 70 um2) are sized for
+       offset; the control amplifier reads 0.92 mV (30 samples of the amplifier alone). Budget on
+       the Offset budget page, true sigma at most 2.3 mV. vcell_sigma reads 1.72 mV at tt (30
+       samples, ``signoff sim signoff/kuras.toml mc --corner tt``, merged extracted mirror).
      - row ``vcell_sigma`` at every corner
    * - C3
      - The gate clamp's floor sinks 3 to 8 nA in x1 at zero current, the cell drifts 61 to
        78 mV, and recovery takes up to 2870 us because the first stage winds up behind the clamp.
      - medium
-     - The floor is moved below the x1 device's threshold and the clamp also holds the first
-       stage.
+     - The clamp acts on the first stage with a floor of about 0.1 nA. The zero-current error is
+       0.32 mV at tt. Recovery still misses our own 1000 us (1449 us and 2625 us at tt), because
+       after the step down the cell is about 57 mV off and only the sensor current brings it
+       back; open.
      - rows ``recover_step`` and ``recover_release`` at every corner, stretch row for the
        zero-current cell-potential error (see D5)
    * - C4
@@ -135,8 +141,10 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C5
      - CI took 2827 s and 348 CPU-minutes, mostly in failed cold operating points.
      - medium
-     - The mismatch bench continues in a DC sweep over about ten points a range, and the loop
-       grids keep the cases that set each margin after a full grid recorded outside CI.
+     - The mismatch bench continues in a DC sweep over ten points a range, the loop decks keep a
+       list of cases, and every bench starts Newton from nodesets of a cold op of each range at
+       each corner (``make nodesets``), which took the transfer bench from 89 s to 24 s. The
+       full grid's record outside CI is not made yet.
      - CI wall time at most 30 minutes on 8 cores and at most 200 CPU-minutes, in the README
    * - C6
      - No bench shows what a change of supply does to the cell potential or the output.
@@ -151,7 +159,7 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C8
      - The iq bench's idle current comes from ngspice's transient fallback.
      - low
-     - iq is taken after a converged start that steps to zero current and settles.
+     - iq is taken after a converged start that steps to zero current and settles: 87.9 uA at tt.
      - row ``iq``
    * - C9
      - The loop benches repeat the macro with probe pins, so a change to the macro can go
@@ -169,7 +177,7 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
      - A wide-finger x1000 input against 0.63 um output fingers reads about -18 % at full scale
        and -21 % at 10 %, because the model works from one finger's width.
      - high
-     - Identical fingers on both sides of every ratio, widths on the 5 nm grid.
+     - Identical 0.63 um fingers on both sides of every ratio, widths on the 5 nm grid.
      - rows ``sys_*`` and ``transfer`` on the extracted mirror
    * - D2
      - The per-finger extraction takes the macro from about 710 to 4,670 MOS devices, about 525
@@ -189,7 +197,8 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
        Power-up starts at WE = 0 V, and an open cell drifts there.
      - high
      - A WE loop with one steady state in every range and no limit cycle, which leaves low WE by
-       itself.
+       itself. pm_we now covers x10 and x100 at 10 %, and Cdl 0 in x1, where the loop rang near
+       2 MHz until R0 became 6 Mohm with 130 pF and 5 fF across it.
      - ``pm_we`` at every range at 10 % and full scale; the start-up bench; an open cell that is
        then connected
    * - D5
