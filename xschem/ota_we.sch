@@ -8,7 +8,8 @@ T {bias} 0 -1560 0 0 0.3 0.3 {}
 T {tail, one leg per range} 600 -1560 0 0 0.3 0.3 {}
 T {boost source, one leg per range} 1500 -1560 0 0 0.3 0.3 {}
 T {Each leg caps the boost for its range. A 2 uA boost in every range made the x10 loop run
-a limit cycle, so x10 gets 40 nA, which moves the gate by 0.4 V through R1.} 1500 -1530 0 0 0.2 0.2 {}
+a limit cycle, so x10 gets 40 nA, which moves the gate by 0.4 V through R1; 0.5 uA in x1 did the
+same at power-up, so x1 gets 60 nA, 0.4 V through R0.} 1500 -1530 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -1020 0 0 {name=p3 lab=INP}
@@ -94,12 +95,12 @@ C {lab_pin.sym} 1260 -1350 0 1 {name=l47 lab=cs}
 C {lab_pin.sym} 1260 -1380 0 1 {name=l48 lab=VDD}
 T {switch} 1290 -1390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -1400 0 0 {name=MP70 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -1400 0 0 {name=MP70 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -1430 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1520 -1400 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 1560 -1370 0 1 {name=l51 lab=u0}
 C {lab_pin.sym} 1560 -1400 0 1 {name=l52 lab=VDD}
-T {x1, 0.5 uA} 1590 -1410 0 0 0.2 0.2 {}
+T {x1, 60 nA: 0.4 V through R0, as x10} 1590 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -1280 0 0 {name=MP71 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -1310 0 1 {name=l53 lab=u0}
 C {lab_pin.sym} 1520 -1280 0 0 {name=l54 lab=selb0}

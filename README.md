@@ -23,66 +23,68 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by the whole
-`signoff run` that `.ci/run` made on a clean clone of commit 9704b14 on 2026-12-22. The
-mismatch figures are sigmas over 30 fixed-seed samples. Where a row lost a sample or a case,
-signoff reports it as not measured, so the sigmas (sample standard deviation of the 29 or 30
-samples that have a figure) and the worst measured loop cases were read from the figures that
-the same run printed for each sample and case. A corner marked "no op" gave no figure
-because the cold operating point of the macro does not converge there (see Design failures in
-doc/). `signoff/pending` holds every open row with its reason.
+Every figure below was printed by `signoff run signoff/kuras.toml` on commit 6fca348 on this
+machine (2026-12-23), with the leaf cells simulated from their schematics and the mirror from its
+merged extraction (one instance a drawn unit, Magic's capacitances kept; see the layout page in
+doc/). The mismatch figures are sigmas over 30 fixed-seed samples at each corner, all 30
+measured. The drawn mirror alone is signed off by `signoff run signoff/mirror.toml` on its
+per-finger extraction (DRC, LVS, and its sigma at x1000 and 10 %, 0.88 % tt against 1.5 %).
+`signoff/pending` holds every open row with its reason.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| transfer_tt, worst error over all ranges at 10, 30, 100 % | at most 0.5 % | 0.0011 % | | | met |
-| transfer | at most 0.5 % | 0.0011 % | 0.00045 % | no op | open |
-| sigma_x1_10, _30, _100 | at most 1.5 % | 0.67, 0.45, 0.30 % | 0.68, 0.45, 0.30 % | no op | open |
-| sigma_x10_10, _30, _100 | at most 1.5 % | 0.93, 0.62, 0.41 % | 0.94, 0.62, 0.41 % | no op | open |
-| sigma_x100_10, _30, _100 | at most 1.5 % | 0.90, 0.63, 0.45 % | 0.91, 0.63, 0.45 % | no op | open |
-| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.18, 0.79, 0.53 % | 1.19, 0.80, 0.53 % | no op | open |
-| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.00028 % | 0.00014 % | no op | open |
-| vcell_sigma | at most 3.0 mV | 4.6 mV | 4.5 mV | no op | unmet |
-| pm_ctrl, worst measured case | at least 50 deg | 106 deg | 111 deg | no op | open |
-| pm_we, worst measured case | at least 45 deg | 49 deg | 62 deg | no op | open |
-| pm_rgc, worst measured case | at least 45 deg | 85.0 deg | 85.3 deg | no op | open |
-| settle, x100 to x1000 at 100 uA | at most 50 us | 18.7 us | 16.8 us | 22.8 us | met |
-| settle_back, x1000 to x100 (own row) | at most 50 us | 26.6 us | 25.4 us | 13.4 us | met |
-| iq | at most 150 uA | 86.9 uA | | | met, see below |
-| rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 0.006 mV | 0.006 mV | 0.008 mV | met |
-| recover_step, recover_release (own stretch rows) | at most 1000 us | stops at 5.8 ms | 1948 us, 2870 us | stops at 6.6 ms | unmet |
-| noise_in (stretch) | at most 15 pA | 63.8 pA | 60.3 pA | no op | unmet |
-| sigma_10n_70c (stretch) | at most 2.5 % | no op at 70 C | | | open |
+| transfer, worst error over all ranges at 10, 30, 100 % | at most 0.5 % | 0.0012 % | 0.00053 % | 0.035 % | met |
+| sigma_x1_10, _30, _100 | at most 1.5 % | 0.66, 0.46, 0.30 % | 0.68, 0.47, 0.31 % | 0.63, 0.43, 0.29 % | met |
+| sigma_x10_10, _30, _100 | at most 1.5 % | 0.83, 0.57, 0.39 % | 0.85, 0.58, 0.40 % | 0.78, 0.54, 0.37 % | met |
+| sigma_x100_10, _30, _100 | at most 1.5 % | 1.00, 0.67, 0.43 % | 1.03, 0.69, 0.44 % | 0.95, 0.64, 0.41 % | met |
+| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.15, 0.77, 0.51 % | 1.18, 0.79, 0.52 % | 1.10, 0.73, 0.49 % | met |
+| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.00028 % | 0.00015 % | 0.0035 % | met |
+| vcell_sigma | at most 3.0 mV | 1.72 mV | 1.71 mV | 1.75 mV | met |
+| pm_ctrl, worst case of the bench's list | at least 50 deg | 107.8 deg | 113.7 deg | 100.6 deg | met |
+| pm_we, worst case of the bench's list | at least 45 deg | 61.3 deg | 49.3 deg | 53.4 deg | met |
+| pm_rgc, worst case of the bench's list | at least 45 deg | 86.5 deg | 87.0 deg | 86.0 deg | met |
+| settle, x100 to x1000 at 100 uA | at most 50 us | 15.8 us | 20.0 us | 13.8 us | met |
+| settle_back, x1000 to x100 (own row) | at most 50 us | 2.2 us | 2.3 us | 1.8 us | met |
+| iq | at most 150 uA | 88.0 uA | | | met |
+| rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.3 mV | 3.8 mV | 4.8 mV | met |
+| startup, output at the end of a power-up (own row) | at most 1 % | x1 at 10 % oscillates | same | 5.5 % | unmet |
+| startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | x1 at 10 % oscillates | same | 19.4 mV | unmet |
+| vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.32 mV | 0.31 mV | 0.39 mV | met |
+| recover_step, recover_release (own stretch rows) | at most 1000 us | 1449, 2625 us | 1182, 2412 us | 1859, 2778 us | unmet |
+| noise_in (stretch) | at most 15 pA | 37.1 pA | 34.5 pA | 42.3 pA | unmet |
+| sigma_10n_70c (stretch) | at most 2.5 % | 1.28 % at 70 C | | | met |
 | model_sigma, model_agreement_pct | at most 1.5 %, 25 % | | | | model not built |
 | ctrl_bench, ctrl_reset, ctrl_setup and ctrl_hold (slow, fast), ctrl_route | | | | | controller not built |
 
-The loop rows are open at tt and slow because the cases at 10 % of x10 and x100 full scale have
-no cold operating point, so those cases are reported and not measured. The mismatch rows at tt
-miss one sample of 30 (sample 17) for the same reason. The iq bench starts from an operating point that ngspice found only by its transient
-fallback (no sensor current), so its figure may come from a node that has not settled. The
-settle bench also prints the peak cell-potential error during the change, 164 mV at tt, 177 mV
-at slow and 255 mV at fast. The recover bench shows that the gate clamp does not yet stop the
-wind-up in x1 (R4 of the design review). At zero current the clamp's floor still sinks 3 to 8 nA,
-so the cell potential drifts 61 mV (slow) to 78 mV (tt) above its setting, and after the step to
-100 nA the gate stays on the floor for about 1.7 ms. At tt and fast the run stops 0.3 ms and
-1.1 ms after the release of the 3 uA over-range, with a timestep too small at IBIAS. The sigma rows must also hold on the
-extracted mirror, which is not drawn yet. The error budget that sets the mirror sizes is on the
-Mirror error budget page in doc/ (model figures from `python3 -m kuras.budget`).
+The loop rows hold the cases listed in each loop deck; the whole grid is run by `make loop-grid`
+outside CI. The settle bench also prints the peak cell-potential error during the change, 196 mV at tt,
+203 mV at slow and 185 mV at fast. In the power-up runs x100 and x1000 reach their operating
+point within 0.001 %, while x1 and x10 at full scale still approach it with a time constant near
+1 ms at the end of the run (x10 -6.1 % at tt), and x1 at 10 % runs into a 3.5 us relaxation
+oscillation of GIN at tt and slow (design failures page). CI runs the power-up bench at tt only;
+`make startup-corners` runs slow and fast. The recover rows miss because, after the step from
+1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
+the mirror only sinks. The error budget that sets the mirror sizes is on the Mirror error budget
+page in doc/ (model figures from `python3 -m kuras.budget`), and the offset budget of both
+amplifiers on the Offset budget page.
 
 ## CI time
 
-The CI run above took 2827 s of wall time on this 8-core machine, and its processes used 348
-minutes of CPU in all (346.6 min user, 1.6 min system, from `times`). On a 2-core machine the
-same run would therefore take at least 174 minutes. A second run on commit 10e08d5, which
-changed only this file, took 2749 s and 331 CPU-minutes. This is far beyond the 30 minutes that the
-specification aims at. Most of it goes into failed cold operating points, at the fast corner and
-in the loop grids, each of which costs minutes before ngspice gives up.
+CI_TIME_PLACEHOLDER
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the transfer bench at typical, then prints its table |
-| `make test` | runs the Python tests, the error budget and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the Python tests, the error budget, `make nodesets` and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the mirror core (KLayout), extracts it (Magic, through `signoff extract`) and merges its fingers into `build/merged/` |
+| `make nodesets` | a cold operating point of each range at each corner, written as the benches' nodesets (`kuras/nodesets.py`) |
+| `make picture` | the layout picture `doc/mirror_array.png` |
+| `make loop-grid` | the whole loop-gain grid at every corner, outside CI, with its record in `doc/records/loop_grid.txt` |
+| `make startup-corners` | the power-up bench at the slow and fast corners, outside CI |
+| `make budget-records` | 100 mismatch samples of the mirror alone at tt, recorded in `doc/records/` |
+| `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
 
 CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
 
@@ -93,6 +95,8 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing stands in `signoff/pending` |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
+| KLayout | the drawing script of the mirror core and its picture |
+| Magic and Netgen | extraction and LVS of the mirror, run by `signoff` |
 | IHP SG13G2 PDK | devices and models, under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, scipy, matplotlib and pytest | the error budget, the bench figures and their tests |
 
@@ -103,6 +107,8 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | `xschem/` | leaf cells: `bias`, `ota_ctrl`, `ota_we`, `ota_rgc`, `range_sel`, `mirror_array` |
 | `spice/kuras_pstat.sp` | the macro, hand-written above the leaves |
 | `benches/` | ngspice testbenches with the Randles fixture |
-| `kuras/` | the error budget (`budget.py`) and the bench figures (`figures.py`) |
+| `layout/` | the mirror core's drawing script, with its common-centroid tables, and its picture script |
+| `kuras/` | the error budget (`budget.py`), the bench figures (`figures.py`), the finger merge of the extraction (`merge.py`) and the nodesets (`nodesets.py`) |
+| `tests/` | Python tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | error budget, design review, design failures and the controller's rules |
+| `doc/` | error budget, offset budget, layout, design review, design failures, the controller's rules and records of runs outside CI |
