@@ -19,10 +19,11 @@ set x_node = xdut.x
 set case = nodeset
 op
 .include benches/op_check.sp
-if drift = 0
-  wrnodev nodes.ic
-else
-  echo "nodeset source failed"
+* An unsettled point is still written, as a guess only: every bench checks its own op, and a
+* planted fault that breaks one range must still reach the bench that catches it.
+wrnodev nodes.ic
+if drift > 0
+  echo "nodeset source not settled"
 end
 .endc
 .end

@@ -323,6 +323,24 @@ Nodesets would steer the power-up
   With the nodesets in the startup bench, the first point of a power-up (supplies at zero) fell
   into gmin stepping. The startup bench has none, and its reference ops start cold.
 
+x1 at 10 % oscillated after power-up
+  In the power-up run of x1 at 100 nA (tt and slow, signoff run of commit 6fca348) GIN jumped
+  to the rail 15 us after the supply ramp and then swung between 0.3 and 3.3 V with a period of
+  about 3.5 us, while VCAS was still rising and X sat well below WE, until the point cap stopped
+  the run. The x1 boost source was 0.5 uA, which through the 6 Mohm of R0 is a 3 V step on the
+  gate, so the boost acted as a relay, as the 2 uA boost had done in x10. Fix: the x1 boost leg
+  is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
+  op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone).
+
+x1 and x10 approach their power-up op slowly (open)
+  After the power-up at full scale x1 still reads 2.9 % and x10 6.1 % below the op at the end of
+  their 2 ms and 1 ms runs (tt); x100 and x1000 are within 0.001 %. In x1 GIN creeps 70 mV in the
+  last 1.9 ms with a time constant near 0.8 ms, which is R0 C0 (6 Mohm, 130 pF), the PI zero's
+  doublet: the proportional path answers at once, and the integrating capacitor takes R0 C0 to
+  reach its new charge. In x10 the first stage's 15 nA tail slews the 22 pF C1 at about 0.7 V/ms
+  while WE sits 20 to 75 mV above its setting. Not fixed: a faster tail needs a zero of the PI
+  nearer the crossover, which the margin at 1 nF does not allow as the loop is built now.
+
 Benches saved every node
   The settle and range-select benches saved all vectors of the macro with the per-finger mirror
   in memory. They now save the vectors they measure, settle steps at 50 ns instead of 20 ns, and

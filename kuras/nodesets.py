@@ -3,8 +3,8 @@
 A cold operating point of the whole macro needs ngspice's gmin stepping, about 1,950 Newton
 iterations and 15 to 20 s, and the benches need hundreds of them (every range, case, corner and
 mismatch sample). This script runs benches/nodeset.sp once for each range at each of the
-specification's three corners from a cold start, checks each point as every bench does, and
-writes the node voltages inside the macro as .nodeset lines whose value follows the range bits,
+specification's three corners from a cold start, checks each point as every bench does (and
+says so when one fails the check), and writes the node voltages inside the macro as .nodeset lines whose value follows the range bits,
 
     V = (1-b0)(1-b1) V(x1) + b0 (1-b1) V(x10) + b0 b1 V(x100) + (1-b0) b1 V(x1000)
 
@@ -142,8 +142,11 @@ def run_range(folder, corner, ratio, lines, deck):
                                 stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
     with open(os.path.join(work, "run.log")) as log:
         text = log.read()
-    if result.returncode != 0 or "nodeset source failed" in text or not os.path.exists(ic):
-        raise NodesetError(f"{corner} x{ratio}: no settled cold operating point, see {work}/run.log")
+    if result.returncode != 0 or not os.path.exists(ic):
+        raise NodesetError(f"{corner} x{ratio}: no cold operating point, see {work}/run.log")
+    if "nodeset source not settled" in text:
+        print(f"nodesets: {corner} x{ratio}: the op fails the benches' op check, so its nodesets are"
+              f" only a rough guess; see {work}/run.log", file=sys.stderr)
     with open(ic) as handle:
         return read_ic(handle.read())
 

@@ -47,8 +47,8 @@ per-finger extraction (DRC, LVS, and its sigma at x1000 and 10 %, 0.88 % tt agai
 | settle_back, x1000 to x100 (own row) | at most 50 us | 2.2 us | 2.3 us | 1.8 us | met |
 | iq | at most 150 uA | 88.0 uA | | | met |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.3 mV | 3.8 mV | 4.8 mV | met |
-| startup, output at the end of a power-up (own row) | at most 1 % | x1 at 10 % oscillates | same | 5.5 % | unmet |
-| startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | x1 at 10 % oscillates | same | 19.4 mV | unmet |
+| startup, output at the end of a power-up, worst case (own row) | at most 1 % | 6.1 % | 7.1 % | 5.5 % | unmet |
+| startup_ripple, GIN at the end of a power-up, worst case (own row) | at most 10 mV | 17.7 mV | 16.7 mV | 19.4 mV | unmet |
 | vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.32 mV | 0.31 mV | 0.39 mV | met |
 | recover_step, recover_release (own stretch rows) | at most 1000 us | 1449, 2625 us | 1182, 2412 us | 1859, 2778 us | unmet |
 | noise_in (stretch) | at most 15 pA | 37.1 pA | 34.5 pA | 42.3 pA | unmet |
@@ -59,9 +59,10 @@ per-finger extraction (DRC, LVS, and its sigma at x1000 and 10 %, 0.88 % tt agai
 The loop rows hold the cases listed in each loop deck; the whole grid is run by `make loop-grid`
 outside CI. The settle bench also prints the peak cell-potential error during the change, 196 mV at tt,
 203 mV at slow and 185 mV at fast. In the power-up runs x100 and x1000 reach their operating
-point within 0.001 %, while x1 and x10 at full scale still approach it with a time constant near
-1 ms at the end of the run (x10 -6.1 % at tt), and x1 at 10 % runs into a 3.5 us relaxation
-oscillation of GIN at tt and slow (design failures page). CI runs the power-up bench at tt only;
+point within 0.001 %, while x1 and x10 at full scale still approach it at the end of the run
+(x10 -6.1 % at tt; the worst cases above are x10 at full scale). In that run x1 at 10 % fell into
+a 3.5 us relaxation oscillation at tt and slow, which the later 60 nA cap of the x1 boost ended
+(0.21 % in a one-off run at tt; design failures page). CI runs the power-up bench at tt only;
 `make startup-corners` runs slow and fast. The recover rows miss because, after the step from
 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
 the mirror only sinks. The error budget that sets the mirror sizes is on the Mirror error budget
