@@ -362,7 +362,8 @@ def loop_record(folder, command):
                 missing += 1
     if not rows:
         raise BenchError(f"no loop runs under {folder}")
-    lines = [f"Loop-gain phase margins over the whole grid, schematic, made by: {command}", ""]
+    lines = [f"Loop-gain phase margins over the whole grid (schematic blocks, merged extracted mirror),"
+             f" made by: {command}", ""]
     width = max(len(row[2]) for row in rows)
     lines.append(f"{'bench':8} {'corner':6} {'case':{width}} margin")
     lines += [f"{bench:8} {corner:6} {case:{width}} {result}" for bench, corner, case, result in rows]
