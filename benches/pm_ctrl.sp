@@ -38,8 +38,8 @@ set probe_node = probe_a
 set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
-* Rce = Rs at the largest Rs with 1 nF set the margin in the whole grid at tt. The
-* 10 % cases of x10 and x100 had no op there and stay in with the same load.
+* Rce = Rs at the largest Rs with 1 nF set the lowest margins over the whole grid at every corner
+* (doc/records/loop_grid.txt): x1 and x10 at full scale, x10 and x100 at 10 %.
 set cases = ( )
 set cases = ( $cases 10 100 10000 10000 1000 )
 set cases = ( $cases 1 100 10000 10000 1000 )

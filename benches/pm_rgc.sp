@@ -38,8 +38,9 @@ set probe_node = x
 set fmax = 1g
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
-* The lowest output current (10 % of full scale) sets the margin, and the cell moves it by less
-* than a degree over the whole grid at tt. x10 at 10 % stays in because it had no op there.
+* The lowest output current (10 % of full scale) sets the margin, and over the whole grid at every
+* corner the ranges and the cell move it by under 0.5 degree (doc/records/loop_grid.txt); x1 and
+* x10 at 10 % set the lowest.
 set cases = ( )
 set cases = ( $cases 1 10 100 0 0 )
 set cases = ( $cases 10 10 100 0 0 )

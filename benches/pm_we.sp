@@ -38,17 +38,14 @@ set probe_node = we
 set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
-* Every range stays in at 10 % and at full scale, each with the load that set its margin in the
-* whole grid at tt. x10 at 10 % had no op there, so it takes the x1 load.
+* The case of each range that set its lowest margin over the whole grid at every corner
+* (doc/records/loop_grid.txt), with x1 at 10 % and no Cdl, the lowest at tt
 set cases = ( )
-set cases = ( $cases 1 10 100 0 1000 )
+set cases = ( $cases 1 10 100 0 0 )
 set cases = ( $cases 1 100 100 0 0 )
 set cases = ( $cases 10 10 100 0 1000 )
-set cases = ( $cases 10 100 100 0 0 )
-set cases = ( $cases 100 10 1000 1000 1000 )
-set cases = ( $cases 100 100 100 0 1000 )
+set cases = ( $cases 100 10 100 0 1000 )
 set cases = ( $cases 1000 10 100 0 1000 )
-set cases = ( $cases 1000 100 100 0 1000 )
 
 .include benches/loop_grid.sp
 .endc

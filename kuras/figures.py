@@ -328,6 +328,9 @@ def loop_record(folder, command):
     if not os.path.isdir(benches):
         raise BenchError(f"no loop runs under {folder}")
     for bench in sorted(os.listdir(benches)):
+        # signoff writes its tables (table.md, values.csv) beside the bench folders
+        if not os.path.isdir(os.path.join(benches, bench)):
+            continue
         for run in sorted(os.listdir(os.path.join(benches, bench))):
             corner = run.split("_")[0]
             directory = os.path.join(benches, bench, run)
