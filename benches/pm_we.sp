@@ -39,9 +39,11 @@ set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
 * The case of each range that set its lowest margin over the whole grid at every corner
-* (doc/records/loop_grid.txt), with x1 at 10 % and no Cdl, the lowest at tt
+* (doc/records/loop_grid.txt), with x1 at 10 % and no Cdl, the lowest at tt, and x1 at 10 % with
+* 1 nF, the case that sets R0 C0 (56.5 degrees at fast before R0 changed)
 set cases = ( )
 set cases = ( $cases 1 10 100 0 0 )
+set cases = ( $cases 1 10 100 0 1000 )
 set cases = ( $cases 1 100 100 0 0 )
 set cases = ( $cases 10 10 100 0 1000 )
 set cases = ( $cases 100 10 100 0 1000 )
