@@ -89,24 +89,15 @@ budget-records: netlists
 	$(PYTHON) -m kuras.budget --record doc/records/mirror_mc_tt.csv \
 	  e_x100_10_pct=build/records/mc_x100/spec e_x1000_10_pct=build/records/mc_x1000/spec
 
-# The configurations run side by side, so that the mirror's samples fill the cores while the
-# macro's last benches and faults run; each log is printed when both have ended.
+# The configurations run one after the other: side by side they took as long (1729 s against
+# about 1730 s) and 201 CPU-minutes against about 183, because each slowed the other.
 test: netlists layout nodesets
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m kuras.budget
-	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  cat build/logs/$$name.log; \
-	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
-	done; \
-	exit $$status
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build
