@@ -89,8 +89,9 @@ budget-records: netlists
 	$(PYTHON) -m kuras.budget --record doc/records/mirror_mc_tt.csv \
 	  e_x100_10_pct=build/records/mc_x100/spec e_x1000_10_pct=build/records/mc_x1000/spec
 
-# The configurations run one after the other: side by side they took as long (1729 s against
-# about 1730 s) and 201 CPU-minutes against about 183, because each slowed the other.
+# The configurations run one after the other. Side by side, a CI run took 1729 s and 201
+# CPU-minutes, where the macro's configuration alone had taken 1249 s and 127 CPU-minutes: each
+# slowed the other, and the wall time gained nothing.
 test: netlists layout nodesets
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m kuras.budget
