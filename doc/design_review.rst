@@ -145,7 +145,9 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
        list of cases, and every bench starts Newton from nodesets of a cold op of each range at
        each corner (``make nodesets``), which took the transfer bench from 89 s to 24 s. The
        full grid's record outside CI is not made yet.
-     - CI wall time at most 30 minutes on 8 cores and at most 200 CPU-minutes, in the README
+     - CI wall time at most 30 minutes on 8 cores and at most 200 CPU-minutes, in the README,
+       where the last run's figures stand; the power-up rows run at tt only in CI for this
+       reason (pending list)
    * - C6
      - No bench shows what a change of supply does to the cell potential or the output.
      - medium
@@ -154,7 +156,8 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C7
      - Drawing the mirror multiplies the simulation time.
      - medium
-     - The macro's configuration simulates a merged extraction (see D2).
+     - The macro's configuration simulates a merged extraction (see D2): 5154 fingers become 509
+       instances, and a cold op with nodesets takes about 2.6 s.
      - the CI time of C5 with the extracted mirror
    * - C8
      - The iq bench's idle current comes from ngspice's transient fallback.
