@@ -23,55 +23,68 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/kuras.toml` on commit 6fca348 on this
-machine (2026-12-23), with the leaf cells simulated from their schematics and the mirror from its
-merged extraction (one instance a drawn unit, Magic's capacitances kept; see the layout page in
-doc/). The mismatch figures are sigmas over 30 fixed-seed samples at each corner, all 30
-measured. The drawn mirror alone is signed off by `signoff run signoff/mirror.toml` on its
-per-finger extraction (DRC, LVS, and its sigma at x1000 and 10 %, 0.88 % tt against 1.5 %).
-`signoff/pending` holds every open row with its reason.
+Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 22d0fa2
+with an empty HOME on this machine (2026-12-23), in the table that `signoff run` writes: the
+leaf cells simulated from their schematics, the mirror from its merged extraction (one instance a
+drawn unit, Magic's capacitances kept; see the layout page in doc/). The mismatch figures are
+sigmas over 30 fixed-seed samples at each corner, all measured. "Worst" is the worst corner,
+"span" the least and greatest over the corners. `signoff/pending` holds every open row with its
+reason.
 
-| row | limit | tt | slow | fast | status |
+| row | limit | worst | where | span | status |
 |---|---|---|---|---|---|
-| transfer, worst error over all ranges at 10, 30, 100 % | at most 0.5 % | 0.0012 % | 0.00053 % | 0.035 % | met |
-| sigma_x1_10, _30, _100 | at most 1.5 % | 0.66, 0.46, 0.30 % | 0.68, 0.47, 0.31 % | 0.63, 0.43, 0.29 % | met |
-| sigma_x10_10, _30, _100 | at most 1.5 % | 0.83, 0.57, 0.39 % | 0.85, 0.58, 0.40 % | 0.78, 0.54, 0.37 % | met |
-| sigma_x100_10, _30, _100 | at most 1.5 % | 1.00, 0.67, 0.43 % | 1.03, 0.69, 0.44 % | 0.95, 0.64, 0.41 % | met |
-| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.15, 0.77, 0.51 % | 1.18, 0.79, 0.52 % | 1.10, 0.73, 0.49 % | met |
-| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.00028 % | 0.00015 % | 0.0035 % | met |
-| vcell_sigma | at most 3.0 mV | 1.72 mV | 1.71 mV | 1.75 mV | met |
-| pm_ctrl, worst case of the bench's list | at least 50 deg | 107.8 deg | 113.7 deg | 100.6 deg | met |
-| pm_we, worst case of the bench's list | at least 45 deg | 61.3 deg | 49.3 deg | 53.4 deg | met |
-| pm_rgc, worst case of the bench's list | at least 45 deg | 86.5 deg | 87.0 deg | 86.0 deg | met |
-| settle, x100 to x1000 at 100 uA | at most 50 us | 15.8 us | 20.0 us | 13.8 us | met |
-| settle_back, x1000 to x100 (own row) | at most 50 us | 2.2 us | 2.3 us | 1.8 us | met |
-| iq | at most 150 uA | 88.0 uA | | | met |
-| rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.3 mV | 3.8 mV | 4.8 mV | met |
-| startup, output at the end of a power-up, worst case (own row) | at most 1 % | 6.1 % | 7.1 % | 5.5 % | unmet |
-| startup_ripple, GIN at the end of a power-up, worst case (own row) | at most 10 mV | 17.7 mV | 16.7 mV | 19.4 mV | unmet |
-| vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.32 mV | 0.31 mV | 0.39 mV | met |
-| recover_step, recover_release (own stretch rows) | at most 1000 us | 1449, 2625 us | 1182, 2412 us | 1859, 2778 us | unmet |
-| noise_in (stretch) | at most 15 pA | 37.1 pA | 34.5 pA | 42.3 pA | unmet |
-| sigma_10n_70c (stretch) | at most 2.5 % | 1.28 % at 70 C | | | met |
+| sigma_x1_10, _30, _100 | at most 1.5 % | 0.68, 0.47, 0.31 % | slow | from 0.63, 0.43, 0.29 % | met |
+| sigma_x10_10, _30, _100 | at most 1.5 % | 0.84, 0.58, 0.40 % | slow | from 0.78, 0.54, 0.37 % | met |
+| sigma_x100_10, _30, _100 | at most 1.5 % | 1.03, 0.69, 0.44 % | slow | from 0.95, 0.64, 0.41 % | met |
+| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.18, 0.79, 0.52 % | slow | from 1.09, 0.73, 0.49 % | met |
+| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.0035 % | fast | from 0.00013 % | met |
+| vcell_sigma | at most 3.0 mV | 1.75 mV | fast | 1.71 to 1.75 mV | met |
+| transfer_tt | at most 0.5 % | 0.0012 % | tt | | met |
+| transfer | at most 0.5 % | 0.035 % | fast | from 0.00053 % | met |
+| pm_ctrl, worst case of the bench's list | at least 50 deg | 100.6 deg | fast | to 113.7 deg | met |
+| pm_we, worst case of the bench's list | at least 45 deg | 49.3 deg | slow | to 58.9 deg | met |
+| pm_rgc, worst case of the bench's list | at least 45 deg | 86.0 deg | fast | to 87.0 deg | met |
+| settle, x100 to x1000 at 100 uA | at most 50 us | 20.0 us | slow | from 13.8 us | met |
+| settle_back, x1000 to x100 (own row) | at most 50 us | 2.4 us | slow | from 1.8 us | met |
+| iq | at most 150 uA | 86.5 uA | tt | | met |
+| rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
+| startup, output at the end of a power-up (own row, tt in CI) | at most 1 % | 6.1 % | x10 | from 0.0002 % | unmet |
+| startup_ripple, GIN at the end of a power-up (own row, tt in CI) | at most 10 mV | 17.7 mV | x10 | | unmet |
+| vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.39 mV | fast | from 0.31 mV | met |
+| recover_step, recover_release (own stretch rows) | at most 1000 us | 1930, 2930 us | fast | from 1189, 2412 us | unmet |
+| noise_in (stretch) | at most 15 pA | 42.3 pA | fast | from 34.5 pA | unmet |
+| sigma_10n_70c (stretch) | at most 2.5 % | 1.28 % | tt, 70 C | | met |
+| mirror_sigma_x1000_10, the drawn mirror alone, per-finger extraction | at most 1.5 % | 0.90 % | slow | from 0.84 % | met |
 | model_sigma, model_agreement_pct | at most 1.5 %, 25 % | | | | model not built |
 | ctrl_bench, ctrl_reset, ctrl_setup and ctrl_hold (slow, fast), ctrl_route | | | | | controller not built |
 
-The loop rows hold the cases listed in each loop deck; the whole grid is run by `make loop-grid`
-outside CI. The settle bench also prints the peak cell-potential error during the change, 196 mV at tt,
-203 mV at slow and 185 mV at fast. In the power-up runs x100 and x1000 reach their operating
-point within 0.001 %, while x1 and x10 at full scale still approach it at the end of the run
-(x10 -6.1 % at tt; the worst cases above are x10 at full scale). In that run x1 at 10 % fell into
-a 3.5 us relaxation oscillation at tt and slow, which the later 60 nA cap of the x1 boost ended
-(0.21 % in a one-off run at tt; design failures page). CI runs the power-up bench at tt only;
-`make startup-corners` runs slow and fast. The recover rows miss because, after the step from
-1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
-the mirror only sinks. The error budget that sets the mirror sizes is on the Mirror error budget
+The same run signed off the drawn mirror (`signoff run signoff/mirror.toml`: DRC, LVS, extraction,
+its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's planted circuit fault
+(the WE amplifier's x1 and x10 selects swapped, through pm_we); the macro's run ends SIGNOFF OPEN,
+every failure standing in `signoff/pending`. The loop rows hold the cases listed in each loop
+deck; the whole grid at every corner is in doc/records/loop_grid.txt (`make loop-grid`, every
+case measured). The settle bench also prints the peak cell-potential error during the change,
+about 200 mV. In the power-up runs x100 and x1000 reach their operating point within 0.001 %,
+while x1 and x10 at full scale still approach it at the end of the run: x10 6.1 % and x1 2.9 %
+below at tt, held back by the PI's R0 C0 doublet and the x10 tail's slew (design failures page).
+CI runs the power-up bench at tt only; `make startup-corners` runs slow and fast, and the slow and
+fast figures of an earlier run stand in the pending list. The recover rows miss because, after
+the step from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it
+back, since the mirror only sinks. Corner crossings of the transfer and pm_we rows are on the
+Corner crossings page. The error budget that sets the mirror sizes is on the Mirror error budget
 page in doc/ (model figures from `python3 -m kuras.budget`), and the offset budget of both
 amplifiers on the Offset budget page.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+The CI run above took 1428 s of wall time on this 8-core machine, and its processes used 154
+minutes of CPU in all (152.8 min user, 1.3 min system, from `times`), so a 2-core machine needs
+at least about 77 minutes. The specification aims at 30 minutes on 8 cores; the project also
+holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120
+minutes after which a run does not land. Most of the time goes into the 90 mismatch samples of
+the macro (about 25 s each) and the 90 of the per-finger mirror (about 35 s each), the power-up
+runs at tt and the loop cases. Every bench starts Newton from the nodesets of `make nodesets`,
+which took a cold operating point of the macro from 15 to 20 s down to about 2.6 s.
 
 ## Use
 
