@@ -126,7 +126,8 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
        78 mV, and recovery takes up to 2870 us because the first stage winds up behind the clamp.
      - medium
      - The clamp acts on the first stage with a floor of about 0.1 nA. The zero-current error is
-       0.32 mV at tt. Recovery still misses our own 1000 us (1449 us and 2625 us at tt), because
+       0.32 mV at tt. Recovery still misses our own 1000 us (1505 us and 2598 us at tt in the CI run
+       of 22d0fa2), because
        after the step down the cell is about 57 mV off and only the sensor current brings it
        back; open.
      - rows ``recover_step`` and ``recover_release`` at every corner, stretch row for the
@@ -162,7 +163,7 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C8
      - The iq bench's idle current comes from ngspice's transient fallback.
      - low
-     - iq is taken after a converged start that steps to zero current and settles: 87.9 uA at tt.
+     - iq is taken after a converged start that steps to zero current and settles: 86.5 uA at tt (CI run of 22d0fa2).
      - row ``iq``
    * - C9
      - The loop benches repeat the macro with probe pins, so a change to the macro can go
