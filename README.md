@@ -82,8 +82,8 @@ minutes of CPU in all (152.8 min user, 1.3 min system, from `times`), so a 2-cor
 at least about 77 minutes. The specification aims at 30 minutes on 8 cores; the project also
 holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120
 minutes after which a run does not land. Most of the time goes into the 90 mismatch samples of
-the macro (about 25 s each) and the 90 of the per-finger mirror (about 35 s each), the power-up
-runs at tt and the loop cases. Every bench starts Newton from the nodesets of `make nodesets`,
+the macro (26 s for one sample run alone) and the 90 of the per-finger mirror (about 45 s for
+one sample beside other runs), the power-up runs at tt and the loop cases. Every bench starts Newton from the nodesets of `make nodesets`,
 which took a cold operating point of the macro from 15 to 20 s down to about 2.6 s.
 
 ## Use
