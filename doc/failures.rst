@@ -323,14 +323,17 @@ Nodesets would steer the power-up
   With the nodesets in the startup bench, the first point of a power-up (supplies at zero) fell
   into gmin stepping. The startup bench has none, and its reference ops start cold.
 
-x1 at 10 % oscillated after power-up
+x1 at 10 % oscillates after power-up (open at slow)
   In the power-up run of x1 at 100 nA (tt and slow, signoff run of commit 6fca348) GIN jumped
   to the rail 15 us after the supply ramp and then swung between 0.3 and 3.3 V with a period of
   about 3.5 us, while VCAS was still rising and X sat well below WE, until the point cap stopped
   the run. The x1 boost source was 0.5 uA, which through the 6 Mohm of R0 is a 3 V step on the
   gate, so the boost acted as a relay, as the 2 uA boost had done in x10. Fix: the x1 boost leg
   is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
-  op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone).
+  op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone), and at fast
+  0.005 %. At slow it still oscillates (GIN 2.6 V peak to peak from 48 us), and so does x10 at
+  10 % when the cell is connected at 0.3 ms (``make startup-corners`` on commit 92dc2f6). Still
+  open: the boost at slow, where the first stage's own current is lowest, is the first suspect.
 
 x1 and x10 approach their power-up op slowly (open)
   After the power-up at full scale x1 still reads 2.9 % and x10 6.1 % below the op at the end of

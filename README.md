@@ -67,8 +67,9 @@ case measured). The settle bench also prints the peak cell-potential error durin
 about 200 mV. In the power-up runs x100 and x1000 reach their operating point within 0.001 %,
 while x1 and x10 at full scale still approach it at the end of the run: x10 6.1 % and x1 2.9 %
 below at tt, held back by the PI's R0 C0 doublet and the x10 tail's slew (design failures page).
-CI runs the power-up bench at tt only; `make startup-corners` runs slow and fast, and the slow and
-fast figures of an earlier run stand in the pending list. The recover rows miss because, after
+CI runs the power-up bench at tt only; `make startup-corners` runs slow and fast, where x1 at 10 %
+and x10 at 10 % with the cell connected late still fall into a relaxation oscillation at slow
+(commit 92dc2f6); those figures stand in the pending list. The recover rows miss because, after
 the step from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it
 back, since the mirror only sinks. Corner crossings of the transfer and pm_we rows are on the
 Corner crossings page. The error budget that sets the mirror sizes is on the Mirror error budget
