@@ -107,8 +107,9 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
      - high
      - Every idle node is held near its working level (the n1 side at a replica of n1, the gate
        side through about 1 Gohm). The slew boost grows smoothly and is capped per range, which
-       removed the x10 limit cycle, and a detector on WE releases the loop from low WE. The
-       power-up's stop is still open: with a 50 ns step during the supply ramp the transients
+       removed the x10 limit cycle at tt, and a detector on WE releases the loop from low WE. At
+       slow, x1 at 10 % and x10 at 10 % with the cell connected late still oscillate after
+       power-up (open). The power-up's stop is still open too: with a 50 ns step during the supply ramp the transients
        run, without it ngspice finds NaN near VDD = 1.3 V (design failures page).
      - every bench at every corner with no opfail or notrun; the operating-point check holds
        V(X) to V(WE) within 50 mV; rows ``startup`` and ``startup_ripple``
