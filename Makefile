@@ -49,12 +49,13 @@ gds: build/netlist/mirror_array.spice
 picture: $(MERGED)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(GDS) -rd png=doc/mirror_array.png -r layout/picture.py
 
-# Nodesets for the benches: a cold op of each range at tt from benches/nodeset.sp, checked as every
-# bench checks its own, and written as a first guess for Newton (see kuras/nodesets.py)
+# Nodesets for the benches: a cold op of each range at each corner of the limits file from
+# benches/nodeset.sp, checked as every bench checks its own, and written as a first guess for
+# Newton (see kuras/nodesets.py)
 nodesets: $(NODESETS)
 
 $(NODESETS): $(NETLISTS) $(MERGED) spice/kuras_pstat.sp benches/nodeset.sp benches/fixture.sp \
-    benches/supplies.sp benches/op_check.sp kuras/nodesets.py
+    benches/supplies.sp benches/op_check.sp kuras/nodesets.py signoff/kuras.limits.toml
 	$(PYTHON) -m kuras.nodesets build/nodeset
 
 transfer: netlists layout nodesets

@@ -23,8 +23,8 @@ vprobe x x_sense dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 we x x_sense kuras_pstat_core
-* Newton starts from the nodesets of make nodesets (a cold op of each range at tt); each op is
-* still found by Newton here and checked
+* Newton starts from the nodesets of make nodesets (a cold op of each range at each corner); each
+* op is still found by Newton here and checked
 .include build/nodeset/core.inc
 
 * make loop-grid sets full_grid = 1 for the whole grid

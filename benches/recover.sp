@@ -22,8 +22,8 @@ cdl cell we_cell 1n
 vsense we_cell we 0
 
 xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
-* Newton starts from the nodesets of make nodesets (a cold op of each range at tt); each op is
-* still found by Newton here and checked
+* Newton starts from the nodesets of make nodesets (a cold op of each range at each corner); each
+* op is still found by Newton here and checked
 .include build/nodeset/pstat.inc
 
 .param vwe=1.45 bit0=0 bit1=0

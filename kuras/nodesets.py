@@ -2,19 +2,20 @@
 
 A cold operating point of the whole macro needs ngspice's gmin stepping, about 1,950 Newton
 iterations and 15 to 20 s, and the benches need hundreds of them (every range, case, corner and
-mismatch sample). This script runs benches/nodeset.sp once for each range at each of the
-specification's three corners from a cold start, checks each point as every bench does (and
-says so when one fails the check), and writes the node voltages inside the macro as .nodeset lines whose value follows the range bits,
+mismatch sample). This script runs benches/nodeset.sp once for each range at each corner of the
+specification's limits file from a cold start, checks each point as every bench does (and says
+so when one fails the check), and writes the node voltages inside the macro as .nodeset lines
+whose value follows the range bits,
 
     V = (1-b0)(1-b1) V(x1) + b0 (1-b1) V(x10) + b0 b1 V(x100) + (1-b0) b1 V(x1000)
 
 (the range code is Gray: x1 00, x10 01, x100 11, x1000 10 as bit1 bit0), and the corner, which a
 deck tells by its supply: below 3.15 V the slow corner's values, above 3.45 V the fast corner's,
 and the typical ones between. A guess from a tt start at the slow corner fell back to gmin
-stepping. A nodeset is only the
-first guess of Newton's iteration, which ngspice releases before it converges, so every bench still
-finds its own operating point and checks it. Two files are written, one for benches that place
-kuras_pstat (nodes under xdut.xcore.) and one for those that place kuras_pstat_core (xdut.).
+stepping. A nodeset is only the first guess of Newton's iteration, which ngspice releases before
+it converges, so every bench still finds its own operating point and checks it. Two files are
+written, one for benches that place kuras_pstat (nodes under xdut.xcore.) and one for those that
+place kuras_pstat_core (xdut.).
 """
 
 import argparse
@@ -23,15 +24,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 RANGES = {1: (0, 0), 10: (1, 0), 100: (1, 1), 1000: (0, 1)}  # ratio: (bit0, bit1)
-# the corners of the specification's limits file: process, res/cap/hbt, diode, temp, vdd, vddd
-CORNERS = {
-    "tt": ("tt", "typ", "tt", 27, 3.3, 1.2),
-    "slow": ("ss", "wcs", "ss", 0, 3.0, 1.08),
-    "fast": ("ff", "bcs", "ff", 70, 3.6, 1.32),
-}
+LIMITS = "signoff/kuras.limits.toml"
+CORNERS = ("tt", "slow", "fast")
 SELECT = "(vdd < 3.15) ? ({slow}) : ((vdd > 3.45) ? ({fast}) : ({tt}))"
 WEIGHT = {1: "(1-bit0)*(1-bit1)", 10: "bit0*(1-bit1)", 100: "bit0*bit1", 1000: "(1-bit0)*bit1"}
 CELLS = ("bias", "ota_ctrl", "ota_we", "ota_rgc", "range_sel")
@@ -95,21 +93,35 @@ def combine(corners, prefix, replace, extra=()):
         pairs.append((name, written))
     lines = []
     for name, written in pairs:
-        terms = SELECT.format(**{corner: weighted(points, name) for corner, points in corners.items()})
+        terms = SELECT.format(**{corner: weighted(points, name)
+                                 for corner, points in corners.items()})
         lines.append(f".nodeset v({written}) = {{{terms}}}")
     return lines
 
 
+def limit_corners(path=LIMITS):
+    """The corners of the specification's limits file, by name."""
+    with open(path, "rb") as handle:
+        found = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    if sorted(found) != sorted(CORNERS):
+        raise NodesetError(f"{path}: corners {sorted(found)}, needed {sorted(CORNERS)}")
+    return found
+
+
 def header(root, netlists, corner):
-    process, passives, diode, temp, vdd, vddd = CORNERS[corner]
+    """The deck's kit corner as the sign-off writes it: the process also names the diode corner,
+    and a passive corner that the limits file leaves out is typical."""
+    process = corner["process"]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {models}/{name}" for name in (
         f"cornerMOSlv.lib mos_{process}", f"cornerMOShv.lib mos_{process}",
-        f"cornerRES.lib res_{passives}", f"cornerCAP.lib cap_{passives}",
-        f"cornerHBT.lib hbt_{passives}", f"cornerDIO.lib dio_{diode}")]
-    lines += [".option method=gear reltol=1e-4 rshunt=1e13", f".temp {temp}",
-              f".param vdd={vdd} vddd={vddd}"]
+        f"cornerRES.lib res_{corner.get('res', 'typ')}",
+        f"cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f"cornerHBT.lib hbt_{corner.get('hbt', 'typ')}", f"cornerDIO.lib dio_{process}")]
+    params = " ".join(f"{name}={value}" for name, value in corner.get("params", {}).items())
+    lines += [".option method=gear reltol=1e-4 rshunt=1e13", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']} {params}".rstrip()]
     lines += [f".include {path}" for path in netlists]
     lines.append(f".include {root}/spice/kuras_pstat.sp")
     return lines
@@ -145,8 +157,8 @@ def run_range(folder, corner, ratio, lines, deck):
     if result.returncode != 0 or not os.path.exists(ic):
         raise NodesetError(f"{corner} x{ratio}: no cold operating point, see {work}/run.log")
     if "nodeset source not settled" in text:
-        print(f"nodesets: {corner} x{ratio}: the op fails the benches' op check, so its nodesets are"
-              f" only a rough guess; see {work}/run.log", file=sys.stderr)
+        print(f"nodesets: {corner} x{ratio}: the op fails the benches' op check, so its nodesets"
+              f" are only a rough guess; see {work}/run.log", file=sys.stderr)
     with open(ic) as handle:
         return read_ic(handle.read())
 
@@ -179,9 +191,10 @@ def main(argv=None):
     with open("benches/nodeset.sp") as handle:
         deck = handle.read()
     try:
+        kit = limit_corners()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = {(corner, ratio): pool.submit(run_range, folder, corner, ratio,
-                                                 header(root, netlists, corner), deck)
+                                                 header(root, netlists, kit[corner]), deck)
                     for corner in CORNERS for ratio in RANGES}
             points = {corner: {ratio: jobs[corner, ratio].result() for ratio in RANGES}
                       for corner in CORNERS}
@@ -192,7 +205,8 @@ def main(argv=None):
             body = combine(points, PREFIX, replace, extra)
             written[name] = len(body)
             with open(os.path.join(folder, name), "w") as handle:
-                handle.write(f"* Generated by python3 -m kuras.nodesets from benches/nodeset.sp; do not edit\n")
+                handle.write("* Generated by python3 -m kuras.nodesets from benches/nodeset.sp;"
+                             " do not edit\n")
                 handle.write("\n".join(body) + "\n")
     except (NodesetError, subprocess.TimeoutExpired) as error:
         print(f"nodesets: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -86,3 +87,26 @@ def test_missing_range_corner_or_node_fails():
         nodesets.combine(corners(), "xdut.xcore.", "xdut.", [("re", "re")])
     with pytest.raises(nodesets.NodesetError):
         nodesets.combine(corners(), "xnone.", "xdut.")
+
+
+LIMITS = os.path.join(os.path.dirname(__file__), "cases", "nodeset_limits.toml")
+
+
+def test_corner_headers_follow_the_limits_file():
+    kit = nodesets.limit_corners(LIMITS)
+    slow = "\n".join(nodesets.header("/root", ["a.spice"], kit["slow"]))
+    assert "cornerMOShv.lib mos_ss" in slow and "cornerRES.lib res_wcs" in slow
+    assert "cornerDIO.lib dio_ss" in slow
+    assert ".temp 0\n" in slow and ".param vdd=3.0 vddd=1.08" in slow
+    typical = "\n".join(nodesets.header("/root", ["a.spice"], kit["tt"]))
+    assert "cornerRES.lib res_typ" in typical and "cornerHBT.lib hbt_typ" in typical
+    assert ".param vdd=3.3 vddd=1.2" in typical and ".include a.spice" in typical
+
+
+def test_missing_corner_in_the_limits_file_fails(tmp_path):
+    text = open(LIMITS).read()
+    cut = text[:text.index('[[corner]]\nname = "fast"')]
+    path = tmp_path / "limits.toml"
+    path.write_text(cut)
+    with pytest.raises(nodesets.NodesetError):
+        nodesets.limit_corners(str(path))
