@@ -9,7 +9,8 @@ KURAS startup: power-up in every range at full scale and 10 %, and an open cell 
 * the simulator's step stays at 50 ns or below until the supply is up. With one piece ngspice
 * took steps of 0.2 to 0.5 us near VDD = 1.3 V and stopped with NaN in its solution (timestep
 * too small at VWE_SET or IBIAS), with the sparse and the KLU solver alike; the cause is open
-* on the design failures page.
+* on the design failures page. The list below was written by a Python loop: for i = 0 to 400,
+* the point i*50 ns and {vdd*i/400} with i/400 to four places.
 vdd vdd 0 dc {vdd} pwl(
 + 0n {vdd*0.0000} 50n {vdd*0.0025} 100n {vdd*0.0050} 150n {vdd*0.0075} 200n {vdd*0.0100} 250n
 + {vdd*0.0125} 300n {vdd*0.0150} 350n {vdd*0.0175} 400n {vdd*0.0200} 450n {vdd*0.0225} 500n
