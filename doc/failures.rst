@@ -323,17 +323,39 @@ Nodesets would steer the power-up
   With the nodesets in the startup bench, the first point of a power-up (supplies at zero) fell
   into gmin stepping. The startup bench has none, and its reference ops start cold.
 
-x1 at 10 % oscillates after power-up (open at slow)
+x1 at 10 % oscillates after power-up (closed)
   In the power-up run of x1 at 100 nA (tt and slow, signoff run of commit 6fca348) GIN jumped
   to the rail 15 us after the supply ramp and then swung between 0.3 and 3.3 V with a period of
   about 3.5 us, while VCAS was still rising and X sat well below WE, until the point cap stopped
   the run. The x1 boost source was 0.5 uA, which through the 6 Mohm of R0 is a 3 V step on the
-  gate, so the boost acted as a relay, as the 2 uA boost had done in x10. Fix: the x1 boost leg
-  is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
+  gate, so the boost acted as a relay, as the 2 uA boost had done in x10. First fix: the x1 boost
+  leg is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
   op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone), and at fast
-  0.005 %. At slow it still oscillates (GIN 2.6 V peak to peak from 48 us), and so does x10 at
-  10 % when the cell is connected at 0.3 ms (``make startup-corners`` on commit 92dc2f6). Still
-  open: the boost at slow, where the first stage's own current is lowest, is the first suspect.
+  0.005 %. At slow it still oscillated (GIN 2.6 V peak to peak from 48 us), and so did x10 at
+  10 % when the cell is connected at 0.3 ms (``make startup-corners`` on commit 92dc2f6). The
+  cause of that was the floor clamp, in the next entry.
+
+Floor clamp relaxed at the slow corner (closed)
+  Scratch runs of the power-up of x1 at 100 nA at slow, with the amplifier's nodes saved, showed
+  f, na and n1 moving with GIN while WE sat below its setting: OUT reached the floor, the floor
+  device MN82 pulled f down, MP83 drove na, MN2 pulled that current from n1, and through the
+  selected PI resistor it lifted OUT by the current times R0, up to the rail. The clamp's own
+  loop thus had a gain of gm(MN82) R0, 10 to 50, flat up to the poles of na and of the second
+  stage, and it relaxed with a period of 0.6 to 4 us. x10 at 10 % did the same while the loop
+  pulled WE back up after the cell was connected. Three tries on that case in scratch runs: MP82
+  to MP83 at 20 to 1 (the loop gain stays, since MN82 then carries 20 times the current; the
+  swing fell to 0.25 V but went on), 10 pF on f (the clamp engaged late, and the charge left on
+  f kicked GIN to the rail for 6 us and pulled WE down to 1.0 V), and 1 pF across R0 (the clamp
+  settled, but pm_we of x1 with no Cdl fell to 14 degrees at tt and 8 at slow, since the
+  proportional path was gone above 26 kHz). Fix: 1 Mohm in the source of MN82, which holds its
+  transconductance near 1 uS and the clamp loop's gain near 6 or below. The floor drops by about
+  0.2 V while the clamp holds a fully switched first stage, where the x1 input carries well under
+  a picoampere. With the fix (``signoff sim signoff/kuras.toml startup --corner slow --at only=1``
+  and ``only=10``, schematic blocks with the merged extracted mirror) x1 at 10 % ends 0.58 % from
+  its op and x10 at 10 % connected late 8.1 %, both without ripple of the clamp and still
+  approaching their op (next entry). vcell_zero (0.31 to 0.39 mV at the three corners), pm_we at
+  slow (49.2 degrees), iq at tt (86.5 uA) and recover at tt (1531 and 2599 us) moved by less
+  than 2 %.
 
 x1 and x10 approach their power-up op slowly (open)
   After the power-up at full scale x1 still reads 2.9 % and x10 6.1 % below the op at the end of

@@ -342,9 +342,17 @@ T {density of x1 at 0.1 nA} 1490 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -260 0 0 {name=MN82 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -290 0 1 {name=l199 lab=f}
 C {lab_pin.sym} 1720 -260 0 0 {name=l200 lab=fr}
-C {lab_pin.sym} 1760 -230 0 1 {name=l201 lab=OUT}
+C {lab_pin.sym} 1760 -230 0 1 {name=l201 lab=fs}
 C {lab_pin.sym} 1760 -260 0 1 {name=l202 lab=VSS}
 T {floor device} 1790 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 -240 0 0 {name=R8 w=0.5e-6 l=308e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 -270 0 1 {name=l900 lab=fs}
+C {lab_pin.sym} 2300 -210 0 1 {name=l901 lab=OUT}
+T {1 Mohm degenerates the floor device. The clamp acts on n1 through the selected PI resistor
+(6 or 7.5 Mohm), so undegenerated its loop had a gain of 10 to 50 up to the second stage's
+poles and relaxed at the slow corner. With 1 Mohm the gain stays near 6 or below; the floor
+sits about 15 mV lower at the trickle and up to about 0.2 V lower while the clamp holds a
+fully switched first stage.} 2330 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -140 0 0 {name=MN89 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -170 0 1 {name=l203 lab=fr}
 C {lab_pin.sym} 1720 -140 0 0 {name=l204 lab=fl}
