@@ -14,7 +14,7 @@ MERGED := build/merged/mirror_array.spice
 
 NODESETS := build/nodeset/pstat.inc
 
-.PHONY: all netlists layout extract gds picture nodesets transfer startup-corners budget budget-records offset-ctrl loop-grid test clean
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid test clean
 
 all: transfer
 
@@ -72,13 +72,6 @@ loop-grid: netlists layout nodesets
 	@mkdir -p doc/records
 	$(PYTHON) -m kuras.figures loop-record build/loop_grid "make loop-grid (corners $(LOOP_GRID_CORNERS))" \
 	  > doc/records/loop_grid.txt
-
-# The power-up bench at the slow and fast corners, outside CI (CI runs it at tt): every range, one
-# run a range and corner
-STARTUP_JOBS ?= 8
-startup-corners: netlists layout nodesets
-	-signoff sim signoff/kuras.toml startup --corner slow,fast --at only=1,10,100,1000 \
-	  -j $(STARTUP_JOBS) --out build/startup_corners
 
 budget:
 	$(PYTHON) -m kuras.budget

@@ -160,10 +160,17 @@ foreach ratio 1 10 100 1000
   end
   alterparam rs = $&resistance
 
-  * x1 approaches its final current with a time constant of about 0.3 ms, so it runs twice as long
+  * Each run lasts well past the range's slowest approach to its op. In x1 that is the PI zero's
+  * doublet, R0 C0 (0.8 ms at tt, about 1.2 ms at slow), and x1 at full scale comes within 1 % after
+  * 3.3 ms at slow; x10 slews C1 with its 15 nA tail and comes within 1 % after 1.6 ms at slow
+  * (scratch runs of this deck at slow, failures page "x1 and x10 approach their power-up op
+  * slowly"). x1 runs 5 ms, x10 3 ms, x100 and x1000 1 ms.
   let tstop = 1e-3
   if $ratio = 1
-    let tstop = 2e-3
+    let tstop = 5e-3
+  end
+  if $ratio = 10
+    let tstop = 3e-3
   end
   let cap = tstop * 3e6
   let r100 = 0.5 / full - resistance

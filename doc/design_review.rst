@@ -107,10 +107,13 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
      - high
      - Every idle node is held near its working level (the n1 side at a replica of n1, the gate
        side through about 1 Gohm). The slew boost grows smoothly and is capped per range, which
-       removed the x10 limit cycle at tt, and a detector on WE releases the loop from low WE. At
-       slow, x1 at 10 % and x10 at 10 % with the cell connected late still oscillate after
-       power-up (open). The power-up's stop is still open too: with a 50 ns step during the supply ramp the transients
-       run, without it ngspice finds NaN near VDD = 1.3 V (design failures page).
+       removed the x10 limit cycle at tt, and a detector on WE releases the loop from low WE. The
+       relaxation at slow of x1 at 10 % and of x10 at 10 % with the cell connected late came from
+       the floor clamp's own loop through the PI resistor; 1 Mohm in the floor device's source
+       ended it. Every power-up case at every corner ends within 0.46 % of its op, the slowest
+       (x1 at full scale, slow) within 1 % from 3.5 ms. The power-up's stop is still open: with a
+       50 ns step during the supply ramp the transients run, without it ngspice finds NaN near
+       VDD = 1.3 V (design failures page).
      - every bench at every corner with no opfail or notrun; the operating-point check holds
        V(X) to V(WE) within 50 mV; rows ``startup`` and ``startup_ripple``
    * - C2
@@ -148,8 +151,7 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
        each corner (``make nodesets``), which took the transfer bench from 89 s to 24 s. The
        full grid's record outside CI is not made yet.
      - CI wall time at most 30 minutes on 8 cores and at most 200 CPU-minutes, in the README,
-       where the last run's figures stand; the power-up rows run at tt only in CI for this
-       reason (pending list)
+       where the last run's figures stand
    * - C6
      - No bench shows what a change of supply does to the cell potential or the output.
      - medium

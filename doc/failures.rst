@@ -332,7 +332,8 @@ x1 at 10 % oscillates after power-up (closed)
   leg is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
   op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone), and at fast
   0.005 %. At slow it still oscillated (GIN 2.6 V peak to peak from 48 us), and so did x10 at
-  10 % when the cell is connected at 0.3 ms (``make startup-corners`` on commit 92dc2f6). The
+  10 % when the cell is connected at 0.3 ms (``make startup-corners``, a target since dropped when CI took the bench to every corner, on
+  commit 92dc2f6). The
   cause of that was the floor clamp, in the next entry.
 
 Floor clamp relaxed at the slow corner (closed)
@@ -357,14 +358,22 @@ Floor clamp relaxed at the slow corner (closed)
   slow (49.2 degrees), iq at tt (86.5 uA) and recover at tt (1531 and 2599 us) moved by less
   than 2 %.
 
-x1 and x10 approach their power-up op slowly (open)
-  After the power-up at full scale x1 still reads 2.9 % and x10 6.1 % below the op at the end of
-  their 2 ms and 1 ms runs (tt); x100 and x1000 are within 0.001 %. In x1 GIN creeps 70 mV in the
-  last 1.9 ms with a time constant near 0.8 ms, which is R0 C0 (6 Mohm, 130 pF), the PI zero's
-  doublet: the proportional path answers at once, and the integrating capacitor takes R0 C0 to
-  reach its new charge. In x10 the first stage's 15 nA tail slews the 22 pF C1 at about 0.7 V/ms
-  while WE sits 20 to 75 mV above its setting. Not fixed: a faster tail needs a zero of the PI
-  nearer the crossover, which the margin at 1 nF does not allow as the loop is built now.
+x1 and x10 approach their power-up op slowly (closed: the runs were too short)
+  After the power-up at full scale x1 still read 2.9 % and x10 6.1 % below the op at the end of
+  their 2 ms and 1 ms runs (tt); x100 and x1000 were within 0.001 %. In x1 GIN creeps with a time
+  constant near 0.8 ms at tt, which is R0 C0 (6 Mohm, 130 pF), the PI zero's doublet: the
+  integrating capacitor starts empty at power-up, the proportional path first carries the whole
+  gate voltage with WE 40 to 70 mV above its setting, and the capacitor takes over with about R0
+  C0. In x10 the first stage's 15 nA tail slews the 22 pF C1 at about 0.8 V/ms while WE sits 20 to
+  75 mV above its setting. Neither is a second state: scratch runs of the startup deck at slow
+  reached the op within 1 % after 3.3 ms (x1) and 1.6 ms (x10). The bench had set the run length
+  from an older estimate of the x1 time constant (0.3 ms) made before R0 and C0 took their present
+  values. Fix: the runs last 5 ms in x1 and 3 ms in x10 (1 ms in x100 and x1000), and the bench
+  prints for every case the time from which the output stays within 1 % of the op. At the three
+  corners the worst is 3.5 ms, x1 at full scale at slow, and every case ends within 0.46 % of its op
+  (``signoff sim signoff/kuras.toml startup --corner tt,slow,fast``). Making the approach itself
+  faster needs a PI zero nearer the crossover or a first stage with a wider linear range, which
+  the margin at 1 nF and the offset budget do not allow as the loop is built now.
 
 Benches saved every node
   The settle and range-select benches saved all vectors of the macro with the per-finger mirror

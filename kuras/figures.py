@@ -247,6 +247,18 @@ def time_average(time, signal):
     return np.sum((signal[1:] + signal[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
 
 
+def time_within(time, signal, reference, band=0.01):
+    """Time from which `signal` stays within band x `reference` of it to the end of the record."""
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise BenchError("too few samples, or time runs backwards")
+    outside = np.abs(signal / reference - 1) > band
+    if outside[-1]:
+        raise BenchError(f"not within {band * 100:g} % of the reference by the end of the record")
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
 def startup(directory, text):
     """Worst output error against the op and worst GIN ripple over the last fifth of each power-up
     run. Every case is printed first, also one whose run stopped early (tranfail)."""
@@ -274,6 +286,11 @@ def startup(directory, text):
         ripple = (np.max(gate[window]) - np.min(gate[window])) * 1e3
         print(f"# startup {name}: {error:.4g} % from the op, GIN ripple {ripple:.4g} mV "
               f"from {time[window][0] * 1e6:.0f} to {time[-1] * 1e6:.0f} us")
+        try:
+            print(f"# startup {name}: within 1 % of the op from "
+                  f"{time_within(time, i_out, reference) * 1e6:.0f} us")
+        except BenchError as reason:
+            print(f"# startup {name}: {reason}")
         if worst_error is None or error > worst_error[0]:
             worst_error = (error, name)
         if worst_ripple is None or ripple > worst_ripple[0]:

@@ -232,6 +232,35 @@ def test_time_average_backwards_time_fails():
         figures.time_average(np.array([0.0, 2.0, 1.0]), np.ones(3))
 
 
+def test_time_within_known_answer():
+    tau = 1e-3
+    time = np.linspace(0, 6e-3, 60001)
+    below = 1e-6 * (1 - 0.3 * np.exp(-time / tau))
+    # 30 % below at the start, so 1 % needs tau ln(30)
+    assert figures.time_within(time, below, 1e-6) == pytest.approx(tau * np.log(30), rel=0.01)
+
+
+def test_time_within_from_above_and_with_a_wider_band():
+    tau = 1e-3
+    time = np.linspace(0, 6e-3, 60001)
+    above = 1e-6 * (1 + 0.3 * np.exp(-time / tau))
+    assert figures.time_within(time, above, 1e-6, band=0.05) == pytest.approx(
+        tau * np.log(6), rel=0.01)
+
+
+def test_time_within_settled_from_the_start():
+    time = np.linspace(1e-3, 2e-3, 11)
+    assert figures.time_within(time, np.full(11, 1.005e-6), 1e-6) == pytest.approx(1e-3)
+
+
+def test_time_within_not_reached_or_garbled_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(figures.BenchError):
+        figures.time_within(time, np.full(11, 0.98e-6), 1e-6)
+    with pytest.raises(figures.BenchError):
+        figures.time_within(time[::-1], np.full(11, 1e-6), 1e-6)
+
+
 def startup_case(tmp_path, name, reference, end_current, ripple_mv):
     time = np.linspace(1.3e-3, 1.5e-3, 401)
     i_out = np.full_like(time, end_current)

@@ -97,7 +97,6 @@ which took a cold operating point of the macro from 15 to 20 s down to about 2.6
 | `make nodesets` | a cold operating point of each range at each corner, written as the benches' nodesets (`kuras/nodesets.py`) |
 | `make picture` | the layout picture `doc/mirror_array.png` |
 | `make loop-grid` | the whole loop-gain grid at every corner, outside CI, with its record in `doc/records/loop_grid.txt` |
-| `make startup-corners` | the power-up bench at the slow and fast corners, outside CI |
 | `make budget-records` | 100 mismatch samples of the mirror alone at tt, recorded in `doc/records/` |
 | `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
 
