@@ -332,9 +332,9 @@ x1 at 10 % oscillates after power-up (closed)
   leg is 60 nA (0.4 V through R0, as in x10). The same run of that case then ends 0.21 % from its
   op with 0.18 mV of ripple (tt, one-off run of the startup deck for x1 alone), and at fast
   0.005 %. At slow it still oscillated (GIN 2.6 V peak to peak from 48 us), and so did x10 at
-  10 % when the cell is connected at 0.3 ms (``make startup-corners``, a target since dropped when CI took the bench to every corner, on
-  commit 92dc2f6). The
-  cause of that was the floor clamp, in the next entry.
+  10 % when the cell is connected at 0.3 ms (``make startup-corners`` on commit 92dc2f6, a
+  target since dropped, when CI took the bench to every corner). The cause of that was the
+  floor clamp, in the next entry.
 
 Floor clamp relaxed at the slow corner (closed)
   Scratch runs of the power-up of x1 at 100 nA at slow, with the amplifier's nodes saved, showed
@@ -356,7 +356,10 @@ Floor clamp relaxed at the slow corner (closed)
   its op and x10 at 10 % connected late 8.1 %, both without ripple of the clamp and still
   approaching their op (next entry). vcell_zero (0.31 to 0.39 mV at the three corners), pm_we at
   slow (49.2 degrees), iq at tt (86.5 uA) and recover at tt (1531 and 2599 us) moved by less
-  than 2 %.
+  than 2 %. One figure got worse (CI run of commit 16be0e8): at fast the release from the 3 uA
+  over-range in the recover bench leaves the cell potential 277 mV high, and the output is not
+  within 5 % by the end of the bench's 3 ms window, against 2930 us before. It is a stretch row
+  that was already unmet, and stands in the pending list with the others of that bench.
 
 x1 and x10 approach their power-up op slowly (closed: the runs were too short)
   After the power-up at full scale x1 still read 2.9 % and x10 6.1 % below the op at the end of

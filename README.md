@@ -23,7 +23,7 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 22d0fa2
+Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 16be0e8
 with an empty HOME on this machine (2026-12-23), in the table that `signoff run` writes: the
 leaf cells simulated from their schematics, the mirror from its merged extraction (one instance a
 drawn unit, Magic's capacitances kept; see the layout page in doc/). The mismatch figures are
@@ -33,27 +33,27 @@ reason.
 
 | row | limit | worst | where | span | status |
 |---|---|---|---|---|---|
-| sigma_x1_10, _30, _100 | at most 1.5 % | 0.68, 0.47, 0.31 % | slow | from 0.63, 0.43, 0.29 % | met |
-| sigma_x10_10, _30, _100 | at most 1.5 % | 0.84, 0.58, 0.40 % | slow | from 0.78, 0.54, 0.37 % | met |
-| sigma_x100_10, _30, _100 | at most 1.5 % | 1.03, 0.69, 0.44 % | slow | from 0.95, 0.64, 0.41 % | met |
-| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.18, 0.79, 0.52 % | slow | from 1.09, 0.73, 0.49 % | met |
+| sigma_x1_10, _30, _100 | at most 1.5 % | 0.67, 0.44, 0.29 % | slow | from 0.61, 0.41, 0.27 % | met |
+| sigma_x10_10, _30, _100 | at most 1.5 % | 0.82, 0.52, 0.33 % | slow | from 0.75, 0.48, 0.31 % | met |
+| sigma_x100_10, _30, _100 | at most 1.5 % | 1.02, 0.70, 0.48 % | slow | from 0.94, 0.65, 0.45 % | met |
+| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.03, 0.70, 0.49 % | slow | from 0.95, 0.65, 0.47 % | met |
 | sys_x1 to sys_x1000, worst | at most 0.5 % | 0.0035 % | fast | from 0.00013 % | met |
 | vcell_sigma | at most 3.0 mV | 1.75 mV | fast | 1.71 to 1.75 mV | met |
 | transfer_tt | at most 0.5 % | 0.0012 % | tt | | met |
 | transfer | at most 0.5 % | 0.035 % | fast | from 0.00053 % | met |
 | pm_ctrl, worst case of the bench's list | at least 50 deg | 100.6 deg | fast | to 113.7 deg | met |
-| pm_we, worst case of the bench's list | at least 45 deg | 49.3 deg | slow | to 58.9 deg | met |
+| pm_we, worst case of the bench's list | at least 45 deg | 49.2 deg | slow | to 58.9 deg | met |
 | pm_rgc, worst case of the bench's list | at least 45 deg | 86.0 deg | fast | to 87.0 deg | met |
-| settle, x100 to x1000 at 100 uA | at most 50 us | 20.0 us | slow | from 13.8 us | met |
+| settle, x100 to x1000 at 100 uA | at most 50 us | 19.0 us | slow | from 13.9 us | met |
 | settle_back, x1000 to x100 (own row) | at most 50 us | 2.4 us | slow | from 1.8 us | met |
 | iq | at most 150 uA | 86.5 uA | tt | | met |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
-| startup, output at the end of a power-up (own row, tt in CI) | at most 1 % | 6.1 % | x10 | from 0.0002 % | unmet |
-| startup_ripple, GIN at the end of a power-up (own row, tt in CI) | at most 10 mV | 17.7 mV | x10 | | unmet |
+| startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.45 % | slow, x1 | from 0.0002 % | met |
+| startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | 1.7 mV | slow, x1 | | met |
 | vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.39 mV | fast | from 0.31 mV | met |
-| recover_step, recover_release (own stretch rows) | at most 1000 us | 1930, 2930 us | fast | from 1189, 2412 us | unmet |
+| recover_step, recover_release (own stretch rows) | at most 1000 us | 1943 us; release not within its 3000 us window | fast | from 1201, 2408 us | unmet |
 | noise_in (stretch) | at most 15 pA | 42.3 pA | fast | from 34.5 pA | unmet |
-| sigma_10n_70c (stretch) | at most 2.5 % | 1.28 % | tt, 70 C | | met |
+| sigma_10n_70c (stretch) | at most 2.5 % | 1.25 % | tt, 70 C | | met |
 | mirror_sigma_x1000_10, the drawn mirror alone, per-finger extraction | at most 1.5 % | 0.90 % | slow | from 0.84 % | met |
 | model_sigma, model_agreement_pct | at most 1.5 %, 25 % | | | | model not built |
 | ctrl_bench, ctrl_reset, ctrl_setup and ctrl_hold (slow, fast), ctrl_route | | | | | controller not built |
@@ -64,28 +64,36 @@ its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's pla
 every failure standing in `signoff/pending`. The loop rows hold the cases listed in each loop
 deck; the whole grid at every corner is in doc/records/loop_grid.txt (`make loop-grid`, every
 case measured). The settle bench also prints the peak cell-potential error during the change,
-about 200 mV. In the power-up runs x100 and x1000 reach their operating point within 0.001 %,
-while x1 and x10 at full scale still approach it at the end of the run: x10 6.1 % and x1 2.9 %
-below at tt, held back by the PI's R0 C0 doublet and the x10 tail's slew (design failures page).
-CI runs the power-up bench at tt only; `make startup-corners` runs slow and fast, where x1 at 10 %
-and x10 at 10 % with the cell connected late still fall into a relaxation oscillation at slow
-(commit 92dc2f6); those figures stand in the pending list. The recover rows miss because, after
-the step from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it
-back, since the mirror only sinks. Corner crossings of the transfer and pm_we rows are on the
-Corner crossings page. The error budget that sets the mirror sizes is on the Mirror error budget
-page in doc/ (model figures from `python3 -m kuras.budget`), and the offset budget of both
-amplifiers on the Offset budget page.
+about 200 mV. The power-up bench runs every range at every corner (5 ms in x1, 3 ms in x10,
+1 ms in x100 and x1000) and prints when each case comes within 1 % of its operating point: at the
+latest after 3.5 ms, x1 at full scale at slow, held back by the PI's R0 C0 doublet, and x10 at
+full scale after 1.7 ms, slewed by its 15 nA tail (same run, post logs of the startup bench). The
+mismatch figures moved from the previous run (x1000 at 10 %: 1.18 % then, 1.03 % now) because the
+new resistor in the WE amplifier's floor clamp draws its own random numbers, so every sample is a
+new draw; the two are within the spread of a 30-sample estimate. The recover rows miss because,
+after the step from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current
+brings it back, since the mirror only sinks; at fast the release from the 3 uA over-range leaves
+the cell potential 277 mV high, and 100 nA into Cdl does not bring the output back within the
+bench's 3 ms window. At the seven corner crossings of the Corner crossings page (`make crossings`, outside
+CI: each end of temperature, supply and passives against the corners' pairing) every row that was
+run holds. The
+error budget that sets the mirror sizes is on the Mirror error budget page in doc/ (model
+figures from `python3 -m kuras.budget`), and the offset budget of both amplifiers on the Offset
+budget page.
 
 ## CI time
 
-The CI run above took 1428 s of wall time on this 8-core machine, and its processes used 154
-minutes of CPU in all (152.8 min user, 1.3 min system, from `times`), so a 2-core machine needs
-at least about 77 minutes. The specification aims at 30 minutes on 8 cores; the project also
-holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120
-minutes after which a run does not land. Most of the time goes into the 90 mismatch samples of
-the macro (26 s for one sample run alone) and the 90 of the per-finger mirror (about 45 s for
-one sample beside other runs), the power-up runs at tt and the loop cases. Every bench starts Newton from the nodesets of `make nodesets`,
-which took a cold operating point of the macro from 15 to 20 s down to about 2.6 s.
+The CI run above took 759 s of wall time on this 8-core machine, and its processes used 83
+minutes of CPU in all (82.0 min user, 1.0 min system, from `times`), so a 2-core machine needs at
+least about 42 minutes. An earlier machine was about twice as slow: the run of commit 22d0fa2 took
+1428 s and 154 CPU-minutes there, with the power-up bench at tt only; the slow and fast power-up
+runs add about 13 CPU-minutes here, so about 26 there. The specification aims at 30 minutes on 8
+cores; the project also holds the run to about 200 CPU-minutes, so that a 2-core machine ends
+well within the 120 minutes after which a run does not land. Most of the time goes into the 90
+mismatch samples of the macro and the 90 of the per-finger mirror, the power-up runs (an x1 run
+of 5 ms takes about 2 minutes) and the loop cases. Every bench starts Newton from the nodesets of
+`make nodesets`, which took a cold operating point of the macro from 15 to 20 s down to about
+2.6 s.
 
 ## Use
 
@@ -96,6 +104,7 @@ which took a cold operating point of the macro from 15 to 20 s down to about 2.6
 | `make layout` | draws the mirror core (KLayout), extracts it (Magic, through `signoff extract`) and merges its fingers into `build/merged/` |
 | `make nodesets` | a cold operating point of each range at each corner, written as the benches' nodesets (`kuras/nodesets.py`) |
 | `make picture` | the layout picture `doc/mirror_array.png` |
+| `make crossings` | the corner crossings of the Corner crossings page, outside CI |
 | `make loop-grid` | the whole loop-gain grid at every corner, outside CI, with its record in `doc/records/loop_grid.txt` |
 | `make budget-records` | 100 mismatch samples of the mirror alone at tt, recorded in `doc/records/` |
 | `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
