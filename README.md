@@ -68,11 +68,11 @@ mV. The power-up bench runs every range at every corner (5 ms in x1, 3 ms in x10
 x1000) and prints when each case comes within 1 % of its operating point: at the latest after 3.5
 ms, x1 at full scale at slow, held back by the PI's R0 C0 doublet, and x10 at full scale after 1.7
 ms, slewed by its 15 nA tail (same run, post logs of the startup bench). The mismatch figures moved
-from the previous run (x1000 at 10 %: 1.18 % then, 1.03 % now) because the new resistor in the WE
-amplifier's floor clamp draws its own random numbers, so every sample is a new draw; the two are
-within the spread of a 30-sample estimate. The recover rows miss because, after the step from 1 uA
-to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since the
-mirror only sinks; at fast the release from the 3 uA over-range leaves the cell potential 277 mV
+from the previous run (x1000 at 10 %: 1.18 % then, 1.03 % now); the netlist gained a resistor with a
+mismatch model of its own, which most likely changed the draw of every sample (not checked), and the
+two are within the spread of a 30-sample estimate. The recover rows miss because, after the step
+from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
+the mirror only sinks; at fast the release from the 3 uA over-range leaves the cell potential 277 mV
 high, and 100 nA into Cdl does not bring the output back within the bench's 3 ms window. At the
 seven corner crossings of the Corner crossings page (`make crossings`, outside CI: each end of
 temperature, supply and passives against the corners' pairing) every row that was run holds. The
