@@ -173,6 +173,16 @@ def read_columns(path, count):
 
 # transients
 
+def last_entry(time, outside, unsettled):
+    """Time of the first sample after the last one outside a band, or None when no sample is
+    outside; `unsettled` is the error when the record ends outside."""
+    if outside[-1]:
+        raise BenchError(unsettled)
+    if not outside.any():
+        return None
+    return time[np.nonzero(outside)[0][-1] + 1]
+
+
 def settling_time(time, signal, start, stop, band=0.01):
     """Time from `start` until `signal` last leaves band x its final value before `stop`."""
     window = (time >= start) & (time <= stop)
@@ -182,13 +192,9 @@ def settling_time(time, signal, start, stop, band=0.01):
     final = np.mean(s[t >= stop - 0.02 * (stop - start)])
     if final == 0:
         raise BenchError("final value is zero")
-    outside = np.abs(s - final) > band * abs(final)
-    if outside[-1]:
-        raise BenchError("signal has not settled by the end of the window")
-    if not outside.any():
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    return t[last + 1] - start
+    entry = last_entry(t, np.abs(s - final) > band * abs(final),
+                       "signal has not settled by the end of the window")
+    return 0.0 if entry is None else entry - start
 
 
 def events(text, fields):
@@ -251,12 +257,9 @@ def time_within(time, signal, reference, band=0.01):
     """Time from which `signal` stays within band x `reference` of it to the end of the record."""
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise BenchError("too few samples, or time runs backwards")
-    outside = np.abs(signal / reference - 1) > band
-    if outside[-1]:
-        raise BenchError(f"not within {band * 100:g} % of the reference by the end of the record")
-    if not outside.any():
-        return float(time[0])
-    return float(time[np.nonzero(outside)[0][-1] + 1])
+    entry = last_entry(time, np.abs(signal / reference - 1) > band,
+                       f"not within {band * 100:g} % of the reference by the end of the record")
+    return float(time[0] if entry is None else entry)
 
 
 def startup(directory, text):
