@@ -64,20 +64,17 @@ transfer: netlists layout nodesets
 
 # Corner crossings, outside CI (Corner crossings page): the transfer, loop and settle benches with
 # one setting of a corner moved to its other end, the supply ends at tt, and the passives of the
-# opposite corner (crossings/passives.toml); then the range-select bench, whose rows fix VDD at
-# 3.6 V and VDDD at 1.08 V, and the supply current, at the temperature and passive crossings.
+# opposite corner (crossings/passives.toml). The range-select bench, whose rows fix VDD at 3.6 V
+# and VDDD at 1.08 V, and the supply current join at the temperature and passive crossings.
 # CROSSING_JOBS runs side by side.
 CROSSING_JOBS ?= 8
 CROSSING_BENCHES := transfer pm_we pm_ctrl pm_rgc settle
 crossings: netlists layout nodesets
-	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) --corner slow --at temp=70 -j $(CROSSING_JOBS) --out build/crossings/ss_3v0_70c
+	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) rsel iq --corner slow --at temp=70 -j $(CROSSING_JOBS) --out build/crossings/ss_3v0_70c
 	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) --corner fast --at vdd=3.0 -j $(CROSSING_JOBS) --out build/crossings/ff_3v0_70c
-	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) --corner fast --at temp=0 -j $(CROSSING_JOBS) --out build/crossings/ff_3v6_0c
+	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) rsel iq --corner fast --at temp=0 -j $(CROSSING_JOBS) --out build/crossings/ff_3v6_0c
 	-signoff sim signoff/kuras.toml $(CROSSING_BENCHES) --corner tt --at vdd=3.0,3.6 -j $(CROSSING_JOBS) --out build/crossings/tt_supply
-	-signoff sim crossings/passives.toml $(CROSSING_BENCHES) --corner slow_passives_bcs,fast_passives_wcs -j $(CROSSING_JOBS) --out build/crossings/passives
-	-signoff sim signoff/kuras.toml rsel iq --corner slow --at temp=70 -j 2 --out build/crossings/rsel_ss70
-	-signoff sim signoff/kuras.toml rsel iq --corner fast --at temp=0 -j 2 --out build/crossings/rsel_ff0
-	-signoff sim crossings/passives.toml rsel iq --corner slow_passives_bcs,fast_passives_wcs -j 4 --out build/crossings/rsel_pass
+	-signoff sim crossings/passives.toml $(CROSSING_BENCHES) rsel iq --corner slow_passives_bcs,fast_passives_wcs -j $(CROSSING_JOBS) --out build/crossings/passives
 
 # The whole loop-gain grid at every corner, outside CI, for the record in doc/records. CI runs only
 # the cases listed in each loop deck.
