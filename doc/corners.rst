@@ -5,8 +5,9 @@ The specification's three corners pair each process with one supply, temperature
 corner: tt at 3.3 V and 27 C, slow (ss) at 3.0 V and 0 C with the worst-case passives, and fast
 (ff) at 3.6 V and 70 C with the best-case passives. The crossings below move one of these
 settings to its other end, to see whether a corner's pairing hides a worse case. They were run
-outside CI by ``make crossings`` on the sources of commit 16be0e8 with the crossing target and
-configuration added (schematic blocks, merged extracted mirror), one run each. The temperature
+outside CI by ``make crossings`` on commit 05fe974 (schematic blocks, merged extracted mirror), one
+run each; an earlier run on the sources of commit 16be0e8, with rsel and iq in runs of their own,
+gave the same figures. The temperature
 and supply crossings use ``signoff sim signoff/kuras.toml BENCH --corner CORNER --at SETTING``;
 ``--at`` does not set the resistor and capacitor corners, so the passive crossings are two
 corners of crossings/passives.toml, which includes the whole configuration and adds them.
