@@ -1,16 +1,15 @@
 Corner crossings
 ================
 
-The specification's three corners pair each process with one supply, temperature and passive
-corner: tt at 3.3 V and 27 C, slow (ss) at 3.0 V and 0 C with the worst-case passives, and fast
-(ff) at 3.6 V and 70 C with the best-case passives. The crossings below move one of these
-settings to its other end, to see whether a corner's pairing hides a worse case. They were run
-outside CI by ``make crossings`` on commit 05fe974 (schematic blocks, merged extracted mirror), one
-run each; an earlier run on the sources of commit 16be0e8, with rsel and iq in runs of their own,
-gave the same figures. The temperature
-and supply crossings use ``signoff sim signoff/kuras.toml BENCH --corner CORNER --at SETTING``;
-``--at`` does not set the resistor and capacitor corners, so the passive crossings are two
-corners of crossings/passives.toml, which includes the whole configuration and adds them.
+The specification's three corners pair each process with one supply, temperature and passive corner:
+tt at 3.3 V and 27 C, slow (ss) at 3.0 V and 0 C with the worst-case passives, and fast (ff) at 3.6
+V and 70 C with the best-case passives. The crossings below move one of these settings to its other
+end, to see whether a corner's pairing hides a worse case. They were run outside CI by ``make
+crossings`` on commit 05fe974 (schematic blocks, merged extracted mirror), one run each; an earlier
+run on the sources of commit 16be0e8, with rsel and iq in runs of their own, gave the same figures.
+The temperature and supply crossings use ``signoff sim signoff/kuras.toml BENCH --corner CORNER --at
+SETTING``; ``--at`` does not set the resistor and capacitor corners, so the passive crossings are
+two corners of crossings/passives.toml, which includes the whole configuration and adds them.
 
 Each block's shortest bench is run: transfer for the mirror, pm_ctrl for the control amplifier,
 pm_we for the WE amplifier with range_sel, pm_rgc for the regulated cascode, settle for a range
