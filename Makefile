@@ -14,7 +14,7 @@ MERGED := build/merged/mirror_array.spice
 
 NODESETS := build/nodeset/pstat.inc
 
-.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings test clean
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all test clean
 
 all: transfer
 
@@ -86,6 +86,17 @@ loop-grid: netlists layout nodesets
 	@mkdir -p doc/records
 	$(PYTHON) -m kuras.figures loop-record build/loop_grid "make loop-grid (corners $(LOOP_GRID_CORNERS))" \
 	  > doc/records/loop_grid.txt
+
+# The six neighbouring range changes at every corner, outside CI, for the blanking counts of the
+# controller (doc/controller.rst). The record keeps a change that did not settle as unmeasured.
+SETTLE_JOBS ?= 4
+SETTLE_CORNERS ?= tt,slow,fast
+settle-all: netlists layout nodesets
+	-signoff sim records/settle_all.toml settle_all --corner $(SETTLE_CORNERS) \
+	  --at change=1,2,3,4,5,6 -j $(SETTLE_JOBS) --out build/settle_all
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.figures settle-record build/settle_all "make settle-all (corners $(SETTLE_CORNERS))" \
+	  > doc/records/settle_all.csv
 
 budget:
 	$(PYTHON) -m kuras.budget

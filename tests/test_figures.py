@@ -405,3 +405,109 @@ def test_startup_judges_the_last_fifth_only(tmp_path):
     result = figures.startup(str(tmp_path), "startup a 1e-6 a.txt")
     assert result["iout_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["gin_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+# range changes of make settle-all
+
+def settle_all_case(tmp_path, reference=1e-6, tau=50e-6, start=10e-6, stop=2e-3, sign=1.0):
+    time = np.linspace(0, stop, 4001)
+    i_out = np.where(time < start, 0.5e-6, reference * (1 - sign * np.exp(-(time - start) / tau)))
+    np.savetxt(tmp_path / "settle_all.txt", np.column_stack([time, i_out, time, time, time, time]))
+    return f"change 3 {start} {reference} {stop} 10 100 8e-06 1000\n"
+
+
+def test_settle_all_known_answer(tmp_path):
+    result = figures.settle_all(tmp_path, settle_all_case(tmp_path))
+    # 1 % of a first-order step is reached after tau ln(100) = 230 us
+    assert result["t_settle_us"] == pytest.approx(230.3, abs=1.0)
+    assert result["change"] == 3
+
+
+def test_settle_all_from_above_and_doubled_tau(tmp_path):
+    result = figures.settle_all(tmp_path, settle_all_case(tmp_path, tau=100e-6, sign=-1.0))
+    assert result["t_settle_us"] == pytest.approx(460.5, abs=1.0)
+
+
+def test_settle_all_unsettled_or_short_record_fails(tmp_path):
+    text = settle_all_case(tmp_path, tau=1e-3)
+    with pytest.raises(figures.BenchError):
+        figures.settle_all(tmp_path, text)
+    text = settle_all_case(tmp_path)
+    with pytest.raises(figures.BenchError):
+        figures.settle_all(tmp_path, text.replace(" 0.002 ", " 0.004 "))
+
+
+def test_settle_all_missing_or_failed_input_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.settle_all(tmp_path, "change 3 1e-05 1e-06 0.002 10 100 8e-06 1000\n")
+    text = settle_all_case(tmp_path)
+    for bad in ("", "opfail to\n" + text, text.replace("change 3", "change three"),
+                text.replace(" 1e-06 ", " -1e-06 ")):
+        with pytest.raises(figures.BenchError):
+            figures.settle_all(tmp_path, bad)
+
+
+# supply rejection
+
+def psrr_log(values=None):
+    values = values or {}
+    lines = []
+    for supply in ("vdd", "vddd"):
+        for hertz in ("0.001", "1000", "100000"):
+            for kind in ("vcell", "iout"):
+                lines.append(f"psrr {supply} {hertz} {kind} {values.get((supply, hertz, kind), 1.0)}")
+    return "\n".join(lines)
+
+
+def test_psrr_known_answer_and_sign():
+    result = figures.psrr(psrr_log({("vdd", "1000", "vcell"): 26.1, ("vddd", "0.001", "iout"): -0.02}))
+    assert result["vcell_vdd_1k_mv_v"] == pytest.approx(26.1)
+    assert result["iout_vddd_dc_pct_v"] == pytest.approx(0.02)
+    assert result["vcell_vddd_1k_mv_v"] == pytest.approx(1.0)
+    assert len(result) == 12
+
+
+def test_psrr_keeps_supplies_and_frequencies_apart():
+    result = figures.psrr(psrr_log({("vdd", "100000", "iout"): 52.0, ("vddd", "100000", "iout"): 3.0}))
+    assert result["iout_vdd_100k_pct_v"] == pytest.approx(52.0)
+    assert result["iout_vddd_100k_pct_v"] == pytest.approx(3.0)
+
+
+def test_psrr_missing_twice_or_garbled_fails():
+    text = psrr_log()
+    for bad in ("", "\n".join(text.splitlines()[1:]), text + "\npsrr vdd 1000 vcell 2",
+                text.replace("psrr vdd 1000 vcell 1.0", "psrr vdd 1000 vcell nan"),
+                text.replace("psrr vdd 1000 vcell", "psrr vdd 2000 vcell"),
+                text.replace("psrr vddd 0.001 iout 1.0", "psrr vddd 0.001 iout one")):
+        with pytest.raises(figures.BenchError):
+            figures.psrr(bad)
+
+
+def test_settle_record_lists_every_change(tmp_path):
+    runs = tmp_path / "spec" / "settle_all"
+    for name, post in (("slow_change_2.0", "ratio_from = 10\nratio_to = 1\nsensor_na = 10\n"
+                        "rs_ohm = 10000\nt_settle_us = 15800\n"),
+                       ("tt_change_5.0", "ratio_from = 100\nratio_to = 1000\nsensor_na = 80000\n"
+                        "rs_ohm = 100\nt_settle_us = 22.56\n"),
+                       ("fast_change_1.0", None)):
+        (runs / name).mkdir(parents=True)
+        if post:
+            (runs / name / "post.log").write_text(post)
+    text, missing = figures.settle_record(tmp_path, "make settle-all")
+    lines = text.splitlines()
+    assert lines[0].startswith("#") and "make settle-all" in lines[0]
+    assert lines[1] == "corner,from,to,current_a,rs_ohm,t_settle_us"
+    assert "slow,10,1,1e-08,10000,1.58e+04" in lines
+    assert "tt,100,1000,8e-05,100,22.56" in lines
+    assert "fast,change 1,,,,unmeasured" in lines
+    assert missing == 1
+
+
+def test_settle_record_without_runs_or_with_garbled_post_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.settle_record(tmp_path, "make settle-all")
+    run = tmp_path / "spec" / "settle_all" / "tt_change_1.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("t_settle_us = soon\n")
+    with pytest.raises(figures.BenchError):
+        figures.settle_record(tmp_path, "make settle-all")
