@@ -97,8 +97,33 @@ if drift = 0
   reset
   save re we vre_set vwe_set vsense#branch vfaradaic#branch xdut.x vout#branch xdut.xcore.gin
   set case = from
-  op
-  .include benches/op_check.sp
+  * Below 10 % of the source range's full scale the op is approached by a sweep of Rct from
+  * there, because a cold op of x10 at 10 nA does not converge at 70 C; the transient's op then
+  * starts from the sweep's last point, which is the case itself. Only the sweep's first point is
+  * checked, since x10 at 70 C cannot sink less than about 14 nA and leaves the cell tens of mV
+  * high at 10 nA, a true state that the change starts from.
+  let start = ratio_from * 1e-7
+  if start > sensor
+    let rstart = 0.5 / start - resistance
+    let rtarget = 0.5 / sensor - resistance
+    let rstep = (rtarget - rstart) / 18
+    let rstop = rtarget + rstep / 2
+    stop after 1
+    dc rct $&rstart $&rstop $&rstep
+    delete all
+    .include benches/op_check.sp
+    if drift = 0
+      resume
+    end
+  else
+    op
+    .include benches/op_check.sp
+  end
+end
+if drift = 0
+  let last = length(v(re)) - 1
+  let offset = (v(re)[last] - v(we)[last] - v(vre_set)[last] + v(vwe_set)[last]) * 1e3
+  set offset = $&offset
 end
 if drift = 0
   destroy all
@@ -110,7 +135,7 @@ if drift = 0
   let vcell = v(re) - v(we)
   let gate = v(xdut.xcore.gin)
   wrdata settle_all.txt iout vcell gate
-  echo "change $&change 10e-6 $reference $tstop $&ratio_from $&ratio_to $&sensor $&resistance"
+  echo "change $&change 10e-6 $reference $tstop $&ratio_from $&ratio_to $&sensor $&resistance $offset"
   if reached < tstop * 0.999
     echo "tranfail change"
   end

@@ -413,7 +413,7 @@ def settle_all_case(tmp_path, reference=1e-6, tau=50e-6, start=10e-6, stop=2e-3,
     time = np.linspace(0, stop, 4001)
     i_out = np.where(time < start, 0.5e-6, reference * (1 - sign * np.exp(-(time - start) / tau)))
     np.savetxt(tmp_path / "settle_all.txt", np.column_stack([time, i_out, time, time, time, time]))
-    return f"change 3 {start} {reference} {stop} 10 100 8e-06 1000\n"
+    return f"change 3 {start} {reference} {stop} 10 100 8e-06 1000 0.7\n"
 
 
 def test_settle_all_known_answer(tmp_path):
@@ -439,7 +439,7 @@ def test_settle_all_unsettled_or_short_record_fails(tmp_path):
 
 def test_settle_all_missing_or_failed_input_fails(tmp_path):
     with pytest.raises(figures.BenchError):
-        figures.settle_all(tmp_path, "change 3 1e-05 1e-06 0.002 10 100 8e-06 1000\n")
+        figures.settle_all(tmp_path, "change 3 1e-05 1e-06 0.002 10 100 8e-06 1000 0.7\n")
     text = settle_all_case(tmp_path)
     for bad in ("", "opfail to\n" + text, text.replace("change 3", "change three"),
                 text.replace(" 1e-06 ", " -1e-06 ")):
@@ -486,9 +486,9 @@ def test_psrr_missing_twice_or_garbled_fails():
 def test_settle_record_lists_every_change(tmp_path):
     runs = tmp_path / "spec" / "settle_all"
     for name, post in (("slow_change_2.0", "ratio_from = 10\nratio_to = 1\nsensor_na = 10\n"
-                        "rs_ohm = 10000\nt_settle_us = 15800\n"),
+                        "rs_ohm = 10000\ncell_offset_before_mv = 59\nt_settle_us = 15800\n"),
                        ("tt_change_5.0", "ratio_from = 100\nratio_to = 1000\nsensor_na = 80000\n"
-                        "rs_ohm = 100\nt_settle_us = 22.56\n"),
+                        "rs_ohm = 100\ncell_offset_before_mv = 0.71\nt_settle_us = 22.56\n"),
                        ("fast_change_1.0", None)):
         (runs / name).mkdir(parents=True)
         if post:
@@ -496,10 +496,10 @@ def test_settle_record_lists_every_change(tmp_path):
     text, missing = figures.settle_record(tmp_path, "make settle-all")
     lines = text.splitlines()
     assert lines[0].startswith("#") and "make settle-all" in lines[0]
-    assert lines[1] == "corner,from,to,current_a,rs_ohm,t_settle_us"
-    assert "slow,10,1,1e-08,10000,1.58e+04" in lines
-    assert "tt,100,1000,8e-05,100,22.56" in lines
-    assert "fast,change 1,,,,unmeasured" in lines
+    assert lines[1] == "corner,from,to,current_a,rs_ohm,cell_offset_before_mv,t_settle_us"
+    assert "slow,10,1,1e-08,10000,59,1.58e+04" in lines
+    assert "tt,100,1000,8e-05,100,0.71,22.56" in lines
+    assert "fast,change 1,,,,,unmeasured" in lines
     assert missing == 1
 
 
