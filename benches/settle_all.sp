@@ -114,15 +114,14 @@ if drift = 0
     .include benches/op_check.sp
     if drift = 0
       resume
+      let last = length(v(re)) - 1
+      let offset = (v(re)[last] - v(we)[last] - v(vre_set)[last] + v(vwe_set)[last]) * 1e3
     end
   else
     op
     .include benches/op_check.sp
+    let offset = (v(re) - v(we) - v(vre_set) + v(vwe_set)) * 1e3
   end
-end
-if drift = 0
-  let last = length(v(re)) - 1
-  let offset = (v(re)[last] - v(we)[last] - v(vre_set)[last] + v(vwe_set)[last]) * 1e3
   set offset = $&offset
 end
 if drift = 0
