@@ -360,6 +360,76 @@ def psrr(text):
     return figures
 
 
+ADC_LSB = 1e-6 / 4096
+GRAY_RATIO = {0: 1, 1: 10, 3: 100, 2: 1000}
+MIXED_SEQUENCE = (1, 10, 100, 1000, 100)
+
+
+def mixed(directory, text):
+    """Worst error of the controller's valid current words against the sensor current, the
+    stages of the expected range sequence that the controller missed, and the stages in which it
+    flagged no word valid, from the words that it logged at every clock."""
+    require_measured(text, "the run")
+    data = read_columns(os.path.join(directory, "mixed.txt"), 2)
+    time, sensor = data[:, 0], data[:, 1]
+    path = os.path.join(directory, "words.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"missing controller log {path}")
+    try:
+        words = np.loadtxt(path, comments="#", ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled controller log: {error}") from None
+    if words.shape[0] < 2 or words.shape[1] != 6:
+        raise BenchError(f"controller log: {words.shape} values, 6 columns needed")
+    moment = words[:, 0] * 1e-6
+    codes = words[:, 1].astype(int)
+    if not set(codes) <= set(GRAY_RATIO):
+        raise BenchError("controller log: a range code that is not 0 to 3")
+    if moment[-1] > time[-1] * 1.001:
+        raise BenchError("the controller log runs past the analog record")
+
+    # Words between a step of the sensor current and the range change that it causes follow the
+    # macro's own response to the step, which the controller cannot see; they are counted apart.
+    ((*steps,),) = records(text, "steps", 4)
+    responding = np.zeros(len(moment), bool)
+    for step in steps:
+        after = np.nonzero(moment >= step)[0]
+        if not len(after):
+            raise BenchError(f"the controller log ends before the sensor step at {step:g} s")
+        changed = after[codes[after] != codes[after[0]]]
+        end = moment[changed[0]] if len(changed) else np.inf
+        responding |= (moment >= step) & (moment < end)
+
+    # stages: runs of one range, each with its count of valid words
+    chosen = (words[:, 4] > 0.5) & ~responding
+    stages = []
+    for index, code in enumerate(codes):
+        if not stages or GRAY_RATIO[code] != stages[-1][0]:
+            stages.append([GRAY_RATIO[code], 0])
+        stages[-1][1] += int(chosen[index])
+    visited = tuple(ratio for ratio, _ in stages)
+    sequence_errors = sum(a != b for a, b in zip(visited, MIXED_SEQUENCE))
+    sequence_errors += abs(len(visited) - len(MIXED_SEQUENCE))
+    silent = sum(1 for _, count in stages if count == 0)
+    print(f"# mixed ranges in turn: {' '.join(f'x{ratio}' for ratio in visited)}")
+    print(f"# mixed valid words per stage: {' '.join(str(count) for _, count in stages)}")
+    if not chosen.any():
+        raise BenchError("the controller flagged no word valid")
+
+    expected = np.interp(moment[chosen], time, sensor)
+    errors = (words[chosen, 3] * ADC_LSB / expected - 1) * 100
+    worst = int(np.argmax(np.abs(errors)))
+    print(f"# mixed worst word at {moment[chosen][worst] * 1e6:.1f} us: {errors[worst]:.3g} %")
+    late = (words[:, 4] > 0.5) & responding
+    if late.any():
+        lag = (words[late, 3] * ADC_LSB / np.interp(moment[late], time, sensor) - 1) * 100
+        print(f"# mixed {int(late.sum())} valid words while the macro answered a sensor step, "
+              f"worst {lag[np.argmax(np.abs(lag))]:.3g} %")
+    return {"word_error_max_pct": float(np.max(np.abs(errors))),
+            "sequence_errors": float(sequence_errors),
+            "silent_stages": float(silent)}
+
+
 def iq(directory, text):
     """Supply currents averaged over the last window, once the previous window agrees within 1 %."""
     require_measured(text, "start")
@@ -396,6 +466,7 @@ BENCHES = {
     "iq": iq,
     "settle_all": settle_all,
     "psrr": lambda directory, text: psrr(text),
+    "mixed": mixed,
 }
 
 

@@ -511,3 +511,65 @@ def test_settle_record_without_runs_or_with_garbled_post_fails(tmp_path):
     (run / "post.log").write_text("t_settle_us = soon\n")
     with pytest.raises(figures.BenchError):
         figures.settle_record(tmp_path, "make settle-all")
+
+
+# mixed-signal bench
+
+def mixed_case(tmp_path, word_error=0.0, late_error=-80.0, order=(0, 1, 3, 2, 3), drop_valid=None):
+    """Five stages of 1 ms, sensor steps at 0.9, 1.9, 2.9 and 3.9 ms, range changes 50 us later;
+    the words between a step and its change carry late_error and are flagged valid."""
+    sensor_levels = (0.5e-6, 5e-6, 50e-6, 500e-6, 50e-6)
+    ratios = {0: 1, 1: 10, 3: 100, 2: 1000}
+    time = np.linspace(0, 5e-3, 5001)
+    sensor = np.array([sensor_levels[min(int((t * 1e6 + 100) // 1000), 4)] for t in time])
+    np.savetxt(tmp_path / "mixed.txt", np.column_stack([time, sensor, time, time, time, time]))
+    rows = []
+    for moment in range(10, 4990, 10):
+        sensor_stage = min((moment + 100) // 1000, 4)
+        level = sensor_levels[sensor_stage]
+        stage = min((moment + 50) // 1000, 4)
+        ratio = ratios[order[stage]]
+        code = min(round(level / ratio / (1e-6 / 4096)), 4095)
+        responding = sensor_stage != stage
+        error = late_error if responding else word_error
+        valid = 1 if responding or (moment + 50) % 1000 > 250 else 0
+        if drop_valid is not None and stage == drop_valid:
+            valid = 0
+        rows.append(f"{moment} {order[stage]} {code} {code * ratio * (1 + error / 100):.1f} {valid} 0")
+    (tmp_path / "words.txt").write_text("# time_us rng adc_code current valid overrange\n"
+                                        + "\n".join(rows) + "\n")
+    return "steps 0.0009 0.0019 0.0029 0.0039\n"
+
+
+def test_mixed_known_answer(tmp_path):
+    result = figures.mixed(tmp_path, mixed_case(tmp_path, word_error=1.5))
+    assert result["word_error_max_pct"] == pytest.approx(1.5, abs=0.05)
+    assert result["sequence_errors"] == 0
+    assert result["silent_stages"] == 0
+
+
+def test_mixed_judges_words_after_the_response_only(tmp_path):
+    small = figures.mixed(tmp_path, mixed_case(tmp_path, word_error=-0.3, late_error=-80.0))
+    large = figures.mixed(tmp_path, mixed_case(tmp_path, word_error=-3.0, late_error=-0.1))
+    assert small["word_error_max_pct"] == pytest.approx(0.3, abs=0.05)
+    assert large["word_error_max_pct"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_mixed_wrong_sequence_and_silent_stage_are_counted(tmp_path):
+    result = figures.mixed(tmp_path, mixed_case(tmp_path, order=(0, 1, 3, 3, 3)))
+    assert result["sequence_errors"] == 2
+    result = figures.mixed(tmp_path, mixed_case(tmp_path, drop_valid=2))
+    assert result["silent_stages"] == 1
+
+
+def test_mixed_missing_or_garbled_input_fails(tmp_path):
+    text = mixed_case(tmp_path)
+    for bad in ("", "tranfail mixed\n" + text, text.replace("steps 0.0009", "steps soon")):
+        with pytest.raises(figures.BenchError):
+            figures.mixed(tmp_path, bad)
+    (tmp_path / "words.txt").write_text("10 0 2048 2048 one 0\n20 0 2048 2048 1 0\n")
+    with pytest.raises(figures.BenchError):
+        figures.mixed(tmp_path, text)
+    (tmp_path / "words.txt").unlink()
+    with pytest.raises(figures.BenchError):
+        figures.mixed(tmp_path, text)
