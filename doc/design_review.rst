@@ -155,8 +155,12 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C6
      - No bench shows what a change of supply does to the cell potential or the output.
      - medium
-     - Not built yet: a supply-rejection bench comes with the datasheet.
-     - open
+     - Bench ``psrr``: AC on VDD, and separately on VDDD, at 100 uA in x100 (Rs 1 k, Cdl 1 nF),
+       with our own stretch targets on the datasheet. VDDD reaches neither the cell nor the
+       output. From VDD the cell moves about 26 mV/V at 1 kHz, above our 10 mV/V, because the
+       control amplifier's Miller capacitor holds its PMOS output gate to CE rather than to VDD
+       above the first pole; the misses are listed as pending.
+     - bench ``psrr`` at every corner, stretch rows ``psrr_*``
    * - C7
      - Drawing the mirror multiplies the simulation time.
      - medium
@@ -178,8 +182,11 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
    * - C10
      - The controller's blanking needs the settling of every range change.
      - medium
-     - Not built yet: comes with the controller.
-     - open
+     - ``make settle-all`` times the six neighbouring changes at every corner with Cdl 1 nF and
+       the largest Rs that both ranges allow, at the lowest current that the destination reports
+       as valid. Its record is in doc/records, and the blanking counts on the controller page
+       come from it.
+     - ``make settle-all`` (outside CI), the record's worst figures on the controller page
    * - D1
      - A wide-finger x1000 input against 0.63 um output fingers reads about -18 % at full scale
        and -21 % at 10 %, because the model works from one finger's width.
@@ -215,3 +222,58 @@ cases C1 to C10 come from the circuit, D1 to D5 from the plan.
      - The zero-current cell-potential error comes from a DC sweep of the sensor current down
        to zero.
      - the stretch row for the zero-current error
+
+Review of the plan for the model and the controller
+---------------------------------------------------
+
+Before the model, the controller and the datasheet were built, their plan was read against the
+specification and the circuit as it stood. The cases E1 to E5 come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - Blanking into x1 timed at the x10 to x1 boundary. Where Cdl dominates, the WE loop crosses
+       over at Kp gm/Cdl, and gm falls with current, so settling to 1 % takes about 1.2 ms at
+       1 uA but about 16 ms at 10 nA. A sensor falling from 5 uA to 10 nA would get words
+       flagged valid with more than half of the transient left.
+     - high
+     - Every change into a range is timed at the lowest current that the range reports as valid
+       (``make settle-all``; x10 to x1 at 10 nA takes up to 25.9 ms, at the fast corner), and the
+       blanking counts come from that record with a margin. The Icarus model of the macro
+       settles more slowly as the current falls below the record's current.
+     - ``ctrl_bench`` with the fall from 5 uA to 10 nA
+   * - E2
+     - The whole circuit with its logic acting must do its job at every CI corner, and a round
+       trip through all ranges is about 30 ms of simulated time.
+     - high
+     - The mixed-signal bench starts from a supply ramp, climbs through the four ranges and makes
+       one x1000 to x100 descent, about 9.5 ms a corner. The descents into x10 and x1 are left to
+       the Icarus bench and ``make settle-all``.
+     - bench ``mixed`` and its own row at every corner
+   * - E3
+     - A reset counter accepts the first strobe a few us after rst_n, while the macro needs about
+       1 ms to power up, and a strobe in flight can carry a sample taken before a change.
+     - medium
+     - Reset loads x1000 with a start-up blanking count from the start-up bench at every corner,
+       and the first strobe after every change or reset is dropped.
+     - ``ctrl_bench`` checks valid after reset as after a change, ``ctrl_reset``
+   * - E4
+     - In x1000, 1 mA gives code 4096, which clips to 4095, the same code as 2 mA.
+     - medium
+     - Code 4095 is over-range in every range, never a valid word, and sets ``overrange`` in
+       x1000. The datasheet gives the real top reading. The bench's steps stay at or below 95 % of
+       full scale apart from the over-range cases.
+     - ``ctrl_bench`` with 0.99, 1.0 and 2 mA in x1000
+   * - E5
+     - The pass bands ignored the ADC's LSB. At 10 nA in x1 (code 41) rounding alone is 1.2 %.
+     - low
+     - The tolerance of a word is the model's error plus half an LSB times the range ratio, and
+       the ADC model rounds to the nearest code, as stated on the controller page.
+     - ``ctrl_bench`` and the mixed-signal bench
