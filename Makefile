@@ -126,3 +126,17 @@ offset-ctrl: build/netlist/ota_ctrl.spice
 	    tail -n +2 benches/offset_ctrl.sp; } > $$dir/run.sp; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp 2>&1 | grep "^offset" | sed "s/^/$$1 /"); \
 	done
+
+# Autoranging controller through the stock flow (ORFS) into build/flow, and its layout picture
+CTRL_GDS := build/flow/results/ihp-sg13g2/kuras_ctrl/base/6_final.gds
+
+.PHONY: ctrl-flow ctrl-picture
+
+ctrl-flow:
+	flow/run.sh
+
+$(CTRL_GDS):
+	flow/run.sh
+
+ctrl-picture: $(CTRL_GDS)
+	klayout -zz -rd gds=$(CTRL_GDS) -rd png=doc/ctrl_layout.png -r flow/picture.py
