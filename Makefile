@@ -135,7 +135,7 @@ CTRL_GDS := build/flow/results/ihp-sg13g2/kuras_ctrl/base/6_final.gds
 ctrl-flow:
 	flow/run.sh
 
-$(CTRL_GDS):
+$(CTRL_GDS): rtl/kuras_ctrl.sv $(wildcard rtl/*.svh) $(filter-out flow/picture.py,$(wildcard flow/*))
 	flow/run.sh
 
 ctrl-picture: $(CTRL_GDS)

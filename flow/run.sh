@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 python=${PYTHON:-python3}
 
-# The RTL can be taken from elsewhere while it is written (KURAS_RTL=path flow/run.sh).
+# KURAS_RTL=path runs another copy of the RTL
 rtl=${KURAS_RTL:-$root/rtl/kuras_ctrl.sv}
 test -s "$rtl" || { echo "no RTL at $rtl" >&2; exit 1; }
 export KURAS_ROOT=$root KURAS_RTL=$rtl
