@@ -126,3 +126,28 @@ offset-ctrl: build/netlist/ota_ctrl.spice
 	    tail -n +2 benches/offset_ctrl.sp; } > $$dir/run.sp; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp 2>&1 | grep "^offset" | sed "s/^/$$1 /"); \
 	done
+
+# Autoranging controller: blanking counts from the settling record and the start-up figure, and
+# the Icarus testbench. The records are provisional estimates until make settle-all has run at
+# every corner.
+SETTLE_RECORD ?= tests/cases/settle_provisional.csv
+STARTUP_RECORD ?= tests/cases/startup_provisional.csv
+BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
+CTRL_SIM ?= build/ctrl_sim
+
+.PHONY: blanking ctrl-sim
+
+blanking: $(BLANKING)
+
+$(BLANKING) &: kuras/blanking.py $(SETTLE_RECORD) $(STARTUP_RECORD)
+	$(PYTHON) -m kuras.blanking $(SETTLE_RECORD) $(STARTUP_RECORD) $(BLANKING)
+
+# vvp exits 0 after $$finish, so the log must also hold both figures
+ctrl-sim: $(BLANKING)
+	@mkdir -p $(CTRL_SIM)
+	iverilog -g2012 -Wall -I rtl -I tb -s kuras_ctrl_tb -o $(CTRL_SIM)/kuras_ctrl_tb.vvp rtl/kuras_ctrl.sv tb/kuras_ctrl_tb.sv
+	@vvp -n $(CTRL_SIM)/kuras_ctrl_tb.vvp > $(CTRL_SIM)/ctrl_sim.log 2>&1; status=$$?; \
+	  cat $(CTRL_SIM)/ctrl_sim.log; \
+	  test $$status -eq 0 || { echo "vvp exited with $$status"; exit 1; }; \
+	  grep -q '^failures = ' $(CTRL_SIM)/ctrl_sim.log && grep -q '^unknown_outputs = ' $(CTRL_SIM)/ctrl_sim.log \
+	    || { echo "the testbench did not finish"; exit 1; }

@@ -3,6 +3,8 @@
 // below DOWN step it down, one range at a time along the Gray sequence. After reset and after
 // every change the first strobe is dropped, and then the destination range's blanking count of
 // strobes runs out before a word is flagged valid or another decision is taken.
+`timescale 1ns / 1ps
+
 module kuras_ctrl (
     input  logic        clk,
     input  logic        rst_n,
