@@ -102,7 +102,8 @@ Thresholds and valid words
      - two samples in a row at or above it step x1, x10 and x100 up
    * - DOWN
      - 328 (8 %)
-     - two samples in a row below it step x10, x100 and x1000 down; the lowest valid code of x10 to x1000
+     - two samples in a row below it step x10, x100 and x1000 down, and the lowest valid code of
+       x10 to x1000
    * - floor
      - 41 (10 nA)
      - lowest valid code of x1, the lowest current of the specification
@@ -196,12 +197,12 @@ record of ``make settle-all`` at every corner once it holds all six changes.
 Reset
 -----
 
-Reset loads x1000 with the start-up count and drops the first strobe after its release. We start
-in x1000 because the highest current of the specification would overload x1 500-fold, while in
-x1000 any current reads valid, steps the range down or asserts ``overrange``. The dropped strobe keeps a sample
-taken before the release, possibly in another range, from being read with the new ratio. For
-example, a reset in x1000 at 500 uA that sent the range to x1 would otherwise read the code 2048
-in flight as 0.5 uA.
+Reset loads x1000 with the start-up count and drops the first strobe after its release. We start in
+x1000 because the highest current of the specification would overload x1 500-fold, while in x1000
+any current reads valid, steps the range down or asserts ``overrange``. A reset to x1 instead, taken
+in x1000 at 500 uA, would read the code 2048 of the sample in flight as 0.5 uA. The dropped strobe
+keeps such a sample, taken before the release and possibly in another range, from being read with
+the new ratio.
 
 Testbench
 ---------
@@ -248,10 +249,10 @@ change into x1 the count of x10, and the same bench then reported 17267 failures
 Open points
 -----------
 
-A reset taken while the macro is in x1 at about 0.2 to 0.3 uA is not covered. The range jumps
-from x1 to x1000, and in the model x1000's output starts near the old x1 output and decays slowly
-at that current (1/I from the 80 uA of the record). It then reads just above DOWN for up to
-about 0.15 ms after the start-up count and is flagged valid at about 80 uA. This was seen in a sweep of
-the reset current outside the bench (0.5 uA and above and 0.1 uA and below held). It rests on
-the model's 1/I extrapolation far below the record's current, which no transistor run has checked
-for a jump of three ranges.
+A reset taken while the macro is in x1 at about 0.2 to 0.3 uA is not covered. The range jumps from
+x1 to x1000, and in the model x1000's output starts near the old x1 output and decays slowly at that
+current (1/I from the 80 uA of the record). It then reads just above DOWN for up to about 0.15 ms
+after the start-up count and is flagged valid at about 80 uA. This was seen in a sweep of the reset
+current outside the bench (0.5 uA and above and 0.1 uA and below held). It rests on the model's 1/I
+extrapolation far below the record's current, which no transistor run has checked for a jump of
+three ranges.

@@ -207,11 +207,13 @@ module kuras_ctrl_tb;
       if (rst_n === 1'b1) begin
         changes++;
         if (to - from != 1 && from - to != 1)
-          fail($sformatf("range x%0g to x%0g is not one step of the Gray sequence", ratio(from), ratio(to)));
+          fail($sformatf("range x%0g to x%0g is not one step of the Gray sequence",
+                         ratio(from), ratio(to)));
         if (word_index != from || last_index != from
             || !settled(word_ns, word_change_ns, word_settle_ns)
             || !settled(last_ns, last_change_ns, last_settle_ns))
-          fail($sformatf("change from x%0g decided on a sample taken inside the blanking", ratio(from)));
+          fail($sformatf("change from x%0g decided on a sample taken inside the blanking",
+                         ratio(from)));
         else if (to > from && (word_code < UP || last_code < UP))
           fail($sformatf("up from x%0g on codes %0d, %0d", ratio(from), last_code, word_code));
         else if (to < from && (word_code >= DOWN || last_code >= DOWN))
@@ -219,7 +221,9 @@ module kuras_ctrl_tb;
       end
 
       leaving_a = macro_output(now);
-      slow_us = settle_us(to) * (sensor_a < settle_a(to) ? settle_a(to) / (sensor_a > 1.0e-15 ? sensor_a : 1.0e-15) : 1.0);
+      slow_us = settle_us(to);
+      if (sensor_a < settle_a(to))
+        slow_us *= settle_a(to) / (sensor_a > 1.0e-15 ? sensor_a : 1.0e-15);
       tau_ns = slow_us * 1000.0 / $ln(to > from ? 900.0 : 90.0);
       deviation_a = leaving_a - target(to, sensor_a);
       macro_index = to;
@@ -253,16 +257,19 @@ module kuras_ctrl_tb;
     real reading, tolerance;
     words++;
     reading = current * LSB_A;
-    tolerance = 3.0 * sigma_pct(word_index) / 100.0 * word_sensor_a + 0.5 * ratio(word_index) * LSB_A;
+    tolerance = 3.0 * sigma_pct(word_index) / 100.0 * word_sensor_a
+                + 0.5 * ratio(word_index) * LSB_A;
     if (!settled(word_ns, word_change_ns, word_settle_ns))
-      fail($sformatf("valid word of a sample taken %0.1f us after the change into x%0g (settling %0.1f us)",
-                     (word_ns - word_change_ns) / 1000.0, ratio(word_index), word_settle_ns / 1000.0));
+      fail($sformatf(
+          "valid word of a sample taken %0.1f us after the change into x%0g (settles in %0.1f us)",
+          (word_ns - word_change_ns) / 1000.0, ratio(word_index), word_settle_ns / 1000.0));
     if (!in_window(word_index, word_code))
       fail($sformatf("valid word of code %0d in x%0g", word_code, ratio(word_index)));
     if (current != $rtoi(word_code * ratio(word_index)))
       fail($sformatf("word %0d is not code %0d times x%0g", current, word_code, ratio(word_index)));
     if (reading - word_sensor_a > tolerance || word_sensor_a - reading > tolerance)
-      fail($sformatf("word reads %0.4g A for %0.4g A (tolerance %0.3g A)", reading, word_sensor_a, tolerance));
+      fail($sformatf("word reads %0.4g A for %0.4g A (tolerance %0.3g A)",
+                     reading, word_sensor_a, tolerance));
   endtask
 
   // the state once a case has settled: range, valid and overrange of the next strobe
@@ -279,7 +286,8 @@ module kuras_ctrl_tb;
     else if (valid !== valid_wanted)
       fail($sformatf("%s: valid %b for code %0d in x%0g", label, valid, word_code, ratio(index)));
     if (overrange !== (index == 3 && word_code == TOP))
-      fail($sformatf("%s: overrange %b for code %0d in x%0g", label, overrange, word_code, ratio(index)));
+      fail($sformatf("%s: overrange %b for code %0d in x%0g",
+                     label, overrange, word_code, ratio(index)));
   endtask
 
   // a steady current held for a time, then checked
