@@ -21,6 +21,11 @@ module kuras_ctrl_tb;
   localparam logic [1:0] X1000 = 2'b10;
   localparam int REPORTED = 40;
 
+  // A case that changes range lasts long enough for a descent from x1000 to x1 and for a reset,
+  // each with the blanking margin of 1.5 and room to spare.
+  localparam real LONG_MS = 2.5e-3 * (SETTLE_X1_US + SETTLE_X10_US + SETTLE_X100_US
+                                      + SETTLE_X1000_US + STARTUP_US);
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [11:0] adc_code = 12'd0;
@@ -324,16 +329,16 @@ module kuras_ctrl_tb;
   task automatic thresholds(input int index);
     string name;
     name = $sformatf("x%0g", ratio(index));
-    hold(at_code(index, 2000), 40.0, {name, " mid-scale"});
+    hold(at_code(index, 2000), LONG_MS, {name, " mid-scale"});
     hold(at_code(index, UP - 1), 2.0, {name, " one code below UP"});
     hold(at_code(index, DOWN), 2.0, {name, " at DOWN"});
     if (index == 0) begin
       hold(at_code(index, FLOOR), 2.0, "x1 at the floor");
       hold(at_code(index, FLOOR - 1), 2.0, "x1 one code below the floor");
     end
-    hold(at_code(index, DOWN - 1), 40.0, {name, " one code below DOWN"});
-    hold(at_code(index, 2000), 40.0, {name, " mid-scale again"});
-    hold(at_code(index, UP), 40.0, {name, " at UP"});
+    hold(at_code(index, DOWN - 1), LONG_MS, {name, " one code below DOWN"});
+    hold(at_code(index, 2000), LONG_MS, {name, " mid-scale again"});
+    hold(at_code(index, UP), LONG_MS, {name, " at UP"});
   endtask
 
   initial begin
@@ -342,31 +347,31 @@ module kuras_ctrl_tb;
     #(1234.0);
     rst_n = 1'b1;
     release_ns = $realtime;
-    hold(500.0e-6, 5.0, "power-up at 500 uA");
+    hold(500.0e-6, LONG_MS, "power-up at 500 uA");
 
     // steps across the ranges
     hold(200.0e-6, 5.0, "x1000 at 200 uA");
-    hold(20.0e-6, 40.0, "step to 20 uA");
-    hold(2.0e-6, 40.0, "step to 2 uA");
-    hold(200.0e-9, 40.0, "step to 200 nA");
+    hold(20.0e-6, LONG_MS, "step to 20 uA");
+    hold(2.0e-6, LONG_MS, "step to 2 uA");
+    hold(200.0e-9, LONG_MS, "step to 200 nA");
     hold(700.0e-9, 5.0, "step to 700 nA");
-    hold(5.0e-6, 40.0, "step to 5 uA");
-    hold(50.0e-6, 40.0, "step to 50 uA");
-    hold(500.0e-6, 40.0, "step to 500 uA");
-    hold(100.0e-9, 60.0, "fall from 500 uA to 100 nA");
-    hold(900.0e-6, 40.0, "rise from 100 nA to 900 uA");
+    hold(5.0e-6, LONG_MS, "step to 5 uA");
+    hold(50.0e-6, LONG_MS, "step to 50 uA");
+    hold(500.0e-6, LONG_MS, "step to 500 uA");
+    hold(100.0e-9, LONG_MS, "fall from 500 uA to 100 nA");
+    hold(900.0e-6, LONG_MS, "rise from 100 nA to 900 uA");
 
     // ramps
     ramp(900.0e-6, 20.0e-9, 150.0);
-    hold(20.0e-9, 40.0, "end of the ramp down");
+    hold(20.0e-9, LONG_MS, "end of the ramp down");
     ramp(20.0e-9, 900.0e-6, 150.0);
-    hold(900.0e-6, 40.0, "end of the ramp up");
+    hold(900.0e-6, LONG_MS, "end of the ramp up");
 
     // thresholds, from the top down
     for (int index = 3; index >= 0; index--) thresholds(index);
 
     // over-range in x1000
-    hold(500.0e-6, 40.0, "x1000 at 500 uA");
+    hold(500.0e-6, LONG_MS, "x1000 at 500 uA");
     hold(980.0e-6, 2.0, "x1000 at 0.98 mA");
     hold(990.0e-6, 2.0, "x1000 at 0.99 mA");
     hold(1.0e-3, 2.0, "x1000 at 1.0 mA");
@@ -374,23 +379,23 @@ module kuras_ctrl_tb;
     hold(500.0e-6, 2.0, "x1000 back at 500 uA");
 
     // zero current and the fall to the lowest current
-    hold(0.0, 60.0, "zero current");
-    hold(5.0e-6, 40.0, "x10 at 5 uA");
-    hold(10.0e-9, 40.0, "fall from 5 uA to 10 nA");
+    hold(0.0, LONG_MS, "zero current");
+    hold(5.0e-6, LONG_MS, "x10 at 5 uA");
+    hold(10.0e-9, LONG_MS, "fall from 5 uA to 10 nA");
 
     // resets in every range
-    hold(500.0e-6, 40.0, "x1000 at 500 uA");
+    hold(500.0e-6, LONG_MS, "x1000 at 500 uA");
     reset_pulse(1357.0);
-    hold(500.0e-6, 5.0, "reset in x1000 at 500 uA");
-    hold(50.0e-6, 5.0, "x100 at 50 uA");
+    hold(500.0e-6, LONG_MS, "reset in x1000 at 500 uA");
+    hold(50.0e-6, LONG_MS, "x100 at 50 uA");
     reset_pulse(777.0);
-    hold(50.0e-6, 10.0, "reset in x100 at 50 uA");
-    hold(5.0e-6, 10.0, "x10 at 5 uA");
+    hold(50.0e-6, LONG_MS, "reset in x100 at 50 uA");
+    hold(5.0e-6, LONG_MS, "x10 at 5 uA");
     reset_pulse(2345.0);
-    hold(5.0e-6, 10.0, "reset in x10 at 5 uA");
-    hold(500.0e-9, 40.0, "x1 at 500 nA");
+    hold(5.0e-6, LONG_MS, "reset in x10 at 5 uA");
+    hold(500.0e-9, LONG_MS, "x1 at 500 nA");
     reset_pulse(911.0);
-    hold(500.0e-9, 40.0, "reset in x1 at 500 nA");
+    hold(500.0e-9, LONG_MS, "reset in x1 at 500 nA");
 
     $display("# %0d valid words and %0d range changes checked", words, changes);
     $display("failures = %0d", failures);
