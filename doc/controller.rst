@@ -240,11 +240,14 @@ a fall from 5 uA to 10 nA, and resets in x1000 at 500 uA, in x100 at 50 uA, in x
 x1 at 500 nA. Currents outside the over-range case stay at or below 0.95 mA. Unknown outputs are
 counted at every falling clock edge from the start of the reset.
 
-``make ctrl-sim`` with the provisional counts checked 143519 valid words and 51 range changes in
-1.75 s of simulated time (about 25 s of CPU) and printed ``failures = 0`` and
-``unknown_outputs = 0``. The command exits non-zero when iverilog or vvp fails or when the log
-lacks either figure. The planted fault ``tests/faults/ctrl_x1_blanking_short.patch`` gives a
-change into x1 the count of x10, and the same bench then reported 17267 failures.
+``make ctrl-sim`` with the provisional counts (Icarus 13.0, and the same figures with the
+distribution's Icarus 12.0) checked 186936 valid words and 51 range changes in 2.17 s of simulated
+time, about 30 s of CPU, and printed ``failures = 0`` and ``unknown_outputs = 0``. Cases that change
+range last 2.5 times the sum of the worst settling times, so they follow the counts when the record
+changes. The command exits non-zero when iverilog or vvp fails or when the log lacks either figure.
+The planted fault ``tests/faults/ctrl_x1_blanking_short.patch`` gives a change into x1 the count of
+x10, and the same bench then reported 17267 failures, the first a word of a sample taken 2.26 ms
+after the change into x1.
 
 Open points
 -----------
