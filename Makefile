@@ -14,7 +14,7 @@ MERGED := build/merged/mirror_array.spice
 
 NODESETS := build/nodeset/pstat.inc
 
-.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all test clean
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record test clean
 
 all: transfer
 
@@ -98,6 +98,14 @@ settle-all: netlists layout nodesets
 	$(PYTHON) -m kuras.figures settle-record build/settle_all "make settle-all (corners $(SETTLE_CORNERS))" \
 	  > doc/records/settle_all.csv
 
+# Power-up of x1 and x1000 at every corner, outside CI, for the controller's start-up counts
+startup-record: netlists layout nodesets
+	-signoff sim signoff/kuras.toml startup --corner $(SETTLE_CORNERS) --at only=1,1000 \
+	  -j $(SETTLE_JOBS) --out build/startup_record
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.figures startup-record build/startup_record \
+	  "make startup-record (corners $(SETTLE_CORNERS))" > doc/records/startup.csv
+
 budget:
 	$(PYTHON) -m kuras.budget
 
@@ -111,7 +119,7 @@ budget-records: netlists
 # The configurations run one after the other. Side by side, a CI run took 1729 s and 201
 # CPU-minutes, where the macro's configuration alone had taken 1249 s and 127 CPU-minutes: each
 # slowed the other, and the wall time gained nothing.
-test: netlists layout nodesets
+test: netlists layout nodesets $(MIXED_VVP)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m kuras.budget
 	@for config in $(CONFIGS); do \
@@ -155,8 +163,8 @@ ctrl-picture: $(CTRL_GDS)
 # Autoranging controller: blanking counts from the settling record and the start-up figure, and
 # the Icarus testbench. The records are provisional estimates until make settle-all has run at
 # every corner.
-SETTLE_RECORD ?= tests/cases/settle_provisional.csv
-STARTUP_RECORD ?= tests/cases/startup_provisional.csv
+SETTLE_RECORD ?= doc/records/settle_all.csv
+STARTUP_RECORD ?= doc/records/startup.csv
 BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
 CTRL_SIM ?= build/ctrl_sim
 
@@ -167,12 +175,21 @@ blanking: $(BLANKING)
 $(BLANKING) &: kuras/blanking.py $(SETTLE_RECORD) $(STARTUP_RECORD)
 	$(PYTHON) -m kuras.blanking $(SETTLE_RECORD) $(STARTUP_RECORD) $(BLANKING)
 
+# The testbench comes first, so that its timescale also holds for the RTL, which has none.
 # vvp exits 0 after $$finish, so the log must also hold both figures
 ctrl-sim: $(BLANKING)
 	@mkdir -p $(CTRL_SIM)
-	iverilog -g2012 -Wall -I rtl -I tb -s kuras_ctrl_tb -o $(CTRL_SIM)/kuras_ctrl_tb.vvp rtl/kuras_ctrl.sv tb/kuras_ctrl_tb.sv
+	iverilog -g2012 -Wall -I rtl -I tb -s kuras_ctrl_tb -o $(CTRL_SIM)/kuras_ctrl_tb.vvp tb/kuras_ctrl_tb.sv rtl/kuras_ctrl.sv
 	@vvp -n $(CTRL_SIM)/kuras_ctrl_tb.vvp > $(CTRL_SIM)/ctrl_sim.log 2>&1; status=$$?; \
 	  cat $(CTRL_SIM)/ctrl_sim.log; \
 	  test $$status -eq 0 || { echo "vvp exited with $$status"; exit 1; }; \
 	  grep -q '^failures = ' $(CTRL_SIM)/ctrl_sim.log && grep -q '^unknown_outputs = ' $(CTRL_SIM)/ctrl_sim.log \
 	    || { echo "the testbench did not finish"; exit 1; }
+
+# The controller for the mixed-signal bench, loaded by ngspice through d_cosim. The bench's wrapper
+# comes first, so that its timescale of 1 us holds for the RTL too.
+MIXED_VVP := build/mixed/kuras_mixed.vvp
+
+$(MIXED_VVP): tb/kuras_mixed.sv rtl/kuras_ctrl.sv $(BLANKING)
+	@mkdir -p build/mixed
+	iverilog -g2012 -Wall -I rtl -s kuras_mixed -o $@ tb/kuras_mixed.sv rtl/kuras_ctrl.sv

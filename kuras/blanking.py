@@ -2,7 +2,8 @@
 
 Each count is the worst settling time into its destination range, over corners and both
 directions, times MARGIN, in ADC samples of SAMPLE_US, rounded up. The start-up count comes the
-same way from the power-up time of x1000. Two include files are written: the counts for the RTL
+same way from the power-up time of x1000, the range that reset loads, and of x1, which a chip
+that starts at low current can choose instead. Two include files are written: the counts for the RTL
 and the worst settling times with their currents for the controller's testbench.
 """
 
@@ -84,18 +85,18 @@ def worst_settling(path):
     return worst
 
 
-def worst_startup(path):
-    """Worst power-up time of x1000: (t_us, current_a, corner)."""
+def worst_startup(path, reset_range=1000):
+    """Worst power-up time of a range that reset can load: (t_us, current_a, corner)."""
     worst = None
     for where, row in rows(path, STARTUP_COLUMNS):
-        if ratio(row["range"], where) != 1000:
+        if ratio(row["range"], where) != reset_range:
             continue
         current = positive(row["current_a"], where)
         time = positive(row["t_settle_us"], where)
         if worst is None or time > worst[0]:
             worst = (time, current, row["corner"].strip())
     if worst is None:
-        raise RecordError(f"{path}: no row for x1000")
+        raise RecordError(f"{path}: no row for x{reset_range}")
     return worst
 
 
@@ -111,7 +112,8 @@ def counts(settle_path, startup_path):
     settling = worst_settling(settle_path)
     startup = worst_startup(startup_path)
     blanking = {f"X{r}": count(settling[r][0]) for r in RATIOS}
-    blanking["STARTUP"] = count(startup[0])
+    blanking["STARTUP_X1000"] = count(startup[0])
+    blanking["STARTUP_X1"] = count(worst_startup(startup_path, 1)[0])
     return settling, startup, blanking
 
 

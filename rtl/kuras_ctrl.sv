@@ -3,9 +3,12 @@
 // below DOWN step it down, one range at a time along the Gray sequence. After reset and after
 // every change the first strobe is dropped, and then the destination range's blanking count of
 // strobes runs out before a word is flagged valid or another decision is taken.
-`timescale 1ns / 1ps
 
-module kuras_ctrl (
+module kuras_ctrl #(
+    // x1000 (10) avoids a 500-fold over-range in x1 at reset; x1 (00) suits a chip that starts
+    // at low current. No other range has a start-up count.
+    parameter logic [1:0] RESET_RANGE = 2'b10
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] adc_code,
@@ -30,6 +33,7 @@ module kuras_ctrl (
   localparam logic [11:0] FLOOR = 12'd41;
   localparam logic [11:0] TOP = 12'd4095;
   localparam logic [1:0] PERSIST = 2'd2;
+  localparam logic [15:0] RESET_BLANK = RESET_RANGE == X1 ? BLANK_STARTUP_X1 : BLANK_STARTUP_X1000;
 
   function automatic logic [1:0] range_up(input logic [1:0] range);
     case (range)
@@ -88,9 +92,9 @@ module kuras_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rng <= X1000;
+      rng <= RESET_RANGE;
       drop <= 1'b1;
-      blank <= BLANK_STARTUP;
+      blank <= RESET_BLANK;
       above <= 2'd0;
       below <= 2'd0;
       current <= 22'd0;

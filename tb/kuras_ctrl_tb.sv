@@ -225,9 +225,12 @@ module kuras_ctrl_tb;
           fail($sformatf("down from x%0g on codes %0d, %0d", ratio(from), last_code, word_code));
       end
 
+      // A reset that jumps to x1000 switches the old output path off, and the output falls by
+      // slewing, not by the small-signal 1/I approach: in transistor runs from x1 at 0.25 uA,
+      // x10 at 5 uA and x100 at 50 uA (fast corner) it read below DOWN within 6 us.
       leaving_a = macro_output(now);
       slow_us = settle_us(to);
-      if (sensor_a < settle_a(to))
+      if (sensor_a < settle_a(to) && rst_n === 1'b1)
         slow_us *= settle_a(to) / (sensor_a > 1.0e-15 ? sensor_a : 1.0e-15);
       tau_ns = slow_us * 1000.0 / $ln(to > from ? 900.0 : 90.0);
       deviation_a = leaving_a - target(to, sensor_a);

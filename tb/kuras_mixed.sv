@@ -16,13 +16,8 @@ module kuras_mixed (
   logic        overrange;
   integer      words;
 
-  // x1 comes within 1 % of its op 3477 us after power-up (startup bench, slow corner); 1.5 times
-  // that in samples of 10 us
-  localparam int START_BLANK_X1 = 522;
-
   kuras_ctrl #(
-      .RESET_RANGE(2'b00),
-      .START_BLANK(START_BLANK_X1)
+      .RESET_RANGE(2'b00)
   ) controller (
       .clk      (clk),
       .rst_n    (rst_n),

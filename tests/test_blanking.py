@@ -15,7 +15,8 @@ def settle_file(tmp_path, rows, header=HEADER, name="settle.csv"):
     return str(path)
 
 
-def startup_file(tmp_path, text="corner,range,current_a,t_settle_us\ntt,1000,0.001,1000\n"):
+def startup_file(tmp_path, text="corner,range,current_a,t_settle_us\ntt,1000,0.001,1000\n"
+                 "tt,1,1e-06,3500\n"):
     path = tmp_path / "startup.csv"
     path.write_text(text)
     return str(path)
@@ -24,12 +25,13 @@ def startup_file(tmp_path, text="corner,range,current_a,t_settle_us\ntt,1000,0.0
 def test_provisional_counts(tmp_path):
     settle = settle_file(tmp_path, [("tt", *change) for change in CHANGES])
     _, _, counts = blanking.counts(settle, startup_file(tmp_path))
-    assert counts == {"X1": 2400, "X10": 225, "X100": 30, "X1000": 5, "STARTUP": 150}
+    assert counts == {"X1": 2400, "X10": 225, "X100": 30, "X1000": 5, "STARTUP_X1000": 150,
+                      "STARTUP_X1": 525}
 
 
-def test_committed_cases_give_committed_include():
-    settle = "tests/cases/settle_provisional.csv"
-    startup = "tests/cases/startup_provisional.csv"
+def test_committed_records_give_committed_include():
+    settle = "doc/records/settle_all.csv"
+    startup = "doc/records/startup.csv"
     _, _, counts = blanking.counts(settle, startup)
     with open("rtl/kuras_ctrl_blanking.svh") as handle:
         assert handle.read() == blanking.rtl_include(settle, startup, counts)
@@ -81,6 +83,13 @@ def test_garbled_rows_fail(tmp_path):
         blanking.worst_settling(settle)
     with pytest.raises(blanking.RecordError, match="no column"):
         blanking.worst_settling(settle_file(tmp_path, [], header="corner,from,to,t_settle_us\n"))
+
+
+def test_startup_needs_x1(tmp_path):
+    path = startup_file(tmp_path, "corner,range,current_a,t_settle_us\ntt,1000,1e-3,60\n")
+    assert blanking.worst_startup(path) == (60.0, 1e-3, "tt")
+    with pytest.raises(blanking.RecordError):
+        blanking.worst_startup(path, 1)
 
 
 def test_startup_needs_x1000(tmp_path):

@@ -573,3 +573,32 @@ def test_mixed_missing_or_garbled_input_fails(tmp_path):
     (tmp_path / "words.txt").unlink()
     with pytest.raises(figures.BenchError):
         figures.mixed(tmp_path, text)
+
+
+def test_startup_record_lists_every_case(tmp_path):
+    runs = tmp_path / "spec" / "startup"
+    (runs / "slow_only_1.0").mkdir(parents=True)
+    (runs / "slow_only_1.0" / "post.log").write_text(
+        "# startup x1_100: within 1 % of the op from 3477 us\n"
+        "# startup x1_10: not within 1 % of the reference by the end of the record\n"
+        "iout_error_pct = 0.45\n")
+    (runs / "tt_only_1000.0").mkdir(parents=True)
+    (runs / "tt_only_1000.0" / "post.log").write_text(
+        "# startup x1000_10: within 1 % of the op from 56 us\n")
+    text, missing = figures.startup_record(tmp_path, "make startup-record")
+    lines = text.splitlines()
+    assert lines[0].startswith("#") and lines[1] == "corner,range,current_a,t_settle_us"
+    assert "slow,1,1e-06,3477" in lines
+    assert "slow,1,1e-07,unmeasured" in lines
+    assert "tt,1000,0.0001,56" in lines
+    assert missing == 1
+
+
+def test_startup_record_without_runs_or_garbled_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.startup_record(tmp_path, "make startup-record")
+    run = tmp_path / "spec" / "startup" / "tt_only_1.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("# startup x1_100: within 1 % of the op from soon us\n")
+    with pytest.raises(figures.BenchError):
+        figures.startup_record(tmp_path, "make startup-record")
