@@ -61,7 +61,7 @@ The largest valid word is 4094 x 1000, which fits in 22 bits. A consumer latches
      - function
    * - ``rng``
      - 2
-     - 10 (x1000)
+     - ``RESET_RANGE``, 10 (x1000) by default
      - present range
    * - ``drop``
      - 1
@@ -153,56 +153,74 @@ for the other changes, because the WE loop in x1 and x10 is far slower (with a c
 1 krad/s, settling to 1 % takes several milliseconds).
 
 Each count is the worst settling time times a margin of 1.5, divided by the 10 us sample period
-and rounded up. ``python3 -m kuras.blanking`` reads the settling record and the power-up record
-and writes the counts into ``rtl/kuras_ctrl_blanking.svh`` and the worst settling times into
-``tb/kuras_ctrl_settle.svh`` for the testbench (``make blanking``). The counts below are
-provisional. They come from estimates in ``tests/cases/settle_provisional.csv`` and
-``tests/cases/startup_provisional.csv``, not from a simulation, and will be replaced by the
-record of ``make settle-all`` at every corner once it holds all six changes.
+and rounded up. ``python3 -m kuras.blanking`` reads the settling record
+(``doc/records/settle_all.csv``, made by ``make settle-all``) and the power-up record
+(``doc/records/startup.csv``, made by ``make startup-record``) and writes the counts into
+``rtl/kuras_ctrl_blanking.svh`` and the worst settling times into ``tb/kuras_ctrl_settle.svh``
+for the testbench (``make blanking``). Both records come from the transistor macro (schematic
+blocks, merged extracted mirror) at tt, slow and fast.
 
-.. list-table:: Blanking counts (provisional)
+.. list-table:: Blanking counts
    :header-rows: 1
 
    * - destination
-     - worst settling (estimate)
+     - worst settling to 1 %
      - timed at
      - count (samples)
      - blanking
    * - x1
-     - 16000 us
-     - 10 nA
-     - 2400
-     - 24 ms
+     - 25920 us (fast, from x10)
+     - 10 nA, Rs 10 k
+     - 3888
+     - 38.9 ms
    * - x10
-     - 1500 us
-     - 0.8 uA
-     - 225
-     - 2.25 ms
+     - 1418 us (fast, from x100)
+     - 0.8 uA, Rs 1 k
+     - 213
+     - 2.13 ms
    * - x100
-     - 200 us
-     - 8 uA
-     - 30
-     - 0.3 ms
+     - 224 us (fast, from x1000)
+     - 8 uA, Rs 100
+     - 34
+     - 0.34 ms
    * - x1000
-     - 30 us
-     - 80 uA
-     - 5
-     - 50 us
-   * - start-up (x1000)
-     - 1000 us
-     - power-up within 1 %
-     - 150
-     - 1.5 ms
+     - 36 us (fast, from x100)
+     - 80 uA, Rs 100
+     - 6
+     - 60 us
+   * - start-up in x1000
+     - 69 us (slow)
+     - power-up at 1 mA
+     - 11
+     - 0.11 ms
+   * - start-up in x1
+     - 3477 us (slow)
+     - power-up at 1 uA
+     - 522
+     - 5.22 ms
+
+The change from x10 to x1 at the fast corner starts from a cell about 59 mV high, because x10 at
+70 C cannot sink less than about 14 nA. That state is real, so the record starts the change from
+it, and this case sets the x1 count. The power-up record uses the startup bench's cell (Cdl
+100 pF), and the mixed-signal bench checks the x1 start-up count with Cdl 1 nF.
 
 Reset
 -----
 
-Reset loads x1000 with the start-up count and drops the first strobe after its release. We start in
-x1000 because the highest current of the specification would overload x1 500-fold, while in x1000
-any current reads valid, steps the range down or asserts ``overrange``. A reset to x1 instead, taken
-in x1000 at 500 uA, would read the code 2048 of the sample in flight as 0.5 uA. The dropped strobe
-keeps such a sample, taken before the release and possibly in another range, from being read with
-the new ratio.
+Reset loads the range of the parameter ``RESET_RANGE`` with its start-up count and drops the
+first strobe after its release. The default is x1000, because the highest current of the
+specification would overload x1 500-fold, while in x1000 any current reads valid, steps the
+range down or asserts ``overrange``. A chip whose sensor always starts at low current can choose
+x1 (``RESET_RANGE = 2'b00``), and the mixed-signal bench does so to climb through every range.
+No other range has a start-up count. The dropped strobe keeps a sample taken before the release,
+possibly in another range, from being read with the new ratio.
+
+A reset during operation jumps to x1000 from whatever range was selected. In transistor runs of
+that jump at the fast corner (x1 at 0.25 uA, x10 at 5 uA and x100 at 50 uA) and at the slow corner
+(x1 at 0.25 uA), the output fell below the x1000 DOWN code within 6 us, because the range switch
+cuts the old output path and the WE loop slews. These were scratch copies of the settle_all deck
+with the ranges and the current changed, not a bench of the project. The 0.11 ms start-up count
+covers them.
 
 Testbench
 ---------
@@ -213,7 +231,8 @@ is the sensor current divided by the ratio times (1 + e), with a fixed error e o
 range's mismatch at 10 % of full scale (0.71, 1.05, 1.05 and 1.04 % for x1 to x1000). After a
 range change the output moves exponentially from its old value to the new one. The time constant
 takes a neighbouring step to within 1 % in the record's worst settling time at the record's
-current, and grows as 1/I below that current. Power-up reaches 1 % in the start-up time. A change
+current, and grows as 1/I below that current, except after a reset, when the output slews to the
+new range in the record's time (see Reset). Power-up reaches 1 % in the start-up time. A change
 of the sensor current within a range reaches the output at once. The ADC samples every 10 us on
 its own phase, converts for 8 us and rounds: code = round(I_out / 1 uA x 4096), clipped to 0 to
 4095.
@@ -240,22 +259,31 @@ a fall from 5 uA to 10 nA, and resets in x1000 at 500 uA, in x100 at 50 uA, in x
 x1 at 500 nA. Currents outside the over-range case stay at or below 0.95 mA. Unknown outputs are
 counted at every falling clock edge from the start of the reset.
 
-``make ctrl-sim`` with the provisional counts (Icarus 13.0, and the same figures with the
-distribution's Icarus 12.0) checked 186936 valid words and 51 range changes in 2.17 s of simulated
-time, about 30 s of CPU, and printed ``failures = 0`` and ``unknown_outputs = 0``. Cases that change
-range last 2.5 times the sum of the worst settling times, so they follow the counts when the record
-changes. The command exits non-zero when iverilog or vvp fails or when the log lacks either figure.
-The planted fault ``tests/faults/ctrl_x1_blanking_short.patch`` gives a change into x1 the count of
-x10, and the same bench then reported 17267 failures, the first a word of a sample taken 2.26 ms
-after the change into x1.
+``make ctrl-sim`` with the counts of the records above (Icarus 13.0) checked 260737 valid words and
+51 range changes in 3.04 s of simulated time, about 52 s of CPU, and printed ``failures = 0`` and
+``unknown_outputs = 0``. Cases that change range last 2.5 times the sum of the worst settling
+times, so they follow the counts when the record changes. The command exits non-zero when
+iverilog or vvp fails or when the log lacks either figure. The planted fault
+``tests/faults/ctrl_x1_blanking_short.patch`` gives a change into x1 the count of x10, and the same
+bench run on a patched copy then reported 30780 failures.
 
-Open points
------------
+Before the testbench's reset jumps followed the transistor runs, the model's 1/I approach made the
+bench's own reset in x10 at 5 uA, and resets in x1 at 0.2 to 0.3 uA in a sweep of the reset
+current, read above DOWN in x1000 after the 0.11 ms start-up count. The transistor runs under Reset show the output below
+DOWN within 6 us, so the model was at fault there, not the count.
 
-A reset taken while the macro is in x1 at about 0.2 to 0.3 uA is not covered. The range jumps from
-x1 to x1000, and in the model x1000's output starts near the old x1 output and decays slowly at that
-current (1/I from the 80 uA of the record). It then reads just above DOWN for up to about 0.15 ms
-after the start-up count and is flagged valid at about 80 uA. This was seen in a sweep of the reset
-current outside the bench (0.5 uA and above and 0.1 uA and below held). It rests on the model's 1/I
-extrapolation far below the record's current, which no transistor run has checked for a jump of
-three ranges.
+Mixed-signal bench
+------------------
+
+The bench ``mixed`` runs the RTL in Icarus inside ngspice (d_cosim) against the transistor macro
+at tt, slow and fast in CI. ``tb/kuras_mixed.sv`` wraps the controller with ``RESET_RANGE`` at x1,
+one strobe every clock of 10 us, and logs every output at the falling edge. The bench's ADC
+rounds I(IOUT) to the nearest of 4096 codes and feeds them through bridges, and the range bits
+follow VDDD through the fixture's 1 kohm. From a power-up the sensor current is 0.5 uA, then
+5 uA, 50 uA, 500 uA and 50 uA, so the controller must pass x1, x10, x100, x1000 and x100 in turn.
+Every word flagged valid is compared with the sensor current, except the words between a step
+of the sensor current and the range change that it causes. Those follow the macro's own response
+to the step, which the controller cannot see, and the bench prints them apart. The rows hold the
+worst word within 2 %, the sequence of ranges, and at least one valid word in every range of it.
+``signoff sim signoff/kuras.toml mixed --corner tt`` gave a worst word of 0.27 % (the first word
+after the x1 start-up count) in 7.3 CPU-minutes.
