@@ -14,7 +14,7 @@ MERGED := build/merged/mirror_array.spice
 
 NODESETS := build/nodeset/pstat.inc
 
-.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record test clean
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record plots test clean
 
 all: transfer
 
@@ -105,6 +105,14 @@ startup-record: netlists layout nodesets
 	@mkdir -p doc/records
 	$(PYTHON) -m kuras.figures startup-record build/startup_record \
 	  "make startup-record (corners $(SETTLE_CORNERS))" > doc/records/startup.csv
+
+# Datasheet plots, outside CI: the worst loop gains and the x100 to x1000 change from fresh runs,
+# the model's records, and the Monte Carlo points of the last `make test` (its values.csv)
+PLOT_TABLE ?= build/signoff/kuras/spec/values.csv
+plots: netlists layout nodesets
+	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc settle --corner tt,slow,fast \
+	  -j $(SETTLE_JOBS) --out build/plots
+	$(PYTHON) -m kuras.plots build/plots $(PLOT_TABLE) doc/records doc
 
 budget:
 	$(PYTHON) -m kuras.budget
