@@ -105,8 +105,7 @@ def linear_area(gm_id, target=TARGET_PCT):
 # device simulation
 
 DECK = """* gate sensitivity of each segment of the small mirror device
-.lib cornerMOShv.lib mos_tt
-.temp {temp}
+{models}
 vd d 0 {drain}
 vg g 0 0.9
 {segments}
@@ -131,8 +130,12 @@ end
 """
 
 
-def stack_deck(width, length, segments, current, temp=27.0):
-    """Deck of the stack with a 0 V source in every segment's gate, drain at the mirror's VDS."""
+def stack_deck(width, length, segments, current, temp=27.0, models=None):
+    """Deck of the stack with a 0 V source in every segment's gate, drain at the mirror's VDS.
+
+    `models` replaces the kit's tt models and the temperature, for example with an .include of
+    another corner's header.
+    """
     step = length / segments
     nodes = ["d"] + [f"n{k}" for k in range(1, segments)] + ["0"]
     lines = []
@@ -140,7 +143,9 @@ def stack_deck(width, length, segments, current, temp=27.0):
         lines.append(f"vs{k + 1} g g{k + 1} 0")
         lines.append(f"xm{k + 1} {nodes[k]} g{k + 1} {nodes[k + 1]} 0 sg13_hv_nmos "
                      f"w={width}u l={step:.4f}u ng=1 m=1")
-    return DECK.format(temp=temp, drain=DRAIN_VOLTAGE, segments="\n".join(lines), current=current,
+    if models is None:
+        models = f".lib cornerMOShv.lib mos_tt\n.temp {temp}"
+    return DECK.format(models=models, drain=DRAIN_VOLTAGE, segments="\n".join(lines), current=current,
                        indices=" ".join(str(k + 1) for k in range(segments)), step=STEP_MV)
 
 
