@@ -126,3 +126,15 @@ offset-ctrl: build/netlist/ota_ctrl.spice
 	    tail -n +2 benches/offset_ctrl.sp; } > $$dir/run.sp; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp 2>&1 | grep "^offset" | sed "s/^/$$1 /"); \
 	done
+
+# The model's records in doc/records and its plots in doc/, outside CI: the model bench at each
+# corner, and the transistors' noise spectrum at tt from a copy of the noise bench's deck. The noise
+# bench misses its stretch row, which is no failure here.
+MODEL_CORNERS := tt,slow,fast
+.PHONY: model-records
+model-records: netlists layout nodesets
+	signoff sim signoff/kuras.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model_records/model
+	signoff sim signoff/kuras.toml noise --corner tt --out build/model_records/noise
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.model records build/model_records/model/spec/model build/model_records/noise/spec/noise/tt \
+	  "make model-records"

@@ -195,10 +195,21 @@ def noise_spectra(parameters, ratio, sensor):
 
 
 def rms_noise(frequency, psd, band=BAND_HZ):
+    """RMS over the band, each interval taken as a power law between its ends (as .noise does)."""
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-    if frequency[inside][0] > band[0] * 1.001 or frequency[inside][-1] < band[1] * 0.999:
+    f, s = frequency[inside], psd[inside]
+    if len(f) < 2 or f[0] > band[0] * 1.001 or f[-1] < band[1] * 0.999:
         raise ModelError(f"the spectrum does not cover {band[0]} to {band[1]} Hz")
-    return math.sqrt(np.trapezoid(psd[inside], frequency[inside]))
+    if np.any(s <= 0):
+        return math.sqrt(np.trapezoid(s, f))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return math.sqrt(total)
 
 
 def range_for(sensor):
@@ -244,6 +255,8 @@ GATE_TOP = 2.0
 GRID = np.logspace(math.log10(5e-9), math.log10(1.5e-6), 51)
 FACTOR_CURRENTS = (10e-9, 100e-9, 1e-6)
 OFFSET_SAMPLES = 30
+FOLLOWER_ERROR = 0.01
+NODESETS = "build/nodeset/pstat.inc"
 SPECTRUM = "dec 20 0.1 1k"
 MIRROR_SPECTRUM = "dec 10 0.1 100k"
 
@@ -351,9 +364,8 @@ def run_deck(folder, name, text):
     log = run.stdout + run.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    # A transient op is no answer here: the DC feedback of the followers holds for 1e9 s.
     failed = [line for line in log.splitlines()
-              if re.search(r"\berror\b|transient op|singular|timestep too small", line, re.IGNORECASE)]
+              if re.search(r"\berror\b|singular|timestep too small|transient op failed", line, re.IGNORECASE)]
     if run.returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice exit {run.returncode}; " + "; ".join(failed[:3]))
     return run.stdout
@@ -475,11 +487,11 @@ def cascode_deck(header, netlist, root, starts):
                                gates=gate_sources(), ranges=ranges)
 
 
-# Each amplifier runs alone as a follower whose feedback passes DC only (a buffered 1e9 H into
-# 1 ohm), so the operating point is the closed loop's and the noise is referred to the open
-# amplifier's input. A 1e12 ohm into 1 F did not serve, because the 1e13 ohm shunt on every node
-# moved the follower's level. The nodesets are needed at the fast corner, where the WE amplifier
-# in x10 and x100 found no operating point from a cold start.
+# Each amplifier runs alone as a follower at its own input and output level. Feedback to the
+# inverting input divides the input and the noise alike, so .noise still gives the amplifier's own
+# input noise. Newton starts from the macro's nodesets of the same amplifier and range, because
+# from a cold start the WE amplifier in x10 and x100 at the fast corner settled only through
+# ngspice's transient op, once 62 mV off its input. The deck still checks the follower.
 AMPLIFIER_DECK = """* KURAS model: input noise of {cell} ({case}) as a DC follower
 .include {header}
 .include {netlist}
@@ -489,13 +501,16 @@ xbias vdd 0 ibias ib_ctrl ib_we ib_rgc bias
 vhigh high 0 {vdd}
 vin in 0 dc {input} ac 1
 xamplifier vdd 0 in inn out {bias} {selects}{cell}
-ebuffer buffer 0 out 0 1
-lfeedback buffer lp 1e9
-rfeedback lp 0 1 noisy=0
-efeedback inn shift lp 0 1
+efeedback inn shift out 0 1
 vshift shift 0 {shift:.4f}
+.param bit0={bit0} bit1={bit1}
+{nodesets}
 .nodeset v(out)={level:.4f} v(inn)={input}
 .control
+op
+let input_error = v(inn) - v(in)
+let level = v(out)
+echo "follower $&input_error $&level"
 noise v(out) vin {spectrum}
 setplot previous
 wrdata noise_{case}.txt inoise_spectrum
@@ -504,22 +519,37 @@ wrdata noise_{case}.txt inoise_spectrum
 """
 
 
-def amplifier_decks(header, netlist, root, vdd, gates, vcas):
+RANGE_BITS = {1: (0, 0), 10: (1, 0), 100: (1, 1), 1000: (0, 1)}
+MACRO_PREFIX = "xdut.xcore."
+
+
+def amplifier_nodesets(text, instance):
+    """The macro's nodeset lines of one amplifier instance, moved onto xamplifier."""
+    prefix = f"v({MACRO_PREFIX}{instance}."
+    lines = [line.replace(prefix, "v(xamplifier.") for line in text.splitlines()
+             if line.startswith(".nodeset") and prefix in line]
+    if not lines:
+        raise SimulationError(f"no nodesets of {instance} in the macro's nodeset file")
+    return "\n".join(lines)
+
+
+def amplifier_decks(header, netlist, root, vdd, gates, vcas, nodesets):
     """{case: deck} for the control amplifier, the cascode amplifier and the WE amplifier in each
     range, each at its own input and output level."""
-    cases = {"ctrl": ("ota_ctrl", "ib_ctrl", "", V_DRAIN + CELL_POTENTIAL, V_DRAIN + CELL_POTENTIAL),
-             "rgc": ("ota_rgc", "ib_rgc", "", V_DRAIN, vcas)}
+    cases = {"ctrl": ("ota_ctrl", "xctrl", "ib_ctrl", "", 1, V_DRAIN + CELL_POTENTIAL, V_DRAIN + CELL_POTENTIAL),
+             "rgc": ("ota_rgc", "xrgc", "ib_rgc", "", 1, V_DRAIN, vcas)}
     for k, ratio in enumerate(RANGES):
         selects = " ".join("high" if select == k else "0" for select in range(4)) + " "
-        cases[f"we_x{ratio}"] = ("ota_we", "ib_we", selects, V_DRAIN, gates[ratio])
+        cases[f"we_x{ratio}"] = ("ota_we", "xwe", "ib_we", selects, ratio, V_DRAIN, gates[ratio])
     decks = {}
-    for case, (cell, bias, selects, level_in, level_out) in cases.items():
+    for case, (cell, instance, bias, selects, ratio, level_in, level_out) in cases.items():
         loads = "\n".join(f"v{other}_load vdd {other} 0" for other in ("ib_ctrl", "ib_we", "ib_rgc")
                            if other != bias)
         decks[case] = AMPLIFIER_DECK.format(
             cell=cell, case=case, header=header, netlist=netlist, root=root, loads=loads, vdd=vdd,
             input=level_in, bias=bias, selects=selects, shift=level_in - level_out, level=level_out,
-            spectrum=SPECTRUM)
+            bit0=RANGE_BITS[ratio][0], bit1=RANGE_BITS[ratio][1],
+            nodesets=amplifier_nodesets(nodesets, instance), spectrum=SPECTRUM)
     return decks
 
 
@@ -638,8 +668,14 @@ def simulate(folder, header, netlist, root, vdd):
 
     # amplifiers' noise
     spectra = {}
-    for case, deck in amplifier_decks(header, netlist, root, vdd, levels, vcas).items():
-        run_deck(folder, f"amplifier_{case}", deck)
+    with open(os.path.join(root, NODESETS)) as handle:
+        nodesets = handle.read()
+    decks = amplifier_decks(header, netlist, root, vdd, levels, vcas, nodesets)
+    for case, deck in decks.items():
+        error, level = echoed(run_deck(folder, f"amplifier_{case}", deck), "follower", 1)[0]
+        if abs(error) > FOLLOWER_ERROR:
+            raise SimulationError(f"amplifier_{case}: the follower sits {error * 1e3:.1f} mV off its input "
+                                  f"(output {level:.3f} V)")
         spectra[case] = psd(os.path.join(folder, f"noise_{case}.txt"))
     frequency, ctrl_noise = spectra["ctrl"]
     rgc_frequency, rgc_noise = spectra["rgc"]
@@ -666,6 +702,8 @@ def simulate(folder, header, netlist, root, vdd):
         handle.write(mismatch_header(header_text))
     text = run_deck(folder, "offset", offset_deck(mismatch, netlist, vcas))
     offsets = np.array([value for _, value in echoed(text, "offset", OFFSET_SAMPLES)])
+    if np.max(np.abs(offsets)) > 10 * FOLLOWER_ERROR:
+        raise SimulationError(f"offset: a cascode amplifier sits {np.max(np.abs(offsets)) * 1e3:.0f} mV off")
 
     # segment shares of each small device
     for ratio in RANGES:
@@ -719,15 +757,144 @@ def bench():
     return load(path)
 
 
+# records
+
+CORNERS = ("tt", "slow", "fast")
+RECORD_POINTS_PER_DECADE = 20
+
+
+def record_points(ratio):
+    """Sensor currents of one range in the records: its output from 10 nA to full scale."""
+    decades = np.arange(0, 2 * RECORD_POINTS_PER_DECADE + 1) / RECORD_POINTS_PER_DECADE
+    return ratio * 10e-9 * 10 ** decades
+
+
+def transistor_spectrum(run_folder, scratch):
+    """Input noise density (A^2/Hz) of the noise bench, from a copy of its deck that also writes
+    the spectrum."""
+    os.makedirs(scratch, exist_ok=True)
+    with open(os.path.join(run_folder, "run.sp")) as handle:
+        lines = handle.read().splitlines()
+    analyses = [k for k, line in enumerate(lines) if line.startswith("noise ")]
+    if len(analyses) != 1:
+        raise SimulationError(f"{run_folder}/run.sp holds {len(analyses)} noise analyses, not one")
+    lines[analyses[0] + 1:analyses[0] + 1] = ["setplot previous", "wrdata transistor_spectrum.txt inoise_spectrum"]
+    shutil.copy(os.path.join(run_folder, "cells.spice"), scratch)
+    spiceinit(scratch)
+    run_deck(scratch, "run", "\n".join(lines) + "\n")
+    return psd(os.path.join(scratch, "transistor_spectrum.txt"))
+
+
+def write_csv(path, note, header, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.5g}" for value in row) + "\n")
+
+
+def records(model_folder, noise_folder, scratch, records_folder, plots_folder, command):
+    corners = {corner: load(os.path.join(model_folder, corner, "parameters.json")) for corner in CORNERS}
+    note = f"Generated by `{command}` (python3 -m kuras.model records) from the model bench at tt, slow and fast"
+
+    sigma_rows, transfer_rows = [], []
+    for corner, parameters in corners.items():
+        for ratio in RANGES:
+            for sensor in record_points(ratio):
+                chosen = int(range_for(sensor) == ratio)
+                sigma_rows.append((corner, f"x{ratio}", sensor, sigma_pct(parameters, ratio, sensor), str(chosen)))
+                transfer_rows.append((corner, f"x{ratio}", sensor, systematic_pct(parameters, ratio, sensor),
+                                      str(chosen)))
+    write_csv(os.path.join(records_folder, "model_sigma.csv"), note + "; sigma of N I(IOUT) / I(WE) - 1",
+              ("corner", "range", "sensor_a", "sigma_pct", "chosen"), sigma_rows)
+    write_csv(os.path.join(records_folder, "model_transfer.csv"),
+              note + "; systematic N I(IOUT) / I(WE) - 1",
+              ("corner", "range", "sensor_a", "systematic_pct", "chosen"), transfer_rows)
+
+    frequency, transistors = transistor_spectrum(noise_folder, scratch)
+    spectra = noise_spectra(corners["tt"], 1, NOISE_SENSOR)
+    if not np.allclose(frequency, spectra["frequency"]):
+        raise ModelError("the noise bench and the model use different frequencies")
+    names = ("amplifiers", "mirror", "shot", "total")
+    totals = {name: rms_noise(frequency, spectra[name]) * 1e12 for name in names}
+    totals["transistors"] = rms_noise(frequency, transistors) * 1e12
+    rows = [(f, *(math.sqrt(spectra[name][k]) * 1e12 for name in names), math.sqrt(transistors[k]) * 1e12)
+            for k, f in enumerate(frequency)]
+    write_csv(os.path.join(records_folder, "model_noise.csv"),
+              note + " and the noise bench's .noise at tt; input noise density in pA/rtHz at 100 nA in x1; "
+              "0.1 Hz to 1 kHz rms in pA: " + ", ".join(f"{name} {value:.1f}" for name, value in totals.items()),
+              ("frequency_hz", "model_amplifiers", "model_mirror", "model_shot", "model_total", "transistors"), rows)
+
+    plot(corners, spectra, transistors, plots_folder)
+    return {corner: figures(parameters) for corner, parameters in corners.items()}, totals
+
+
+def plot(corners, spectra, transistors, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 6.5), sharex=True)
+    for corner, colour in zip(CORNERS, ("black", "tab:blue", "tab:red")):
+        parameters = corners[corner]
+        for ratio in RANGES:
+            points = record_points(ratio)
+            chosen = np.array([range_for(sensor) == ratio for sensor in points])
+            sigma = np.array([sigma_pct(parameters, ratio, sensor) for sensor in points])
+            error = np.array([systematic_pct(parameters, ratio, sensor) for sensor in points])
+            label = corner if ratio == 1 else None
+            upper.semilogx(points, sigma, color=colour, linewidth=0.6, linestyle=":")
+            upper.semilogx(points[chosen], sigma[chosen], color=colour, label=label)
+            lower.semilogx(points[chosen], error[chosen], color=colour, label=label)
+    upper.axhline(1.5, color="grey", linewidth=0.8)
+    upper.set_ylabel("mismatch sigma (%)")
+    upper.legend(title="chosen range (dotted: other ranges)")
+    lower.set_ylabel("systematic error (%)")
+    lower.set_xlabel("sensor current (A)")
+    for axes in (upper, lower):
+        axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "model_error.png"), dpi=90)
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(7, 4))
+    frequency = spectra["frequency"]
+    for name, style in (("total", "k-"), ("amplifiers", "b--"), ("mirror", "g--"), ("shot", "m:")):
+        axes.loglog(frequency, np.sqrt(spectra[name]) * 1e12, style, label=f"model, {name}")
+    axes.loglog(frequency, np.sqrt(transistors) * 1e12, "r-", label="transistors (.noise)")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_title("100 nA in x1, tt")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "model_noise.png"), dpi=90)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="run the block simulations in $SIGNOFF_DIR and print the figures")
     evaluate = commands.add_parser("figures", help="print the figures of a parameter file")
     evaluate.add_argument("parameters")
+    record = commands.add_parser("records", help="write the records and plots from runs at tt, slow and fast")
+    record.add_argument("model_runs", help="folder of the model bench's runs, one folder a corner")
+    record.add_argument("noise_run", help="run folder of the noise bench at tt")
+    record.add_argument("made_by", help="the command that made the runs, for the records' first line")
+    record.add_argument("--scratch", default="build/model_records/noise_spectrum")
+    record.add_argument("--records", default="doc/records")
+    record.add_argument("--plots", default="doc")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "records":
+            by_corner, totals = records(args.model_runs, args.noise_run, args.scratch, args.records, args.plots,
+                                        args.made_by)
+            for corner, values in by_corner.items():
+                print(f"{corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
+            print("noise at 100 nA in x1, tt, pA rms: " + ", ".join(f"{n} {v:.1f}" for n, v in totals.items()))
+            return 0
         parameters = bench() if args.command == "bench" else load(args.parameters)
         print_figures(figures(parameters))
     except (ModelError, SimulationError) as error:
