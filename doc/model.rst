@@ -1,0 +1,265 @@
+Mirror error model
+==================
+
+The model predicts, for each range (N = 1, 10, 100, 1000, full scale N x 1 uA of sensor current)
+and any sensor current from 10 nA to 1 mA, three things: the systematic error of N I(IOUT) / I(WE)
+- 1, its mismatch sigma, and the input-referred noise current. It is written in
+``kuras/model.py`` and reuses the sizing equation, kit coefficients, segment factor and width
+term of the error budget (``kuras/budget.py``, Mirror error budget page). Its parameters are not
+typed in. The bench ``model`` in ``signoff/kuras.toml`` simulates the blocks at the corner of the
+run, writes what it measured to ``parameters.json`` in its run folder, evaluates the model from
+that file and prints its figures. Row ``model_sigma`` (at most 1.5 %) judges the worst range at
+10 % of full scale, and goal ``model_agreement_pct`` holds it within 25 % of the transistor
+Monte Carlo.
+
+Equations
+---------
+
+For a sensor current I in range N, the small (output) device carries I / N. The mismatch sigma is
+the budget's equation with gm/ID read at that current, plus two more terms:
+
+.. math::
+
+   \sigma^2 = \left(A_\beta^2 + f_{seg} \frac{2 A_{VT}^2}{V_{ov}^2}\right) \frac{N+1}{N\, WL_s}
+            + f_{seg} \frac{(\sigma_W / W)^2}{n_{seg}}
+            + \left(\frac{g_{ds}}{I_D} \sigma_{V,rgc}\right)^2
+
+with 2/Vov = gm/ID of the small device at I / N, f_seg the segment factor at the same current,
+sigma_W = 3 nm, n_seg the number of series segments, gds/ID the output conductance of the small
+device stack and sigma_V,rgc the input offset sigma of the regulated cascode's amplifier, which
+moves X against WE. The coefficients (A_VT 7 mV um per device, A_beta 0.5 % um) are the budget's.
+
+The systematic error adds three parts:
+
+.. math::
+
+   e_{sys} = e_{mirror} + \frac{g_{ds}}{I_D} V_{DS,res} + \frac{N I_{leak,out} - I_{leak,in}}{I}
+
+where e_mirror is the ratio of the drawn mirror with both drains at 1.45 V, V_DS,res = V(X) -
+V(WE) is what the regulated cascode leaves, and the leakage currents are those of the idle ranges'
+devices on WE (input) and X (output) with their gates at 0 V.
+
+The input noise density is
+
+.. math::
+
+   S_I(f) = \frac{e_{we}^2 + e_{ctrl}^2}{|Z_{cell}(f)|^2} + \left(N \frac{g_{ds}}{I_D} \frac{I}{N}\right)^2 e_{rgc}^2
+          + S_{in}(f) + N^2 S_{out}(f) + 2 q I
+
+with Z_cell = Rs + Rct || Cdl (Rs 1 kohm, Cdl 1 nF, Rct = 0.5 V / I). The WE and control
+amplifiers' input noise appears across the cell, because each holds one end of it. S_in and S_out
+are the drain current noise of the input and output devices with their gates held; the input
+device's noise reaches the output through the shared gate and is referred back one for one, the
+output device's is multiplied by N. They are simulated at 10 % of full scale and scaled to other
+currents with gm for the white part and gm squared for the rest.
+
+What the model includes and leaves out
+--------------------------------------
+
+The model holds the devices' own mismatch (threshold, current factor and drawn width), the
+cascode amplifier's offset, leakage and the noise named above. It leaves out layout gradients
+(the merged extraction that the Monte Carlo simulates carries none either), the mismatch of the
+WE and control amplifiers, which moves the cell potential and not the ratio, and the dynamics of
+the loops. The noise model therefore has no WE-loop peaking. The sensor's shot noise is included,
+whereas the noise bench carries the thermal noise of Rct instead, about a tenth of the shot noise
+in power at 100 nA.
+
+Parameters and where they come from
+-----------------------------------
+
+Every parameter is measured by the bench's own ngspice decks in its run folder, on the corner's
+header and the same cells as every other bench of the configuration (the mirror as its merged
+extraction, the other blocks as schematics). One ngspice run is made for each deck, with one
+thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation (deck in the run folder)
+   * - W, L and segments of each small device, input area
+     - traced in ``mirror_array`` as simulated, from X and WE through the devices on each gate line
+   * - gm/ID and gds/ID of the small device against current, e_mirror, leakage
+     - ``mirror.sp``: ``mirror_array`` with WE and X held at 1.45 V (and X at 1.46 V), each range's
+       gate swept from 0 to 2 V in 5 mV steps, the other gates and VCAS at 0 V
+   * - S_in, S_out
+     - ``mirror.sp``: ``.noise`` of the currents in WE and X, gate held at the 100 nA point
+   * - V_DS,res
+     - ``cascode.sp``: ``bias``, ``ota_rgc`` and ``mirror_array``, WE at 1.45 V, IOUT at 2.6 V, gate
+       swept
+   * - e_ctrl, e_we (each range), e_rgc
+     - ``amplifier_*.sp``: each amplifier with ``bias`` as a follower at its operating levels,
+       Newton started from the macro's nodesets (``make nodesets``)
+   * - sigma_V,rgc
+     - ``offset.sp``: 30 instances of ``bias`` and ``ota_rgc``, each with its own draw from the
+       kit's mismatch models, one run with a fixed seed
+   * - segment factor at 10 nA, 100 nA, 1 uA
+     - ``stack_*.sp``: the budget's stack deck of each small device at the corner
+
+The bench takes about one CPU-minute per corner. The parameter file is plain JSON, and
+``python3 -m kuras.model figures FILE`` prints the figures of any such file, which is how the
+tests feed it the hand-written case in ``tests/cases/model_parameters.json``.
+
+Figures per corner
+------------------
+
+The figures below were printed by ``make model-records`` on commit 9f866f7 (``signoff sim
+signoff/kuras.toml model --corner tt,slow,fast``, model with parameters from the merged extracted
+mirror and the schematic amplifiers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - gm/ID of the small device at 10 %, x1 / x10 to x1000 (1/V)
+     - 5.76 / 5.67
+     - 5.91 / 5.82
+     - 5.43 / 5.35
+   * - segment factor at 10 %, x1 / x10 to x1000
+     - 1.23 / 1.18
+     - 1.23 / 1.17
+     - 1.24 / 1.18
+   * - cascode amplifier offset sigma (30 instances)
+     - 2.95 mV
+     - 2.89 mV
+     - 3.04 mV
+   * - residual V(X) - V(WE), worst
+     - 0.26 mV
+     - 0.35 mV
+     - 0.88 mV
+   * - sigma x1, x10, x100, x1000 at 10 %
+     - 0.64, 1.01, 1.01, 1.01 %
+     - 0.66, 1.03, 1.03, 1.03 %
+     - 0.61, 0.95, 0.96, 0.95 %
+   * - sigma_max_pct (row model_sigma)
+     - 1.01 %
+     - 1.03 %
+     - 0.96 %
+   * - sigma at 10 nA in x1
+     - 1.40 %
+     - 1.44 %
+     - 1.30 %
+   * - systematic error, worst at 10, 30 and 100 %
+     - 0.0011 %
+     - 0.0004 %
+     - 0.035 % (x1 at 10 %)
+   * - systematic error at 10 nA in x1
+     - -0.012 %
+     - -0.004 %
+     - -0.35 %
+   * - input noise, 0.1 Hz to 1 kHz, 100 nA in x1
+     - 36.0 pA
+     - 34.0 pA
+     - 39.8 pA
+
+The width term is about 0.25 % in x10 to x1000 and the cascode amplifier's offset adds only about
+0.001 %, because gds/ID of the long small devices is below 0.005 /V. The systematic error stays
+far below the 0.5 % rows except at 10 nA at the fast corner, where the idle ranges' input devices
+leak 35 pA into WE at 70 C.
+
+Comparison with the Monte Carlo
+-------------------------------
+
+The last CI Monte Carlo (30 samples, merged extracted mirror, the same seeds at every corner) gave
+at 10 % of full scale:
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - Monte Carlo, slow
+     - Monte Carlo, tt and fast
+     - model, slow
+     - model, tt and fast
+   * - x1
+     - 0.67 %
+     - 0.61 to 0.67 %
+     - 0.66 %
+     - 0.64, 0.61 %
+   * - x10
+     - 0.82 %
+     - 0.75 to 0.82 %
+     - 1.03 %
+     - 1.01, 0.95 %
+   * - x100
+     - 1.02 %
+     - 0.94 to 1.02 %
+     - 1.03 %
+     - 1.01, 0.96 %
+   * - x1000
+     - 1.03 %
+     - 0.95 to 1.03 %
+     - 1.03 %
+     - 1.01, 0.95 %
+
+The worst ranges agree within 1 % at slow and within about 7 % at tt and fast, against the 25 % of
+goal ``model_agreement_pct``. The model was not fitted to these numbers. x10 is the exception: the
+model reads 20 to 30 % above the Monte Carlo. A 30-sample sigma has a standard error of about
+13 %, and because the corners share their seeds the three Monte Carlo figures are one draw, so the
+gap is about 1.5 standard errors. The budget's 100-sample check of x100 and
+x1000 on the mirror alone agreed with the same equation.
+
+Noise
+-----
+
+The noise spectrum at 100 nA in x1 at tt is compared in ``doc/model_noise.png`` with the
+transistors' ``.noise`` spectrum of the noise bench. That spectrum comes from a copy of the noise
+bench's run deck that also writes ``inoise_spectrum`` (made by ``make model-records``, outside
+CI).
+
+.. image:: model_noise.png
+   :width: 90%
+
+Both curves agree within 9 % from 0.1 Hz to 1 kHz. The amplifiers' noise across the cell
+dominates above about 60 Hz and the mirror's flicker noise below. Integrated the same way (power law
+between points), the transistors' spectrum gives 35.7 pA and the model 36.0 pA, of which 34.8 pA
+come from the amplifiers, 7.1 pA from the mirror and 5.7 pA from the shot noise. The noise bench
+itself prints 37.1 pA, because ``.noise`` integrates each noise source on its own before summing.
+The model lies above the transistors around 100 Hz by the shot noise that the bench does not
+carry. Both exceed the 15 pA of the stretch row.
+
+Records
+-------
+
+``make model-records`` (outside CI, about 4 CPU-minutes) runs the bench at tt, slow and fast and
+the noise bench at tt, and writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``doc/records/model_sigma.csv``
+     - mismatch sigma of every range from 1 % to 100 % of its full scale at each corner, with the
+       range that the controller would choose marked
+   * - ``doc/records/model_transfer.csv``
+     - systematic error on the same points
+   * - ``doc/records/model_noise.csv``
+     - model noise densities by part and the transistors' ``.noise`` spectrum, 100 nA in x1, tt
+   * - ``doc/model_error.png``, ``doc/model_noise.png``
+     - the plots on this page
+
+.. image:: model_error.png
+   :width: 90%
+
+Across the ranges the sigma is a sawtooth: from 1.4 % at 10 nA down to 0.27 % at 1 uA in x1, and
+in each higher range from about 1.0 % just above 10 % of its full scale down to 0.45 % at full
+scale (tt).
+
+Planted fault and tests
+-----------------------
+
+The fault ``tests/faults/x1000_short_fingers.patch`` shortens every x1000 finger from 7.9 um to
+2 um on both sides of the ratio, and ``make layout`` draws, extracts and merges the mirror again.
+The ratio still holds, so only the mismatch figures can catch it. On a scratch copy of the
+repository with the patch applied, ``signoff sim signoff/kuras.toml model --corner tt`` gave
+3.68 % for x1000 at 10 %, and row ``model_sigma`` failed.
+
+``tests/test_model.py`` checks the sigma of the hand-written case against the equation worked by
+hand, that doubling A_VT or gm/ID quadruples the VT term, the segment factor, the cascode term,
+the systematic error and the sign of each leakage, the shot noise and the noise across the cell,
+the choice of the worst range in either order, the tracing of the mirror netlist, and that a
+missing, garbled or incomplete parameter file fails.
