@@ -255,8 +255,9 @@ Planted fault and tests
 The fault ``tests/faults/x1000_short_fingers.patch`` shortens every x1000 finger from 7.9 um to
 2 um on both sides of the ratio, and ``make layout`` draws, extracts and merges the mirror again.
 The ratio still holds, so only the mismatch figures can catch it. On a scratch copy of the
-repository with the patch applied, ``signoff sim signoff/kuras.toml model --corner tt`` gave
-3.68 % for x1000 at 10 %, and row ``model_sigma`` failed.
+repository with the patch applied and ``make layout`` run, ``signoff sim signoff/kuras.toml model
+--corner tt,slow,fast`` gave 3.68, 3.91 and 3.34 % for x1000 at 10 %, and row ``model_sigma``
+failed at every corner.
 
 ``tests/test_model.py`` checks the sigma of the hand-written case against the equation worked by
 hand, that doubling A_VT or gm/ID quadruples the VT term, the segment factor, the cascode term,
