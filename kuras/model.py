@@ -17,7 +17,6 @@ RANGES = (1, 10, 100, 1000)
 FULL_SCALE_OUT = budget.FULL_SCALE_OUT
 LEVELS_PCT = (10, 30, 100)
 LOWEST_SENSOR = 10e-9
-HIGHEST_SENSOR = 1e-3
 
 # Randles cell of the noise bench
 CELL_POTENTIAL = 0.5
