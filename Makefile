@@ -168,9 +168,8 @@ $(CTRL_GDS): rtl/kuras_ctrl.sv $(wildcard rtl/*.svh) $(filter-out flow/picture.p
 ctrl-picture: $(CTRL_GDS)
 	klayout -zz -rd gds=$(CTRL_GDS) -rd png=doc/ctrl_layout.png -r flow/picture.py
 
-# Autoranging controller: blanking counts from the settling record and the start-up figure, and
-# the Icarus testbench. The records are provisional estimates until make settle-all has run at
-# every corner.
+# Autoranging controller: blanking counts from the records of make settle-all and make
+# startup-record, and the Icarus testbench
 SETTLE_RECORD ?= doc/records/settle_all.csv
 STARTUP_RECORD ?= doc/records/startup.csv
 BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
@@ -201,3 +200,15 @@ MIXED_VVP := build/mixed/kuras_mixed.vvp
 $(MIXED_VVP): tb/kuras_mixed.sv rtl/kuras_ctrl.sv $(BLANKING)
 	@mkdir -p build/mixed
 	iverilog -g2012 -Wall -I rtl -s kuras_mixed -o $@ tb/kuras_mixed.sv rtl/kuras_ctrl.sv
+
+# The model's records in doc/records and its plots in doc/, outside CI: the model bench at each
+# corner, and the transistors' noise spectrum at tt from a copy of the noise bench's deck. The noise
+# bench misses its stretch row, which is no failure here.
+MODEL_CORNERS := tt,slow,fast
+.PHONY: model-records
+model-records: netlists layout nodesets
+	signoff sim signoff/kuras.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model_records/model
+	signoff sim signoff/kuras.toml noise --corner tt --out build/model_records/noise
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.model records build/model_records/model/spec/model build/model_records/noise/spec/noise/tt \
+	  "make model-records"

@@ -38,7 +38,7 @@ each case, its severity, what was done about it and the test or run that covers 
      - Sized for a true sigma of at most 1.15 % with every term, inputs exactly N times the small
        device. The budget script prints each range's figure.
      - ``python3 -m kuras.budget`` in ``make test``, rows ``sigma_*``, row ``model_sigma``
-       (model not built yet)
+       (the Mirror error model page)
    * - R4
      - At zero current the WE integrator winds down to the rail, and after a 4 uA over-range it
        winds up, so recovery takes tens of milliseconds with the cell far from 0.5 V.
@@ -79,8 +79,8 @@ each case, its severity, what was done about it and the test or run that covers 
      - medium
      - The rule is in the controller's description: blanking per destination range, above the
        worst corner's settling of every neighbouring change in both directions at the lowest
-       current with Cdl 1 nF. The controller is not built yet.
-     - pending row ``controller_blanking``
+       current with Cdl 1 nF. The counts come from ``make settle-all`` (see C10 and E1).
+     - ``ctrl_bench``, and the blanking table on the controller page
 
 Review of the first circuit
 ---------------------------
