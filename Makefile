@@ -14,6 +14,10 @@ MERGED := build/merged/mirror_array.spice
 
 NODESETS := build/nodeset/pstat.inc
 
+# the controller's RTL for the mixed-signal bench (rule below)
+MIXED_VVP := build/mixed/kuras_mixed.vvp
+BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
+
 .PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record plots test clean
 
 all: transfer
@@ -172,7 +176,6 @@ ctrl-picture: $(CTRL_GDS)
 # startup-record, and the Icarus testbench
 SETTLE_RECORD ?= doc/records/settle_all.csv
 STARTUP_RECORD ?= doc/records/startup.csv
-BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
 CTRL_SIM ?= build/ctrl_sim
 
 .PHONY: blanking ctrl-sim
@@ -195,8 +198,6 @@ ctrl-sim: $(BLANKING)
 
 # The controller for the mixed-signal bench, loaded by ngspice through d_cosim. The bench's wrapper
 # comes first, so that its timescale of 1 us holds for the RTL too.
-MIXED_VVP := build/mixed/kuras_mixed.vvp
-
 $(MIXED_VVP): tb/kuras_mixed.sv rtl/kuras_ctrl.sv $(BLANKING)
 	@mkdir -p build/mixed
 	iverilog -g2012 -Wall -I rtl -s kuras_mixed -o $@ tb/kuras_mixed.sv rtl/kuras_ctrl.sv
