@@ -416,3 +416,52 @@ Operating point of the per-finger extraction took 100 s a sample
   On the per-finger netlist (5,154 fingers and 1,911 capacitors) Newton failed from a cold start
   and gmin stepping took about 100 s for each sample. Fix: a nodeset on the servo node and WE
   lets Newton converge directly in about 33 s, and the figure moves by 0.00005 %.
+
+Controller and mixed-signal bench
+---------------------------------
+
+The shim between ngspice and Icarus reported time reversals
+  The first run of the mixed-signal bench printed "time reversal in Icarus Shim VPI" when the
+  analog solver backed up by a fraction of a microsecond after Icarus had advanced, and signoff
+  voids a run with an ngspice error. The shim reports a backup only when it exceeds one time
+  unit of the design, which was 1 ps. Fix: the RTL has no timescale of its own and the bench's
+  wrapper sets 1 us, longer than any analog step of the bench.
+
+A change from x10 to x1 at 10 nA had no operating point at the fast corner
+  A cold op of x10 at 10 nA does not converge at 70 C. The settle_all bench now approaches that
+  state by a sweep of Rct from 10 % of the source range's full scale, and the transient starts
+  from the sweep's last point. The state itself is not the set cell potential: x10 at 70 C cannot
+  sink less than about 14 nA, so the cell sits 59 mV high at 10 nA. That is what a real change
+  starts from, so the record keeps it (column cell_offset_before_mv), and it sets the x1 count.
+
+The testbench's reset jumps read above DOWN in x1000
+  With the power-up record the x1000 start-up count fell from the provisional 150 samples to 11,
+  and the Icarus bench then failed 149 words after its resets in x10 at 5 uA and in x1 at 0.5 uA.
+  The behavioural macro let the output leave its old value with the 1/I approach of the
+  settling record, far below the record's current. Transistor runs of the same jumps (scratch
+  copies of the settle_all deck at fast and slow) put the output below the x1000 DOWN code within
+  6 us, because the range switch cuts the old output path. Fix: the testbench's reset jumps
+  follow the record's time without the 1/I stretch.
+
+Mixed-signal bench misses its row at the fast corner (open)
+  At fast the worst valid word is 27.4 % off (slow 0.90 %, tt 0.27 %). Two causes show in the
+  run's words. First, x1 after power-up with Cdl 1 nF still reads 27 % high when its start-up
+  count of 522 samples runs out, because the count comes from the startup bench, whose cell has
+  Cdl 100 pF. A start-up record with Cdl 1 nF would give the right count. Second, after the
+  sensor current steps to 500 uA, x100 is over-ranged five-fold and the cell potential falls to
+  about -5 V behind the ideal current source of the bench's sensor. Once the range has moved to
+  x1000 the loops settle into a limit cycle of about 110 us, with the cell between 0.35 and
+  0.67 V and the output within -23 and +27 %, and they stay in it until the next step. A scratch
+  copy of the settle_all deck reproduces it (x100 at 50 uA, a current step to 500 uA, then x1000),
+  while x1000 started from its op at 500 uA stays steady for 1 ms. The loops are stable in the
+  small-signal sense there, so this is a large-signal state of the WE and control loops after
+  over-range, near the slew boost and the gate clamps. It is listed as pending. A sensor of
+  the Randles form, whose current falls with the cell potential, was not tried in this bench.
+
+Supply rejection from VDD misses our own targets (open)
+  The cell potential moves 25 to 28 mV per volt of VDD at 1 kHz, against our 10 mV/V. The cell's
+  RE end follows VDD with a slope of 20 dB a decade from about 10 Hz, and WE much less, so the
+  control amplifier is the path. Its PMOS output device sources CE from VDD, and above the first
+  stage's pole the Miller capacitor holds its gate to CE instead of to VDD. Compensation through
+  a cascode node of the first stage would tie the gate to VDD up to higher frequencies. Not tried
+  yet, because it moves the control loop's margin.
