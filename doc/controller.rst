@@ -285,5 +285,8 @@ Every word flagged valid is compared with the sensor current, except the words b
 of the sensor current and the range change that it causes. Those follow the macro's own response
 to the step, which the controller cannot see, and the bench prints them apart. The rows hold the
 worst word within 2 %, the sequence of ranges, and at least one valid word in every range of it.
-``signoff sim signoff/kuras.toml mixed --corner tt`` gave a worst word of 0.27 % (the first word
-after the x1 start-up count) in 7.3 CPU-minutes.
+In the CI run of commit 0cc5d57 the worst word was 0.27 % at tt (the first word after the x1
+start-up count) and 0.90 % at slow, and 27.4 % at fast, where the row is missed and pending. At
+fast the x1 start-up count, taken from the startup bench with Cdl 100 pF, runs out before x1 has
+settled with Cdl 1 nF, and after the over-range of x100 at 500 uA the loops settle into a limit
+cycle in x1000 (Design failures page). A run takes 7 to 10 CPU-minutes.

@@ -170,22 +170,6 @@ def transfer_error(records, out):
     save(figure, out)
 
 
-def noise_spectrum(records, out):
-    columns = ("frequency_hz", "model_amplifiers", "model_mirror", "model_shot", "model_total",
-               "transistors")
-    rows = record(os.path.join(records, "model_noise.csv"), columns)
-    data = {name: np.array([float(row[name]) for row in rows]) for name in columns}
-    figure, axes = plt.subplots(figsize=SIZE)
-    for name, style in (("transistors", "k-"), ("model_total", "r--"),
-                        ("model_amplifiers", ":"), ("model_mirror", ":"), ("model_shot", ":")):
-        axes.loglog(data["frequency_hz"], data[name], style, label=name.replace("_", " "))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/rtHz)")
-    axes.set_title("Input-referred noise at 100 nA in x1, Rs 1 k, Cdl 1 nF, tt", fontsize=9)
-    axes.legend(fontsize=7)
-    save(figure, out)
-
-
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
@@ -205,7 +189,6 @@ def main(argv=None):
         range_change(args.runs, os.path.join(args.doc, "range_change.png"))
         sigma_curve(args.records, args.table, os.path.join(args.doc, "sigma.png"))
         transfer_error(args.records, os.path.join(args.doc, "transfer_error.png"))
-        noise_spectrum(args.records, os.path.join(args.doc, "noise.png"))
     except (PlotError, figures.BenchError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,445 @@
+KURAS potentiostat datasheet
+============================
+
+KURAS is a current-mirror potentiostat macro on IHP SG13G2 for a point-of-care amperometric
+sensor ASIC. It holds the cell potential V(RE) - V(WE) at 0.5 V (set by VRE_SET and VWE_SET) and
+passes the sensor current, 10 nA to 1 mA flowing from CE through the cell into WE, to the chip's
+ADC scaled into 0 to 1 uA. Four ranges divide the current by 1, 10, 100 or 1000 in a programmable
+NMOS mirror whose devices follow ratio-dependent sizing. The analog blocks use the kit's sg13_hv
+devices on a 3.0 to 3.6 V supply. An autoranging controller in the core's standard cells picks
+the range from the ADC code and turns each good sample into a current word.
+
+Unless a line says otherwise, every figure below comes from one ``.ci/run`` on a clean clone of
+commit 0cc5d57 with an empty HOME (2026-12-23), which ran ``signoff run`` on both configurations.
+In that run the leaf cells were simulated from their schematics and the mirror from its merged
+extraction (one instance per drawn unit, Magic's capacitances kept). "Model" marks a figure of
+the Python model, and "RTL" one of the controller's logic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V analog supply and ground
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V core supply of the range inputs
+   * - IBIAS
+     - analog in
+     - 5 uA bias current, sunk by the macro
+   * - VRE_SET, VWE_SET
+     - analog in
+     - set points of RE and WE, VRE_SET = VWE_SET + 0.5 V, VWE_SET 1.2 to 1.7 V (1.45 V nominal)
+   * - CE, RE, WE
+     - analog
+     - counter, reference and working electrodes
+   * - IOUT
+     - analog out
+     - scaled output current into the ADC's input node (2.6 V)
+   * - RNG1, RNG0
+     - digital in
+     - range code at VDDD levels, Gray
+
+.. list-table:: Range code
+   :header-rows: 1
+
+   * - RNG1 RNG0
+     - range
+     - full scale of the sensor current
+     - output at full scale
+   * - 00
+     - x1
+     - 1 uA
+     - 1 uA
+   * - 01
+     - x10
+     - 10 uA
+     - 1 uA
+   * - 11
+     - x100
+     - 100 uA
+     - 1 uA
+   * - 10
+     - x1000
+     - 1 mA
+     - 1 uA
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - 0 to 70 C
+   * - sensor current
+     - 10 nA to 1 mA, from CE through the cell into WE
+   * - cell (Randles)
+     - Rs 100 ohm to 10 kohm with Rs x full scale at most 0.1 V, Cdl up to 1 nF
+   * - ADC input node
+     - 2.6 V behind 1 kohm and 1 pF
+
+The corners of CI are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, passives wcs) and fast (ff, 3.6 V,
+70 C, passives bcs). The Corner crossings page has the other pairings, run outside CI.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - current error sigma, x1 at 10 / 30 / 100 % (30 samples)
+     - 1.5 %
+     - 0.65 / 0.43 / 0.28 %
+     - 0.66 / 0.44 / 0.29 %
+     - 0.61 / 0.41 / 0.27 %
+     - extracted mirror
+   * - current error sigma, x10
+     - 1.5 %
+     - 0.80 / 0.51 / 0.32 %
+     - 0.82 / 0.52 / 0.33 %
+     - 0.75 / 0.48 / 0.31 %
+     - extracted mirror
+   * - current error sigma, x100
+     - 1.5 %
+     - 0.99 / 0.68 / 0.47 %
+     - 1.02 / 0.70 / 0.48 %
+     - 0.94 / 0.65 / 0.45 %
+     - extracted mirror
+   * - current error sigma, x1000
+     - 1.5 %
+     - 1.00 / 0.68 / 0.48 %
+     - 1.03 / 0.70 / 0.49 %
+     - 0.95 / 0.65 / 0.47 %
+     - extracted mirror
+   * - the drawn mirror alone, x1000 at 10 %, per-finger extraction
+     - 1.5 %
+     - 0.88 %
+     - 0.90 %
+     - 0.84 %
+     - extracted layout
+   * - systematic ratio error, worst range, V(WE) 1.2 to 1.7 V
+     - 0.5 %
+     - 0.00028 %
+     - 0.00015 %
+     - 0.0035 %
+     - extracted mirror
+   * - transfer error, worst of 12 points
+     - 0.5 %
+     - 0.0012 %
+     - 0.00053 %
+     - 0.035 %
+     - extracted mirror
+   * - cell-potential sigma
+     - 3 mV
+     - 1.72 mV
+     - 1.71 mV
+     - 1.75 mV
+     - extracted mirror
+   * - phase margin, control loop
+     - 50 deg
+     - 107.8 deg
+     - 113.7 deg
+     - 100.6 deg
+     - extracted mirror
+   * - phase margin, WE loop
+     - 45 deg
+     - 58.9 deg
+     - 49.2 deg
+     - 52.2 deg
+     - extracted mirror
+   * - phase margin, regulated cascode
+     - 45 deg
+     - 86.5 deg
+     - 87.0 deg
+     - 86.0 deg
+     - extracted mirror
+   * - x100 to x1000 at 100 uA, settling to 1 % / back
+     - 50 us
+     - 15.5 / 2.3 us
+     - 19.0 / 2.4 us
+     - 13.9 / 1.8 us
+     - extracted mirror
+   * - quiescent supply current, no sensor current
+     - 150 uA
+     - 86.5 uA
+     -
+     -
+     - extracted mirror
+   * - power-up, output against the op / GIN ripple, worst range
+     - 1 % / 10 mV
+     - 0.15 % / 0.80 mV
+     - 0.45 % / 1.70 mV
+     - 0.018 % / 0.19 mV
+     - extracted mirror
+   * - third gate during a two-bit range change (VDD 3.6 V, VDDD 1.08 V)
+     - 300 mV
+     - 4.3 mV
+     - 3.8 mV
+     - 4.8 mV
+     - extracted mirror
+   * - model sigma, worst range at 10 %
+     - 1.5 %
+     - 1.01 %
+     - 1.03 %
+     - 0.96 %
+     - model
+   * - controller: testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL (Icarus)
+   * - controller: setup / hold slack at the slow and fast Liberty corners, 5 % derate
+     - 0 ns
+     - slow 65.6 / 0.40 ns, fast 67.9 / 0.17 ns
+     -
+     -
+     - routed block
+   * - controller: routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed block
+   * - macro and controller together: worst valid word against the sensor current
+     - 2 %
+     - 0.27 %
+     - 0.90 %
+     - **27.4 %, missed**
+     - extracted mirror and RTL
+
+The model's worst sigma agrees with the worst Monte Carlo sigma within 0.5 % (goal
+``model_agreement_pct``, at most 25 %). Stretch rows: input noise 37.1, 34.5 and 42.3 pA rms
+from 0.1 Hz to 1 kHz at 100 nA in x1 against 15 pA (missed), current error sigma at 10 nA in x1 at
+70 C 1.25 % against 2.5 % (met), cell error at zero current in x1 0.32 to 0.39 mV against 10 mV
+(met), and recovery in x1 after a step from zero and after a 3 uA over-range, which misses our
+own 1000 us. The pending list in ``signoff/pending`` gives every open row with its reason, and
+the Design failures page gives the causes of the mixed-signal miss at fast.
+
+.. image:: sigma.png
+
+The Monte Carlo points (tt circles, slow and fast triangles) lie on the model's curves for x1,
+x100 and x1000, and 15 to 30 % below them for x10, about 1.5 standard errors of a 30-sample
+estimate (the Mirror error model page). The sawtooth across the ranges comes from the
+ratio-dependent sizing. The model curves come
+from ``make model-records`` (doc/records/model_sigma.csv).
+
+.. image:: transfer_error.png
+
+The model's systematic error stays within 0.02 % except in x1 below about 100 nA at fast, where
+the idle ranges' leakage takes it to -0.35 % at 10 nA (doc/records/model_transfer.csv).
+
+.. image:: loop_gains.png
+
+The worst loop gain of each loop over the cases that CI runs, from the loop benches' runs of the
+CI run above.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - mirror core (``mirror_array``), drawn
+     - 399.3 um x 282.4 um, 0.113 mm2
+     - layout
+   * - control amplifier
+     - 2,000 um2 of devices and 13,000 um2 of MIM capacitor
+     - netlist, no layout
+   * - WE amplifier
+     - 1,600 um2 of devices, 52,600 um2 of MIM capacitor and 2,700 um2 of resistor
+     - netlist, no layout
+   * - regulated cascode, bias and range select
+     - 530 um2 of devices, 2,700 um2 of MIM capacitor and 860 um2 of resistor
+     - netlist, no layout
+   * - controller, routed
+     - 200 um x 200 um die (40,300 um2), core 26,800 um2, 975 cells
+     - routed block
+
+The amplifiers are not drawn. Their figures sum W x L of every device and capacitor in the
+netlists and are a lower bound for their layout. The WE amplifier's per-range compensation
+capacitors (130 pF in x1) take most of it.
+
+Quiescent current
+-----------------
+
+With no sensor current the macro draws 86.5 uA from VDD at tt, including the 5 uA bias input,
+against 150 uA. The range inputs draw no static current from VDDD.
+
+Supply rejection
+----------------
+
+Bench ``psrr`` applies AC on VDD, and separately on VDDD, at 100 uA in x100 (Rs 1 kohm, Cdl
+1 nF). DC is taken at 1 mHz, because ngspice's transfer-function analysis stops with a
+segmentation fault on this circuit. The targets are our own. A change of VDD over its whole
+range (0.6 V) should move the cell by at most 1 mV and the output by at most 0.1 %, and 10 mV of
+ripple should move them by at most 0.1 mV and 0.05 % at 1 kHz (the top of the measurement band)
+and by at most 1 mV and 0.5 % at 100 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from VDD
+     - target
+     - tt
+     - slow
+     - fast
+   * - cell potential, DC
+     - 1.7 mV/V
+     - 0.058
+     - 0.10
+     - 0.060
+   * - cell potential, 1 kHz
+     - 10 mV/V
+     - 26.1
+     - 27.9
+     - 24.8
+   * - cell potential, 100 kHz
+     - 100 mV/V
+     - 103
+     - 134
+     - 66
+   * - output, DC
+     - 0.17 %/V
+     - 0.011
+     - 0.020
+     - 0.013
+   * - output, 1 kHz
+     - 5 %/V
+     - 5.2
+     - 5.6
+     - 5.0
+   * - output, 100 kHz
+     - 50 %/V
+     - 52
+     - 67
+     - 34
+
+VDDD reaches neither the cell nor the output (below 1e-20 in every unit). From VDD the targets are
+met at DC and missed at 1 kHz and 100 kHz. The path is the control amplifier's PMOS output stage
+(Design failures page). In practice 10 mV of VDD ripple at 1 kHz moves the cell by about 0.26 mV
+and the output by about 0.05 %.
+
+Noise
+-----
+
+The input-referred noise at 100 nA in x1 (Rs 1 kohm, Cdl 1 nF) is 37.1 pA rms from 0.1 Hz to 1 kHz
+at tt (34.5 pA slow, 42.3 pA fast), from ``.noise`` on the transistors, against the stretch row's
+15 pA. The model gives 36.0 pA at tt and follows the transistors' spectrum within 9 %
+(``make model-records``). The WE and control amplifiers' voltage noise across the cell dominates
+above a few Hz, where Cdl makes the cell impedance small, and the mirror's own noise below.
+
+.. image:: model_noise.png
+
+Start-up and range changes
+--------------------------
+
+After a power-up with the supplies ramped from 0 in 20 us, x1000 comes within 1 % of its operating
+point after at most 69 us and x1 after at most 3.5 ms (``make startup-record``, Cdl 100 pF). The
+x100 to x1000 change at 100 uA settles within 19 us:
+
+.. image:: range_change.png
+
+Every neighbouring change, timed at the lowest current that the destination reports as valid
+with Cdl 1 nF and the largest Rs that both ranges allow (``make settle-all``,
+doc/records/settle_all.csv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - current, Rs
+     - tt
+     - slow
+     - fast
+   * - x1 to x10
+     - 0.8 uA, 10 k
+     - 815 us
+     - 665 us
+     - 1396 us
+   * - x10 to x1
+     - 10 nA, 10 k
+     - 14.3 ms
+     - 10.7 ms
+     - 25.9 ms
+   * - x10 to x100
+     - 8 uA, 1 k
+     - 137 us
+     - 122 us
+     - 219 us
+   * - x100 to x10
+     - 0.8 uA, 1 k
+     - 816 us
+     - 671 us
+     - 1418 us
+   * - x100 to x1000
+     - 80 uA, 100
+     - 22.6 us
+     - 25.2 us
+     - 36.1 us
+   * - x1000 to x100
+     - 8 uA, 100
+     - 134 us
+     - 121 us
+     - 224 us
+
+The controller blanks 38.9 ms after a change into x1, 2.13 ms into x10, 0.34 ms into x100 and
+60 us into x1000 (the Autoranging controller page).
+
+Integration
+-----------
+
+The chip's ADC must take 0 to 1 uA into a node near 2.6 V and deliver a 12-bit code rounded to
+the nearest of 4096 steps, one sample every 10 us, with a one-clock strobe on ``adc_valid``
+synchronous to the controller's 10 MHz clock. The blanking counts are in samples, so another
+sample rate needs the counts generated again (``SAMPLE_US`` in ``kuras/blanking.py``).
+``rng[1:0]`` of the controller drives RNG1 and RNG0 directly at VDDD levels.
+
+A consumer latches ``current[21:0]`` on ``valid``. The word is the code times the range ratio in
+steps of 1 uA/4096 (244.14 pA), so code 2000 in x100 gives 200000, which is 48.8 uA. Code 4095 is
+never valid, because the ADC clips there and 1 mA in x1000 already reads 4096 steps. The top
+valid reading is therefore about 0.99 mA, lower by the mirror's error, and above it ``overrange``
+is asserted in x1000. Below 10 nA in x1 no word is valid.
+
+Reset loads x1000 by default, with a start-up count of 0.11 ms. A chip whose sensor always starts
+at low current can set ``RESET_RANGE`` to x1, with a start-up count of 5.22 ms. The mixed-signal
+bench uses that option, and at the fast corner with Cdl 1 nF it found that count too short (the
+first words 27 % high), so the x1 option should not be used until that is mended.
+
+Every valid word is a sample taken after the blanking of its range. A step of the sensor current
+within a range is not blanked, so the words that follow it trace the macro's own response. In
+x1 with Cdl 1 nF that takes milliseconds.
+
+The layouts of the mirror core and the controller:
+
+.. image:: mirror_array.png
+   :width: 60%
+
+.. image:: ctrl_layout.png
+   :width: 40%
+
+The plots on this page were drawn by ``python3 -m kuras.plots`` from the folders of the CI run
+above and the model's records. ``make plots`` draws them again from fresh runs of the loop and
+settle benches and the ``values.csv`` of the last ``make test``.

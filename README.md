@@ -19,11 +19,14 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
       +--(+) ota_rgc --> VCAS
       X --(-)
  IBIAS --> bias --> IB_CTRL IB_WE IB_RGC
+
+ ADC code[11:0], adc_valid --> kuras_ctrl (core cells, VDDD) --> rng[1:0] --> RNG1 RNG0
+                               clk, rst_n                     --> current[21:0], valid, overrange
 ```
 
 ## Results
 
-Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 16be0e8
+Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 0cc5d57
 with an empty HOME on this machine (2026-12-23), in the table that `signoff run` writes: the
 leaf cells simulated from their schematics, the mirror from its merged extraction (one instance a
 drawn unit, Magic's capacitances kept; see the layout page in doc/). The mismatch figures are
@@ -33,7 +36,7 @@ reason.
 
 | row | limit | worst | where | span | status |
 |---|---|---|---|---|---|
-| sigma_x1_10, _30, _100 | at most 1.5 % | 0.67, 0.44, 0.29 % | slow | from 0.61, 0.41, 0.27 % | met |
+| sigma_x1_10, _30, _100 | at most 1.5 % | 0.66, 0.44, 0.29 % | slow | from 0.61, 0.41, 0.27 % | met |
 | sigma_x10_10, _30, _100 | at most 1.5 % | 0.82, 0.52, 0.33 % | slow | from 0.75, 0.48, 0.31 % | met |
 | sigma_x100_10, _30, _100 | at most 1.5 % | 1.02, 0.70, 0.48 % | slow | from 0.94, 0.65, 0.45 % | met |
 | sigma_x1000_10, _30, _100 | at most 1.5 % | 1.03, 0.70, 0.49 % | slow | from 0.95, 0.65, 0.47 % | met |
@@ -50,27 +53,36 @@ reason.
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
 | startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.45 % | slow, x1 | from 0.0002 % | met |
 | startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | 1.7 mV | slow, x1 | | met |
+| mixed_word_error, macro and controller from a power-up through every range (own row) | at most 2 % | 27.4 % | fast | from 0.27 % | unmet, pending |
+| mixed_sequence, mixed_silent_stages (own rows) | 0, 0 | 0, 0 | | | met |
+| psrr_* from VDD and VDDD, DC, 1 kHz, 100 kHz (own stretch rows) | cell 1.7, 10, 100 mV/V; output 0.17, 5, 50 %/V | cell 27.9 mV/V at 1 kHz, 134 mV/V at 100 kHz; output 5.6 and 67 %/V | slow | VDDD below 1e-20 | unmet from VDD at 1 kHz and 100 kHz |
 | vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.39 mV | fast | from 0.31 mV | met |
 | recover_step, recover_release (own stretch rows) | at most 1000 us | 1943 us; release not within its 3000 us window | fast | from 1201, 2408 us | unmet |
 | noise_in (stretch) | at most 15 pA | 42.3 pA | fast | from 34.5 pA | unmet |
 | sigma_10n_70c (stretch) | at most 2.5 % | 1.25 % | tt, 70 C | | met |
 | mirror_sigma_x1000_10, the drawn mirror alone, per-finger extraction | at most 1.5 % | 0.90 % | slow | from 0.84 % | met |
-| model_sigma, model_agreement_pct | at most 1.5 %, 25 % | | | | model not built |
-| ctrl_bench, ctrl_reset, ctrl_setup and ctrl_hold (slow, fast), ctrl_route | | | | | controller not built |
+| model_sigma, the model's worst range at 10 % | at most 1.5 % | 1.03 % | slow | from 0.96 % | met |
+| model_agreement_pct (goal) | at most 25 % | 0.47 % | | | met |
+| ctrl_bench, ctrl_reset (Icarus) | 0, 0 | 0, 0 | | | met |
+| ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast (routed, 5 % derate) | at least 0 ns | 65.6, 0.40, 67.9, 0.17 ns | | | met |
+| ctrl_route | 0 | 0 | | | met |
 
 The same run signed off the drawn mirror (`signoff run signoff/mirror.toml`: DRC, LVS, extraction,
-its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's planted circuit fault
-(the WE amplifier's x1 and x10 selects swapped, through pm_we); the macro's run ends SIGNOFF OPEN,
-every failure standing in `signoff/pending`. The loop rows hold the cases listed in each loop deck;
+its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's three planted faults
+(the WE amplifier's x1 and x10 selects swapped, through pm_we; the x1000 fingers drawn 2 um long,
+through the model's sigma; the controller's x1 blanking count taken from x10, through its Icarus
+testbench); the macro's run ends SIGNOFF OPEN, every failure standing in `signoff/pending`. The
+datasheet (doc/datasheet.rst) gives every figure per corner with its source, and the pages on the
+model, the controller and its flow describe those parts. The mixed-signal bench runs the
+controller's RTL through d_cosim against the transistor macro from a power-up through all four
+ranges and one step down; it misses its own row at fast, for two causes on the Design failures
+page. The loop rows hold the cases listed in each loop deck;
 the whole grid at every corner is in doc/records/loop_grid.txt (`make loop-grid`, every case
 measured). The settle bench also prints the peak cell-potential error during the change, about 200
 mV. The power-up bench runs every range at every corner (5 ms in x1, 3 ms in x10, 1 ms in x100 and
 x1000) and prints when each case comes within 1 % of its operating point: at the latest after 3.5
 ms, x1 at full scale at slow, held back by the PI's R0 C0 doublet, and x10 at full scale after 1.7
-ms, slewed by its 15 nA tail (same run, post logs of the startup bench). The mismatch figures moved
-from the previous run (x1000 at 10 %: 1.18 % then, 1.03 % now); the netlist gained a resistor with a
-mismatch model of its own, which most likely changed the draw of every sample (not checked), and the
-two are within the spread of a 30-sample estimate. The recover rows miss because, after the step
+ms, slewed by its 15 nA tail (same run, post logs of the startup bench). The recover rows miss because, after the step
 from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
 the mirror only sinks; at fast the release from the 3 uA over-range leaves the cell potential 277 mV
 high, and 100 nA into Cdl does not bring the output back within the bench's 3 ms window. At the
@@ -81,15 +93,15 @@ from `python3 -m kuras.budget`), and the offset budget of both amplifiers on the
 
 ## CI time
 
-The CI run above took 759 s of wall time on this 8-core machine, and its processes used 83
-minutes of CPU in all (82.0 min user, 1.0 min system, from `times`), so a 2-core machine needs at
-least about 42 minutes. An earlier machine was about twice as slow: the run of commit 22d0fa2 took
-1428 s and 154 CPU-minutes there, with the power-up bench at tt only; the slow and fast power-up
-runs add about 13 CPU-minutes here, so about 26 there. The specification aims at 30 minutes on 8
-cores; the project also holds the run to about 200 CPU-minutes, so that a 2-core machine ends
-well within the 120 minutes after which a run does not land. Most of the time goes into the 90
-mismatch samples of the macro and the 90 of the per-finger mirror, the power-up runs (an x1 run
-of 5 ms takes about 2 minutes) and the loop cases. Every bench starts Newton from the nodesets of
+The CI run above took 1528 s of wall time on this 8-core machine, and its processes used 140
+minutes of CPU in all (138.4 min user, 1.6 min system, from `times`), so a 2-core machine needs
+at least about 70 minutes. The specification aims at 30 minutes on 8 cores; the project also
+holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120 minutes
+after which a run does not land. Most of the time goes into the 90 mismatch samples of the macro
+and the 90 of the per-finger mirror, the power-up runs (an x1 run of 5 ms takes about 2 minutes),
+the mixed-signal bench (about 7 to 10 CPU-minutes a corner, 9.5 ms of simulated time), the loop
+cases and the fault reruns. The controller's flow takes about 4 CPU-minutes and the model's
+bench about 1 CPU-minute a corner. Every bench starts Newton from the nodesets of
 `make nodesets`, which took a cold operating point of the macro from 15 to 20 s down to about
 2.6 s.
 
@@ -106,8 +118,16 @@ of 5 ms takes about 2 minutes) and the loop cases. Every bench starts Newton fro
 | `make loop-grid` | the whole loop-gain grid at every corner, outside CI, with its record in `doc/records/loop_grid.txt` |
 | `make budget-records` | 100 mismatch samples of the mirror alone at tt, recorded in `doc/records/` |
 | `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
+| `make settle-all` | the six neighbouring range changes at every corner, outside CI, recorded in `doc/records/settle_all.csv` |
+| `make startup-record` | power-up of x1 and x1000 at every corner, outside CI, recorded in `doc/records/startup.csv` |
+| `make blanking` | the controller's blanking counts from those two records (`kuras/blanking.py`) |
+| `make ctrl-sim` | the controller's Icarus testbench |
+| `make ctrl-flow`, `make ctrl-picture` | the controller through the stock OpenROAD flow, and its picture `doc/ctrl_layout.png` |
+| `make model-records` | the model's records and plots, outside CI |
+| `make plots` | the datasheet's plots from fresh loop and settle runs, the model's records and the last `make test` |
 
-CI runs `.ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs GNU time, Icarus and the Python packages where missing, checks
+the other tools and the stock flow, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -119,7 +139,9 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | KLayout | the drawing script of the mirror core and its picture |
 | Magic and Netgen | extraction and LVS of the mirror, run by `signoff` |
 | IHP SG13G2 PDK | devices and models, under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy, scipy, matplotlib and pytest | the error budget, the bench figures and their tests |
+| Python 3 with numpy, scipy, matplotlib and pytest | the error budget, the model, the bench figures, the plots and their tests |
+| Icarus Verilog | the controller's testbench, and its RTL inside ngspice (d_cosim) in the mixed-signal bench |
+| Yosys (with its built-in slang reader), OpenROAD and OpenSTA, and the stock flow scripts in `$FLOW_HOME` | the controller from RTL to a routed block, and its slack at the slow and fast corners |
 
 ## Layout of the repository
 
@@ -129,7 +151,11 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test` and prin
 | `spice/kuras_pstat.sp` | the macro, hand-written above the leaves |
 | `benches/` | ngspice testbenches with the Randles fixture |
 | `layout/` | the mirror core's drawing script, with its common-centroid tables, and its picture script |
-| `kuras/` | the error budget (`budget.py`), the bench figures (`figures.py`), the finger merge of the extraction (`merge.py`) and the nodesets (`nodesets.py`) |
+| `kuras/` | the error budget (`budget.py`), the model (`model.py`), the bench figures (`figures.py`), the finger merge of the extraction (`merge.py`), the nodesets (`nodesets.py`), the blanking counts (`blanking.py`), the flow's figures (`flow.py`) and the plots (`plots.py`) |
+| `rtl/` | the autoranging controller and its generated blanking counts |
+| `tb/` | the controller's Icarus testbench and the mixed-signal bench's wrapper |
+| `flow/` | the controller's settings for the stock flow, its one script and its picture script |
+| `records/` | the configuration of the range-change bench outside CI |
 | `tests/` | Python tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | error budget, offset budget, layout, design review, design failures, the controller's rules and records of runs outside CI |
+| `doc/` | datasheet, error budget, model, offset budget, layout, controller, flow, design review, design failures, corner crossings, plots and records of runs outside CI |
