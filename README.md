@@ -95,7 +95,8 @@ from `python3 -m kuras.budget`), and the offset budget of both amplifiers on the
 
 The CI run above took 1528 s of wall time on this 8-core machine, and its processes used 140
 minutes of CPU in all (138.4 min user, 1.6 min system, from `times`), so a 2-core machine needs
-at least about 70 minutes. The specification aims at 30 minutes on 8 cores; the project also
+at least about 70 minutes. A later run of commit aa344c1, which changed only documents and
+plots, printed the same figures in 1617 s and 147 CPU-minutes. The specification aims at 30 minutes on 8 cores; the project also
 holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120 minutes
 after which a run does not land. Most of the time goes into the 90 mismatch samples of the macro
 and the 90 of the per-finger mirror, the power-up runs (an x1 run of 5 ms takes about 2 minutes),
