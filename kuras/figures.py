@@ -416,13 +416,15 @@ def mixed(directory, text):
     if not chosen.any():
         raise BenchError("the controller flagged no word valid")
 
-    expected = np.interp(moment[chosen], time, sensor)
-    errors = (words[chosen, 3] * ADC_LSB / expected - 1) * 100
+    def error_pct(which):
+        return (words[which, 3] * ADC_LSB / np.interp(moment[which], time, sensor) - 1) * 100
+
+    errors = error_pct(chosen)
     worst = int(np.argmax(np.abs(errors)))
     print(f"# mixed worst word at {moment[chosen][worst] * 1e6:.1f} us: {errors[worst]:.3g} %")
     late = (words[:, 4] > 0.5) & responding
     if late.any():
-        lag = (words[late, 3] * ADC_LSB / np.interp(moment[late], time, sensor) - 1) * 100
+        lag = error_pct(late)
         print(f"# mixed {int(late.sum())} valid words while the macro answered a sensor step, "
               f"worst {lag[np.argmax(np.abs(lag))]:.3g} %")
     return {"word_error_max_pct": float(np.max(np.abs(errors))),

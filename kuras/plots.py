@@ -1,7 +1,6 @@
 """Datasheet plots from the runs of `make plots`, the records in doc/records and a sign-off table."""
 
 import argparse
-import csv
 import os
 import sys
 
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kuras import figures  # noqa: E402
+from kuras import blanking, figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {1: "tab:blue", 10: "tab:orange", 100: "tab:green", 1000: "tab:red"}
@@ -92,14 +91,10 @@ def range_change(runs, out):
 
 def record(path, columns):
     """Rows of a CSV record with # lines left out, each checked for the named columns."""
-    if not os.path.isfile(path):
-        raise PlotError(f"missing record {path}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        rows = list(reader)
-    if not rows or any(name not in rows[0] for name in columns):
-        raise PlotError(f"{path}: no rows, or not the columns {', '.join(columns)}")
-    return rows
+    try:
+        return [row for _, row in blanking.rows(path, columns)]
+    except blanking.RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def by_range(rows, corner, value):
@@ -115,6 +110,14 @@ def by_range(rows, corner, value):
     if not curves:
         raise PlotError(f"no {value} rows for {corner}")
     return curves
+
+
+def model_lines(axes, rows, value, label):
+    """One line a range and corner of a model record: tt solid, slow dashed, fast dotted."""
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
+        for ratio, (current, values) in sorted(by_range(rows, corner, value).items()):
+            axes.semilogx(current, values, style, color=COLOURS[ratio], linewidth=1,
+                          label=f"{label}{ratio}" if corner == "tt" else None)
 
 
 def monte_carlo(table):
@@ -137,10 +140,7 @@ def sigma_curve(records, table, out):
                                                               "sigma_pct", "chosen"))
     points = monte_carlo(table)
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
-        for ratio, (current, sigma) in sorted(by_range(rows, corner, "sigma_pct").items()):
-            axes.semilogx(current, sigma, style, color=COLOURS[ratio], linewidth=1,
-                          label=f"model x{ratio}" if corner == "tt" else None)
+    model_lines(axes, rows, "sigma_pct", "model x")
     for (corner, ratio, pct), sigma in sorted(points.items()):
         marker = {"tt": "o", "slow": "v", "fast": "^"}.get(corner, "x")
         axes.semilogx(ratio * pct * 1e-8, sigma, marker, color=COLOURS[ratio], markersize=4,
@@ -158,10 +158,7 @@ def transfer_error(records, out):
     rows = record(os.path.join(records, "model_transfer.csv"), ("corner", "range", "sensor_a",
                                                                  "systematic_pct", "chosen"))
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
-        for ratio, (current, error) in sorted(by_range(rows, corner, "systematic_pct").items()):
-            axes.semilogx(current, error, style, color=COLOURS[ratio], linewidth=1,
-                          label=f"x{ratio}" if corner == "tt" else None)
+    model_lines(axes, rows, "systematic_pct", "x")
     axes.set_xlabel("sensor current (A)")
     axes.set_ylabel("systematic error (%)")
     axes.set_title("Transfer error from 10 nA to 1 mA, model (tt, slow dashed, fast dotted)",
