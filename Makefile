@@ -102,10 +102,11 @@ settle-all: netlists layout nodesets
 	$(PYTHON) -m kuras.figures settle-record build/settle_all "make settle-all (corners $(SETTLE_CORNERS))" \
 	  > doc/records/settle_all.csv
 
-# Power-up of x1 and x1000 at every corner, outside CI, for the controller's start-up counts
+# Power-up of x1 and x1000 at every corner with Cdl 100 pF (the startup bench) and 1 nF
+# (startup_cdl), outside CI, for the controller's start-up counts
 startup-record: netlists layout nodesets
-	-signoff sim signoff/kuras.toml startup --corner $(SETTLE_CORNERS) --at only=1,1000 \
-	  -j $(SETTLE_JOBS) --out build/startup_record
+	-signoff sim records/startup.toml startup startup_cdl --corner $(SETTLE_CORNERS) \
+	  --at only=1,1000 -j $(SETTLE_JOBS) --out build/startup_record
 	@mkdir -p doc/records
 	$(PYTHON) -m kuras.figures startup-record build/startup_record \
 	  "make startup-record (corners $(SETTLE_CORNERS))" > doc/records/startup.csv

@@ -11,13 +11,16 @@ iib vdd ibias dc 5u pwl(0 0 20u 5u)
 rib vdd ibias 10meg
 cib vdd ibias 1p
 
-* Randles cell, Rs 100 ohm for x1000, with the sensor current as a source: 0.5 uA (x1), then
-* 5 uA (x10), 50 uA (x100), 500 uA (x1000) and back to 50 uA (x100), each step with a 1 us edge
+* Randles cell, Rs 100 ohm for x1000. The sensor current is set by the faradaic branch: Rct is
+* stepped so that the cell at 0.5 V carries 0.5 uA (x1), then 5 uA (x10), 50 uA (x100), 500 uA
+* (x1000) and back to 50 uA (x100), each step with a 1 us edge. Its conductance is 1 / (0.5 V / I
+* - Rs), since 0.5 V lies across Rs and Rct in series. The branch stays a resistor, so its current
+* falls with the cell potential while x100 is over-ranged at 500 uA, as a sensor's does.
 rce ce re 100
 rs re cell 100
-rct cell faradaic 100meg
-isensor cell faradaic pwl(0 0.5u {t1} 0.5u {t1 + 1u} 5u {t2} 5u {t2 + 1u} 50u {t3} 50u
-+ {t3 + 1u} 500u {t4} 500u {t4 + 1u} 50u)
+vgct gct 0 pwl(0 {1 / 999.9k} {t1} {1 / 999.9k} {t1 + 1u} {1 / 99.9k} {t2} {1 / 99.9k}
++ {t2 + 1u} {1 / 9.9k} {t3} {1 / 9.9k} {t3 + 1u} {1 / 900} {t4} {1 / 900} {t4 + 1u} {1 / 9.9k})
+bsensor cell faradaic i = v(cell, faradaic) * v(gct)
 vfaradaic faradaic we_cell 0
 cdl cell we_cell 1n
 vsense we_cell we 0

@@ -13,12 +13,13 @@ cib vdd ibias 1p
 vr0 r0_src 0 dc {vddd * bit0} pwl(0 0 20u {vddd * bit0})
 vr1 r1_src 0 dc {vddd * bit1} pwl(0 0 20u {vddd * bit1})
 
-* Randles cell with a small Cdl, so that the cell reaches its state within the run
+* Randles cell with a small Cdl, so that the cell reaches its state within the run; the
+* controller's start-up record also runs it with Cdl 1 nF (benches/startup_cdl.sp)
 rce ce re {rs}
 rs re cell {rs}
 rct cell faradaic {rct}
 vfaradaic faradaic we_cell 0
-cdl cell we_cell 100p
+cdl cell we_cell {cdl}
 vsense we_cell we_switch 0
 scell we_switch we connect 0 cell_switch
 .model cell_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -34,7 +35,8 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 * only = 0 runs every range; a ratio (1, 10, 100 or 1000) runs that range alone, so that the
 * sign-off can run the ranges side by side. The source carries it into .control.
 vonly only_flag 0 {only}
-.param vwe=1.45 bit0=0 bit1=0 rs=1k rct=499k open=0 tconnect=0.3m only=0
+vcdl cdl_flag 0 {cdl}
+.param vwe=1.45 bit0=0 bit1=0 rs=1k rct=499k open=0 tconnect=0.3m only=0 cdl=100p
 
 .control
 set x_node = xdut.x
@@ -54,6 +56,8 @@ let reached = 0
 * Each range's references: a cold op at full scale and a DC sweep of Rct down to 10 %, every point of
 * which is checked. The sweep goes on past its first point only when that is settled.
 let only = @vonly[dc]
+let cdl = @vcdl[dc]
+echo "startup_cdl $&cdl"
 foreach ratio 1 10 100 1000
   if only > 0
     if only <> $ratio
@@ -72,13 +76,18 @@ foreach ratio 1 10 100 1000
   * doublet, R0 C0 (0.8 ms at tt, about 1.2 ms at slow), and x1 at full scale comes within 1 % after
   * 3.3 ms at slow; x10 slews C1 with its 15 nA tail and comes within 1 % after 1.6 ms at slow
   * (scratch runs of this deck at slow, failures page "x1 and x10 approach their power-up op
-  * slowly"). x1 runs 5 ms, x10 3 ms, x100 and x1000 1 ms.
+  * slowly"). x1 runs 5 ms, x10 3 ms, x100 and x1000 1 ms. With Cdl 1 nF, x1 at 10 % of full scale
+  * rings with a period of about 4 ms at fast and is still 1 % low after 5 ms (scratch run), so
+  * every run lasts twice as long with a Cdl above 100 pF.
   let tstop = 1e-3
   if $ratio = 1
     let tstop = 5e-3
   end
   if $ratio = 10
     let tstop = 3e-3
+  end
+  if cdl > 100e-12 * 1.01
+    let tstop = tstop * 2
   end
   let cap = tstop * 3e6
   let r100 = 0.5 / full - resistance

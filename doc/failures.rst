@@ -443,20 +443,44 @@ The testbench's reset jumps read above DOWN in x1000
   6 us, because the range switch cuts the old output path. Fix: the testbench's reset jumps
   follow the record's time without the 1/I stretch.
 
-Mixed-signal bench misses its row at the fast corner (open)
-  At fast the worst valid word is 27.4 % off (slow 0.90 %, tt 0.27 %). Two causes show in the
-  run's words. First, x1 after power-up with Cdl 1 nF still reads 27 % high when its start-up
-  count of 522 samples runs out, because the count comes from the startup bench, whose cell has
-  Cdl 100 pF. A start-up record with Cdl 1 nF would give the right count. Second, after the
-  sensor current steps to 500 uA, x100 is over-ranged five-fold and the cell potential falls to
-  about -5 V behind the ideal current source of the bench's sensor. Once the range has moved to
-  x1000 the loops settle into a limit cycle of about 110 us, with the cell between 0.35 and
-  0.67 V and the output within -23 and +27 %, and they stay in it until the next step. A scratch
-  copy of the settle_all deck reproduces it (x100 at 50 uA, a current step to 500 uA, then x1000),
-  while x1000 started from its op at 500 uA stays steady for 1 ms. The loops are stable in the
-  small-signal sense there, so this is a large-signal state of the WE and control loops after
-  over-range, near the slew boost and the gate clamps. It is listed as pending. A sensor of
-  the Randles form, whose current falls with the cell potential, was not tried in this bench.
+Mixed-signal bench missed its row at the fast corner (closed)
+  At fast the worst valid word was 27.4 % off (slow 0.90 %, tt 0.27 %). The bench's sensor was
+  an ideal current source across an Rct of 100 Mohm, which is not the Randles cell of the
+  specification: nothing limits its current when the cell potential leaves 0.5 V. Its first
+  operating point, with the supplies at zero, put WE at 10 V and the cell at -10 V, and x1 then
+  needed about 8 ms to bring Cdl back (scratch run at fast, x1 held, 0.5 uA, Cdl 1 nF); the same
+  power-up with the current set by Rct is within 2 % after 1 ms. In the over-range of x100 at
+  500 uA the source drove WE to 8 V, and from there x1000 fell into the limit cycle of the next
+  entry. Fix: the sensor current is set by the conductance of the faradaic branch, stepped in
+  time, so that the cell is a Randles cell at every instant.
+
+  The first run with it still missed at fast (22.6 %), for a fault of the measurement: each word
+  was compared with the sensor current at the falling clock edge at which it was logged, half a
+  clock after the rising edge at which its ADC code was taken. The word of the edge that changes
+  the range carries the last code of the old range, and in those 5 us the cell, released by the
+  new range, went from 9.7 to 13.2 uA. Fix: the bench's wrapper logs the time of the sampling
+  edge with each word, and each word is judged at that edge (test: a sensor 10 % higher at the
+  sampling edges than at the logging ones). Result: 0.023 % at tt, 0.083 % at slow and 1.19 %
+  at fast (``signoff sim signoff/kuras.toml mixed`` at each corner); the worst word is the one
+  taken at the change from x10 to x100.
+
+Limit cycle in x1000 after WE was driven far above the supply (open; not met with a Randles cell)
+  With the ideal current source of the entry above, x100 at 50 uA, a step to 500 uA and the
+  change to x1000 50 us later (scratch run at fast, Rs 100 ohm, Cdl 1 nF) left the loops in an
+  oscillation of about 8 us with WE between 1.29 and 1.59 V and the output between 0.40 and
+  0.62 uA, for the 540 us that the run lasted after the change. x1000 started from its op at
+  500 uA stays steady, so the steady state and the cycle coexist. Cause: the slew boost, 2 uA in
+  x1000, again acts as a relay (see "Limit cycle in x10"). Once WE is more than about 50 mV off,
+  the boost moves the gate at about 0.2 V/us, the difference between mirror and sensor current
+  builds up on Cdl, and the detector, which runs on the nanoamp currents of the input copies,
+  turns the boost round a few microseconds late, so that the swing overshoots into the opposite
+  boost. Tests (scratch runs at fast): with the x1000 boost leg cut to about 30 nA the same run
+  settles within 250 us; with the leg halved the cycle stays. With the sensor current set by
+  Rct, x1000 settles without a cycle after that over-range (within 1 % about 40 us after the
+  change), after a step from 50 uA to 1 mA, after a 2 mA over-range released to 500 uA, and
+  after a step from 500 uA to 50 uA. The cycle needs WE driven about 6 V above its setting,
+  which a sensor does not do; a faster detector or a boost that grows with the error would
+  remove it, and neither was tried.
 
 Supply rejection from VDD misses our own targets (open)
   The cell potential moves 25 to 28 mV per volt of VDD at 1 kHz, against our 10 mV/V. The cell's

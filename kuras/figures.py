@@ -266,6 +266,11 @@ def startup(directory, text):
     """Worst output error against the op and worst GIN ripple over the last fifth of each power-up
     run. Every case is printed first, also one whose run stopped early (tranfail)."""
     cases = [line.split() for line in text.splitlines() if line.startswith("startup ")]
+    cdl = records(text, "startup_cdl", 1)
+    if cdl.shape != (1, 1) or cdl[0, 0] <= 0:
+        raise BenchError(f"startup: one positive Cdl needed, the log has {cdl.ravel()}")
+    cdl = cdl[0, 0]
+    print(f"# startup Cdl: {cdl:.4g} F")
     failed = unmeasured(text)
     if not cases:
         raise BenchError(f"no startup lines in the log; {len(failed)} cases unmeasured")
@@ -379,17 +384,22 @@ def mixed(directory, text):
         words = np.loadtxt(path, comments="#", ndmin=2)
     except ValueError as error:
         raise BenchError(f"garbled controller log: {error}") from None
-    if words.shape[0] < 2 or words.shape[1] != 6:
-        raise BenchError(f"controller log: {words.shape} values, 6 columns needed")
-    moment = words[:, 0] * 1e-6
-    codes = words[:, 1].astype(int)
+    if words.shape[0] < 2 or words.shape[1] != 7:
+        raise BenchError(f"controller log: {words.shape} values, 7 columns needed")
+    # Each word is judged at the rising edge whose ADC code it carries (sampled_us), half a clock
+    # before the falling edge at which it was logged (time_us).
+    logged, moment = words[:, 0] * 1e-6, words[:, 1] * 1e-6
+    if np.any(moment > logged) or np.any(logged - moment > np.diff(logged, prepend=0) * 1.001):
+        raise BenchError("controller log: a sample time after its word or more than a clock early")
+    codes = words[:, 2].astype(int)
     if not set(codes) <= set(GRAY_RATIO):
         raise BenchError("controller log: a range code that is not 0 to 3")
-    if moment[-1] > time[-1] * 1.001:
+    if logged[-1] > time[-1] * 1.001:
         raise BenchError("the controller log runs past the analog record")
 
-    # Words between a step of the sensor current and the range change that it causes follow the
-    # macro's own response to the step, which the controller cannot see; they are counted apart.
+    # Words sampled between a step of the sensor current and the range change that it causes
+    # follow the macro's own response to the step, which the controller cannot see; they are
+    # counted apart. The word of the edge that changes the range was sampled in the old range.
     ((*steps,),) = records(text, "steps", 4)
     responding = np.zeros(len(moment), bool)
     for step in steps:
@@ -401,7 +411,7 @@ def mixed(directory, text):
         responding |= (moment >= step) & (moment < end)
 
     # stages: runs of one range, each with its count of valid words
-    chosen = (words[:, 4] > 0.5) & ~responding
+    chosen = (words[:, 5] > 0.5) & ~responding
     stages = []
     for index, code in enumerate(codes):
         if not stages or GRAY_RATIO[code] != stages[-1][0]:
@@ -417,12 +427,12 @@ def mixed(directory, text):
         raise BenchError("the controller flagged no word valid")
 
     def error_pct(which):
-        return (words[which, 3] * ADC_LSB / np.interp(moment[which], time, sensor) - 1) * 100
+        return (words[which, 4] * ADC_LSB / np.interp(moment[which], time, sensor) - 1) * 100
 
     errors = error_pct(chosen)
     worst = int(np.argmax(np.abs(errors)))
     print(f"# mixed worst word at {moment[chosen][worst] * 1e6:.1f} us: {errors[worst]:.3g} %")
-    late = (words[:, 4] > 0.5) & responding
+    late = (words[:, 5] > 0.5) & responding
     if late.any():
         lag = error_pct(late)
         print(f"# mixed {int(late.sum())} valid words while the macro answered a sensor step, "
@@ -575,20 +585,29 @@ def settle_record(folder, command):
 STARTUP_CASE_CURRENT = {"100": 1e-6, "10": 1e-7}
 
 
+STARTUP_RECORD_BENCHES = ("startup", "startup_cdl")
+
+
 def startup_record(folder, command):
-    """CSV of the time from power-up until each case of the startup bench stays within 1 % of its
-    op, from every run under `folder`; a case without that time counts as missing."""
-    runs = os.path.join(folder, "spec", "startup")
-    if not os.path.isdir(runs):
+    """CSV of the time from power-up until each case of the startup benches stays within 1 % of
+    its op, with the Cdl of its run, from every run under `folder`; a case without that time
+    counts as missing."""
+    benches = [os.path.join(folder, "spec", bench) for bench in STARTUP_RECORD_BENCHES]
+    if not any(os.path.isdir(runs) for runs in benches):
         raise BenchError(f"no startup runs under {folder}")
     rows, missing = [], 0
-    for run in sorted(os.listdir(runs)):
-        post = os.path.join(runs, run, "post.log")
-        if not os.path.isfile(post):
-            continue
-        corner = run.split("_")[0]
-        with open(post) as handle:
-            for line in handle:
+    for runs in (runs for runs in benches if os.path.isdir(runs)):
+        for run in sorted(os.listdir(runs)):
+            post = os.path.join(runs, run, "post.log")
+            if not os.path.isfile(post):
+                continue
+            corner = run.split("_")[0]
+            with open(post) as handle:
+                lines = handle.read().splitlines()
+            cdl = [line.split()[-2] for line in lines if line.startswith("# startup Cdl:")]
+            if len(cdl) != 1:
+                raise BenchError(f"{post}: {len(cdl)} lines of the Cdl, one needed")
+            for line in lines:
                 words = line.split()
                 if len(words) < 4 or words[:2] != ["#", "startup"] or "within" not in words:
                     continue
@@ -597,19 +616,20 @@ def startup_record(folder, command):
                 if not ratio.startswith("x") or level not in STARTUP_CASE_CURRENT:
                     continue
                 current = int(ratio[1:]) * STARTUP_CASE_CURRENT[level]
+                head = f"{corner},{ratio[1:]},{current:.4g},{cdl[0]}"
                 if words[-1] == "us" and words[-3] == "from":
                     try:
-                        rows.append(f"{corner},{ratio[1:]},{current:.4g},{float(words[-2]):.4g}")
+                        rows.append(f"{head},{float(words[-2]):.4g}")
                     except ValueError:
                         raise BenchError(f"{post}: bad line {line.strip()!r}") from None
                 else:
-                    rows.append(f"{corner},{ratio[1:]},{current:.4g},unmeasured")
+                    rows.append(f"{head},unmeasured")
                     missing += 1
     if not rows:
         raise BenchError(f"no startup cases under {folder}")
     lines = [f"# Power-up to within 1 % of the op, supplies from 0 in 20 us (schematic blocks, merged"
              f" extracted mirror); generated by: {command}",
-             "corner,range,current_a,t_settle_us"] + rows
+             "corner,range,current_a,cdl_f,t_settle_us"] + rows
     return "\n".join(lines) + "\n", missing
 
 

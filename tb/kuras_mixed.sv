@@ -15,6 +15,7 @@ module kuras_mixed (
   logic        valid;
   logic        overrange;
   integer      words;
+  time         sampled = 0;
 
   kuras_ctrl #(
       .RESET_RANGE(2'b00)
@@ -29,14 +30,19 @@ module kuras_mixed (
       .overrange(overrange)
   );
 
+  // The controller registers its word from the ADC code at the rising edge; the bench compares
+  // the word with the sensor current at that instant, so the edge's time is logged with it
+  always @(posedge clk) sampled <= $time;
+
   // outputs at the falling edge, when the registers are stable
   initial begin
     words = $fopen("words.txt", "w");
-    $fdisplay(words, "# time_us rng adc_code current valid overrange");
+    $fdisplay(words, "# time_us sampled_us rng adc_code current valid overrange");
   end
 
   always @(negedge clk) begin
-    $fdisplay(words, "%0t %0d %0d %0d %0d %0d", $time, rng, adc_code, current, valid, overrange);
+    $fdisplay(words, "%0t %0t %0d %0d %0d %0d %0d", $time, sampled, rng, adc_code, current, valid,
+              overrange);
     $fflush(words);
   end
 

@@ -261,12 +261,15 @@ def test_time_within_not_reached_or_garbled_fails():
         figures.time_within(time[::-1], np.full(11, 1e-6), 1e-6)
 
 
+CDL = "startup_cdl 1e-10\n"
+
+
 def startup_case(tmp_path, name, reference, end_current, ripple_mv):
     time = np.linspace(1.3e-3, 1.5e-3, 401)
     i_out = np.full_like(time, end_current)
     gate = 1.0 + ripple_mv / 2e3 * np.sin(2 * np.pi * time / 28.5e-6)
     write_transient(tmp_path / f"{name}.txt", time, i_out, gate)
-    return f"startup {name} {reference:.6e} {name}.txt"
+    return f"{CDL}startup {name} {reference:.6e} {name}.txt"
 
 
 def test_startup_known_answer(tmp_path):
@@ -282,9 +285,9 @@ def test_startup_low_end_current_counts_as_error(tmp_path):
 
 
 def test_startup_worst_in_both_orders(tmp_path):
-    first = startup_case(tmp_path, "a", 1e-6, 1.005e-6, 30.0)
-    second = startup_case(tmp_path, "b", 1e-6, 0.96e-6, 2.0)
-    for text in (first + "\n" + second, second + "\n" + first):
+    first = startup_case(tmp_path, "a", 1e-6, 1.005e-6, 30.0).removeprefix(CDL)
+    second = startup_case(tmp_path, "b", 1e-6, 0.96e-6, 2.0).removeprefix(CDL)
+    for text in (CDL + first + "\n" + second, CDL + second + "\n" + first):
         result = figures.startup(str(tmp_path), text)
         assert result["iout_error_pct"] == pytest.approx(4.0, rel=1e-3)
         assert result["gin_ripple_mv"] == pytest.approx(30.0, rel=0.01)
@@ -294,19 +297,24 @@ def test_startup_worst_in_both_orders(tmp_path):
 def test_startup_bad_reference_fails(tmp_path, reference):
     startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
     with pytest.raises(figures.BenchError):
-        figures.startup(str(tmp_path), f"startup a {reference} a.txt")
+        figures.startup(str(tmp_path), f"{CDL}startup a {reference} a.txt")
 
 
 def test_startup_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(figures.BenchError):
-        figures.startup(str(tmp_path), "startup a 1e-6 missing.txt")
+        figures.startup(str(tmp_path), CDL + "startup a 1e-6 missing.txt")
     (tmp_path / "bad.txt").write_text("1 2 3 x\n4 5 6 7\n")
     with pytest.raises(figures.BenchError):
-        figures.startup(str(tmp_path), "startup a 1e-6 bad.txt")
+        figures.startup(str(tmp_path), CDL + "startup a 1e-6 bad.txt")
     with pytest.raises(figures.BenchError):
-        figures.startup(str(tmp_path), "no cases here")
+        figures.startup(str(tmp_path), CDL + "no cases here")
     with pytest.raises(figures.BenchError):
-        figures.startup(str(tmp_path), "startup a 1e-6")
+        figures.startup(str(tmp_path), CDL + "startup a 1e-6")
+    text = startup_case(tmp_path, "a", 1e-6, 1e-6, 0.0)
+    for bad in (text.replace(CDL, ""), CDL + text, text.replace(CDL, "startup_cdl 0\n"),
+                text.replace(CDL, "startup_cdl big\n")):
+        with pytest.raises(figures.BenchError):
+            figures.startup(str(tmp_path), bad)
 
 
 def test_startup_with_a_failed_range_fails(tmp_path):
@@ -402,7 +410,7 @@ def test_startup_judges_the_last_fifth_only(tmp_path):
     i_out = np.where(time < 0.79e-3, 2e-6, 1e-6)
     gate = np.where(time < 0.79e-3, time * 1e3, 0.9)
     write_transient(tmp_path / "a.txt", time, i_out, gate)
-    result = figures.startup(str(tmp_path), "startup a 1e-6 a.txt")
+    result = figures.startup(str(tmp_path), CDL + "startup a 1e-6 a.txt")
     assert result["iout_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["gin_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -515,28 +523,34 @@ def test_settle_record_without_runs_or_with_garbled_post_fails(tmp_path):
 
 # mixed-signal bench
 
-def mixed_case(tmp_path, word_error=0.0, late_error=-80.0, order=(0, 1, 3, 2, 3), drop_valid=None):
+def mixed_case(tmp_path, word_error=0.0, late_error=-80.0, order=(0, 1, 3, 2, 3), drop_valid=None,
+               ripple=0.0):
     """Five stages of 1 ms, sensor steps at 0.9, 1.9, 2.9 and 3.9 ms, range changes 50 us later;
-    the words between a step and its change carry late_error and are flagged valid."""
+    the words between a step and its change carry late_error and are flagged valid. Each word is
+    logged 5 us after the edge that sampled it, and its code follows the sensor at that edge. A
+    ripple rises over each 10 us clock, 0 at the logging edges and `ripple` at the sampling ones."""
     sensor_levels = (0.5e-6, 5e-6, 50e-6, 500e-6, 50e-6)
     ratios = {0: 1, 1: 10, 3: 100, 2: 1000}
     time = np.linspace(0, 5e-3, 5001)
-    sensor = np.array([sensor_levels[min(int((t * 1e6 + 100) // 1000), 4)] for t in time])
+    sensor = np.array([sensor_levels[min(int((t * 1e6 + 100) // 1000), 4)]
+                       * (1 + ripple * (round(t * 1e6) % 10) / 5) for t in time])
     np.savetxt(tmp_path / "mixed.txt", np.column_stack([time, sensor, time, time, time, time]))
     rows = []
-    for moment in range(10, 4990, 10):
-        sensor_stage = min((moment + 100) // 1000, 4)
+    for logged in range(10, 4990, 10):
+        sampled = logged - 5
+        sensor_stage = min((sampled + 100) // 1000, 4)
         level = sensor_levels[sensor_stage]
-        stage = min((moment + 50) // 1000, 4)
+        stage = min((sampled + 50) // 1000, 4)
         ratio = ratios[order[stage]]
-        code = min(round(level / ratio / (1e-6 / 4096)), 4095)
+        code = min(round(level * (1 + ripple) / ratio / (1e-6 / 4096)), 4095)
         responding = sensor_stage != stage
         error = late_error if responding else word_error
-        valid = 1 if responding or (moment + 50) % 1000 > 250 else 0
+        valid = 1 if responding or (sampled + 50) % 1000 > 250 else 0
         if drop_valid is not None and stage == drop_valid:
             valid = 0
-        rows.append(f"{moment} {order[stage]} {code} {code * ratio * (1 + error / 100):.1f} {valid} 0")
-    (tmp_path / "words.txt").write_text("# time_us rng adc_code current valid overrange\n"
+        rows.append(f"{logged} {sampled} {order[stage]} {code} {code * ratio * (1 + error / 100):.1f}"
+                    f" {valid} 0")
+    (tmp_path / "words.txt").write_text("# time_us sampled_us rng adc_code current valid overrange\n"
                                         + "\n".join(rows) + "\n")
     return "steps 0.0009 0.0019 0.0029 0.0039\n"
 
@@ -546,6 +560,17 @@ def test_mixed_known_answer(tmp_path):
     assert result["word_error_max_pct"] == pytest.approx(1.5, abs=0.05)
     assert result["sequence_errors"] == 0
     assert result["silent_stages"] == 0
+
+
+def test_mixed_judges_each_word_at_the_edge_that_sampled_it(tmp_path):
+    # The sensor is 10 % higher at the sampling edges than at the logging ones
+    text = mixed_case(tmp_path, ripple=0.1)
+    assert figures.mixed(tmp_path, text)["word_error_max_pct"] < 0.05
+    words = (tmp_path / "words.txt").read_text().splitlines()
+    logged_as_sampled = [words[0]] + [" ".join(row.split()[:1] * 2 + row.split()[2:])
+                                      for row in words[1:]]
+    (tmp_path / "words.txt").write_text("\n".join(logged_as_sampled) + "\n")
+    assert figures.mixed(tmp_path, text)["word_error_max_pct"] == pytest.approx(10, abs=0.1)
 
 
 def test_mixed_judges_words_after_the_response_only(tmp_path):
@@ -567,7 +592,10 @@ def test_mixed_missing_or_garbled_input_fails(tmp_path):
     for bad in ("", "tranfail mixed\n" + text, text.replace("steps 0.0009", "steps soon")):
         with pytest.raises(figures.BenchError):
             figures.mixed(tmp_path, bad)
-    (tmp_path / "words.txt").write_text("10 0 2048 2048 one 0\n20 0 2048 2048 1 0\n")
+    (tmp_path / "words.txt").write_text("10 5 0 2048 2048 one 0\n20 15 0 2048 2048 1 0\n")
+    with pytest.raises(figures.BenchError):
+        figures.mixed(tmp_path, text)
+    (tmp_path / "words.txt").write_text("10 5 0 2048 2048 1 0\n20 25 0 2048 2048 1 0\n")
     with pytest.raises(figures.BenchError):
         figures.mixed(tmp_path, text)
     (tmp_path / "words.txt").unlink()
@@ -579,18 +607,24 @@ def test_startup_record_lists_every_case(tmp_path):
     runs = tmp_path / "spec" / "startup"
     (runs / "slow_only_1.0").mkdir(parents=True)
     (runs / "slow_only_1.0" / "post.log").write_text(
+        "# startup Cdl: 1e-10 F\n"
         "# startup x1_100: within 1 % of the op from 3477 us\n"
         "# startup x1_10: not within 1 % of the reference by the end of the record\n"
         "iout_error_pct = 0.45\n")
     (runs / "tt_only_1000.0").mkdir(parents=True)
     (runs / "tt_only_1000.0" / "post.log").write_text(
-        "# startup x1000_10: within 1 % of the op from 56 us\n")
+        "# startup Cdl: 1e-10 F\n# startup x1000_10: within 1 % of the op from 56 us\n")
+    larger = tmp_path / "spec" / "startup_cdl" / "fast_only_1.0"
+    larger.mkdir(parents=True)
+    (larger / "post.log").write_text(
+        "# startup Cdl: 1e-09 F\n# startup x1_10: within 1 % of the op from 5210 us\n")
     text, missing = figures.startup_record(tmp_path, "make startup-record")
     lines = text.splitlines()
-    assert lines[0].startswith("#") and lines[1] == "corner,range,current_a,t_settle_us"
-    assert "slow,1,1e-06,3477" in lines
-    assert "slow,1,1e-07,unmeasured" in lines
-    assert "tt,1000,0.0001,56" in lines
+    assert lines[0].startswith("#") and lines[1] == "corner,range,current_a,cdl_f,t_settle_us"
+    assert "slow,1,1e-06,1e-10,3477" in lines
+    assert "slow,1,1e-07,1e-10,unmeasured" in lines
+    assert "tt,1000,0.0001,1e-10,56" in lines
+    assert "fast,1,1e-07,1e-09,5210" in lines
     assert missing == 1
 
 
@@ -599,6 +633,10 @@ def test_startup_record_without_runs_or_garbled_fails(tmp_path):
         figures.startup_record(tmp_path, "make startup-record")
     run = tmp_path / "spec" / "startup" / "tt_only_1.0"
     run.mkdir(parents=True)
-    (run / "post.log").write_text("# startup x1_100: within 1 % of the op from soon us\n")
+    (run / "post.log").write_text("# startup Cdl: 1e-10 F\n"
+                                  "# startup x1_100: within 1 % of the op from soon us\n")
+    with pytest.raises(figures.BenchError):
+        figures.startup_record(tmp_path, "make startup-record")
+    (run / "post.log").write_text("# startup x1_100: within 1 % of the op from 900 us\n")
     with pytest.raises(figures.BenchError):
         figures.startup_record(tmp_path, "make startup-record")
