@@ -1,8 +1,9 @@
 KURAS startup_cdl: the startup bench with Cdl 1 nF, the largest of the specification
 
 * For the controller's start-up counts (make startup-record): the power-up of x1 and x1000 must be
-* timed with the largest Cdl, while the startup rows keep the startup bench's 100 pF. The
-* parameter line below follows the startup bench's own, and the later definition is the one
-* ngspice uses.
-.include benches/startup.sp
+* timed with the largest Cdl, while the startup rows keep the startup bench's 100 pF. This
+* parameter line follows the body's own, and ngspice takes the later definition.
+.include benches/startup_body.sp
 .param cdl=1n
+
+.end

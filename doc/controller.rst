@@ -189,20 +189,22 @@ blocks, merged extracted mirror) at tt, slow and fast.
      - 6
      - 60 us
    * - start-up in x1000
-     - 69 us (slow)
+     - 69 us (slow, Cdl 100 pF)
      - power-up at 1 mA
      - 11
      - 0.11 ms
    * - start-up in x1
-     - 3477 us (slow)
-     - power-up at 1 uA
-     - 522
-     - 5.22 ms
+     - 5397 us (fast, Cdl 1 nF)
+     - power-up at 100 nA
+     - 810
+     - 8.10 ms
 
 The change from x10 to x1 at the fast corner starts from a cell about 59 mV high, because x10 at
 70 C cannot sink less than about 14 nA. That state is real, so the record starts the change from
-it, and this case sets the x1 count. The power-up record uses the startup bench's cell (Cdl
-100 pF), and the mixed-signal bench checks the x1 start-up count with Cdl 1 nF.
+it, and this case sets the x1 count. The power-up record holds the startup bench's cell (Cdl
+100 pF) and the same bench with Cdl 1 nF (``startup_cdl``), the largest of the specification.
+With 1 nF, x1 at 100 nA rings after a power-up with a period of about 4 ms at fast and sets the
+x1 start-up count; x1000 comes within 1 % after at most 67 us with 1 nF and 69 us with 100 pF.
 
 Reset
 -----

@@ -482,6 +482,16 @@ Limit cycle in x1000 after WE was driven far above the supply (open; not met wit
   which a sensor does not do; a faster detector or a boost that grows with the error would
   remove it, and neither was tried.
 
+The x1 start-up count did not cover Cdl 1 nF
+  The start-up counts came from the startup bench, whose cell has Cdl 100 pF. With Cdl 1 nF, the
+  largest of the specification, x1 at 100 nA rings after a power-up with a period of about 4 ms
+  at fast and was still 1 % low at the end of the bench's 5 ms run, while the x1 count of 522
+  samples allowed 5.22 ms. Fix: ``make startup-record`` also runs the same bench body with Cdl
+  1 nF (bench ``startup_cdl``) for twice as long, and the counts take the worst of both. x1 at
+  100 nA is within 1 % after 5397 us at fast, so the x1 count is now 810 samples (8.10 ms); the
+  x1000 count stays at 11 samples, since x1000 with Cdl 1 nF is within 1 % after at most 67 us
+  against 69 us with 100 pF. The mixed-signal bench's x1 stage was lengthened to match.
+
 Supply rejection from VDD misses our own targets (open)
   The cell potential moves 25 to 28 mV per volt of VDD at 1 kHz, against our 10 mV/V. The cell's
   RE end follows VDD with a slope of 20 dB a decade from about 10 Hz, and WE much less, so the

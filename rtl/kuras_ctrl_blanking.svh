@@ -5,4 +5,4 @@ localparam logic [15:0] BLANK_X10 = 16'd213;
 localparam logic [15:0] BLANK_X100 = 16'd34;
 localparam logic [15:0] BLANK_X1000 = 16'd6;
 localparam logic [15:0] BLANK_STARTUP_X1000 = 16'd11;
-localparam logic [15:0] BLANK_STARTUP_X1 = 16'd522;
+localparam logic [15:0] BLANK_STARTUP_X1 = 16'd810;
