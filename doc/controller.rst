@@ -279,16 +279,20 @@ Mixed-signal bench
 
 The bench ``mixed`` runs the RTL in Icarus inside ngspice (d_cosim) against the transistor macro
 at tt, slow and fast in CI. ``tb/kuras_mixed.sv`` wraps the controller with ``RESET_RANGE`` at x1,
-one strobe every clock of 10 us, and logs every output at the falling edge. The bench's ADC
-rounds I(IOUT) to the nearest of 4096 codes and feeds them through bridges, and the range bits
-follow VDDD through the fixture's 1 kohm. From a power-up the sensor current is 0.5 uA, then
-5 uA, 50 uA, 500 uA and 50 uA, so the controller must pass x1, x10, x100, x1000 and x100 in turn.
-Every word flagged valid is compared with the sensor current, except the words between a step
-of the sensor current and the range change that it causes. Those follow the macro's own response
-to the step, which the controller cannot see, and the bench prints them apart. The rows hold the
-worst word within 2 %, the sequence of ranges, and at least one valid word in every range of it.
-In the CI run of commit 0cc5d57 the worst word was 0.27 % at tt (the first word after the x1
-start-up count) and 0.90 % at slow, and 27.4 % at fast, where the row is missed and pending. At
-fast the x1 start-up count, taken from the startup bench with Cdl 100 pF, runs out before x1 has
-settled with Cdl 1 nF, and after the over-range of x100 at 500 uA the loops settle into a limit
-cycle in x1000 (Design failures page). A run takes 7 to 10 CPU-minutes.
+one strobe every clock of 10 us, and logs every output at the falling edge together with the time
+of the rising edge at which the word's ADC code was taken. The bench's ADC rounds I(IOUT) to the
+nearest of 4096 codes and feeds them through bridges, and the range bits follow VDDD through the
+fixture's 1 kohm. The sensor is a Randles cell (Rs 100 ohm, Cdl 1 nF) whose Rct is stepped, so that
+the cell at 0.5 V carries 0.5 uA from the power-up, then 5 uA, 50 uA, 500 uA and 50 uA; the
+controller must pass x1, x10, x100, x1000 and x100 in turn. The x1 stage lasts 8.5 ms, past the
+x1 start-up count. Every word flagged valid is compared with the sensor current at the edge that
+sampled it, except the words sampled between a step of the sensor current and the range change
+that it causes. Those follow the macro's own response to the step, which the controller cannot
+see, and the bench prints them apart. The word of the edge that changes the range is the last of
+the old range and is judged. The rows hold the worst word within 2 %, the sequence of ranges, and
+at least one valid word in every range of it. Before the sensor was a Randles cell and the words
+were judged at their sampling edge, the bench missed at fast (Design failures page). In the CI
+run of commit d70d67b the worst word was 0.023 % at tt, 0.040 % at slow and 1.14 % at fast, where
+it is the word taken at the change from x10 to x100, and the ranges came in the expected order
+with 20 to 37 valid words in each. A run takes about 8 minutes a corner (12.4 ms of simulated
+time).

@@ -10,7 +10,8 @@ devices on a 3.0 to 3.6 V supply. An autoranging controller in the core's standa
 the range from the ADC code and turns each good sample into a current word.
 
 Unless a line says otherwise, every figure below comes from one ``.ci/run`` on a clean clone of
-commit 0cc5d57 with an empty HOME (2026-12-23), which ran ``signoff run`` on both configurations.
+commit d70d67b with an empty HOME (2026-12-23), which ran ``signoff run`` on both configurations
+and ended SIGNOFF PASS for both.
 In that run the leaf cells were simulated from their schematics and the mirror from its merged
 extraction (one instance per drawn unit, Magic's capacitances kept). "Model" marks a figure of
 the Python model, and "RTL" one of the controller's logic.
@@ -222,9 +223,9 @@ Results
      - routed block
    * - macro and controller together: worst valid word against the sensor current
      - 2 %
-     - 0.27 %
-     - 0.90 %
-     - **27.4 %, missed**
+     - 0.023 %
+     - 0.040 %
+     - 1.14 %
      - extracted mirror and RTL
 
 The model's worst sigma agrees with the worst Monte Carlo sigma within 0.5 % (goal
@@ -232,8 +233,9 @@ The model's worst sigma agrees with the worst Monte Carlo sigma within 0.5 % (go
 from 0.1 Hz to 1 kHz at 100 nA in x1 against 15 pA (missed), current error sigma at 10 nA in x1 at
 70 C 1.25 % against 2.5 % (met), cell error at zero current in x1 0.32 to 0.39 mV against 10 mV
 (met), and recovery in x1 after a step from zero and after a 3 uA over-range, which misses our
-own 1000 us. The pending list in ``signoff/pending`` gives every open row with its reason, and
-the Design failures page gives the causes of the mixed-signal miss at fast.
+own 1000 us. Supply rejection from VDD misses our own stretch targets (see Supply rejection).
+The pending list in ``signoff/pending`` gives every open row with its reason. The worst valid
+word of the mixed-signal bench at fast is the one taken at the change from x10 to x100.
 
 .. image:: sigma.png
 
@@ -357,7 +359,9 @@ Start-up and range changes
 --------------------------
 
 After a power-up with the supplies ramped from 0 in 20 us, x1000 comes within 1 % of its operating
-point after at most 69 us and x1 after at most 3.5 ms (``make startup-record``, Cdl 100 pF). The
+point after at most 69 us and x1 after at most 3.5 ms with Cdl 100 pF, and after at most 67 us and
+5.4 ms (x1 at 100 nA, fast) with Cdl 1 nF (``make startup-record``, schematic blocks and merged
+extracted mirror). The
 x100 to x1000 change at 100 uA settles within 19 us:
 
 .. image:: range_change.png
@@ -424,9 +428,8 @@ valid reading is therefore about 0.99 mA, lower by the mirror's error, and above
 is asserted in x1000. Below 10 nA in x1 no word is valid.
 
 Reset loads x1000 by default, with a start-up count of 0.11 ms. A chip whose sensor always starts
-at low current can set ``RESET_RANGE`` to x1, with a start-up count of 5.22 ms. The mixed-signal
-bench uses that option, and at the fast corner with Cdl 1 nF it found that count too short (the
-first words 27 % high), so the x1 option should not be used until that is mended.
+at low current can set ``RESET_RANGE`` to x1, with a start-up count of 8.10 ms, which covers Cdl up
+to 1 nF. The mixed-signal bench uses that option.
 
 Every valid word is a sample taken after the blanking of its range. A step of the sensor current
 within a range is not blanked, so the words that follow it trace the macro's own response. In

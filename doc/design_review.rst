@@ -254,15 +254,15 @@ specification and the circuit as it stood. The cases E1 to E5 come from that rea
        trip through all ranges is about 30 ms of simulated time.
      - high
      - The mixed-signal bench starts from a supply ramp, climbs through the four ranges and makes
-       one x1000 to x100 descent, about 9.5 ms a corner. The descents into x10 and x1 are left to
-       the Icarus bench and ``make settle-all``.
+       one x1000 to x100 descent, 12.4 ms a corner with a sensor of the Randles form. The
+       descents into x10 and x1 are left to the Icarus bench and ``make settle-all``.
      - bench ``mixed`` and its own row at every corner
    * - E3
      - A reset counter accepts the first strobe a few us after rst_n, while the macro needs about
        1 ms to power up, and a strobe in flight can carry a sample taken before a change.
      - medium
-     - Reset loads x1000 with a start-up blanking count from the start-up bench at every corner,
-       and the first strobe after every change or reset is dropped.
+     - Reset loads x1000 with a start-up blanking count from the start-up bench at every corner
+       with Cdl 100 pF and 1 nF, and the first strobe after every change or reset is dropped.
      - ``ctrl_bench`` checks valid after reset as after a change, ``ctrl_reset``
    * - E4
      - In x1000, 1 mA gives code 4096, which clips to 4095, the same code as 2 mA.

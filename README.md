@@ -26,7 +26,7 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 0cc5d57
+Every figure below was printed by the `.ci/run` that was run on a clean clone of commit d70d67b
 with an empty HOME on this machine (2026-12-23), in the table that `signoff run` writes: the
 leaf cells simulated from their schematics, the mirror from its merged extraction (one instance a
 drawn unit, Magic's capacitances kept; see the layout page in doc/). The mismatch figures are
@@ -53,7 +53,7 @@ reason.
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
 | startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.45 % | slow, x1 | from 0.0002 % | met |
 | startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | 1.7 mV | slow, x1 | | met |
-| mixed_word_error, macro and controller from a power-up through every range (own row) | at most 2 % | 27.4 % | fast | from 0.27 % | unmet, pending |
+| mixed_word_error, macro and controller from a power-up through every range (own row) | at most 2 % | 1.14 % | fast | from 0.023 % | met |
 | mixed_sequence, mixed_silent_stages (own rows) | 0, 0 | 0, 0 | | | met |
 | psrr_* from VDD and VDDD, DC, 1 kHz, 100 kHz (own stretch rows) | cell 1.7, 10, 100 mV/V; output 0.17, 5, 50 %/V | cell 27.9 mV/V at 1 kHz, 134 mV/V at 100 kHz; output 5.6 and 67 %/V | slow | VDDD below 1e-20 | unmet from VDD at 1 kHz and 100 kHz |
 | vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.39 mV | fast | from 0.31 mV | met |
@@ -71,12 +71,13 @@ The same run signed off the drawn mirror (`signoff run signoff/mirror.toml`: DRC
 its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's three planted faults
 (the WE amplifier's x1 and x10 selects swapped, through pm_we; the x1000 fingers drawn 2 um long,
 through the model's sigma; the controller's x1 blanking count taken from x10, through its Icarus
-testbench); the macro's run ends SIGNOFF OPEN, every failure standing in `signoff/pending`. The
+testbench); the macro's run ends SIGNOFF PASS, with the missed stretch rows printed as notes and
+standing in `signoff/pending` with the other open items. The
 datasheet (doc/datasheet.rst) gives every figure per corner with its source, and the pages on the
 model, the controller and its flow describe those parts. The mixed-signal bench runs the
 controller's RTL through d_cosim against the transistor macro from a power-up through all four
-ranges and one step down; it misses its own row at fast, for two causes on the Design failures
-page. The loop rows hold the cases listed in each loop deck;
+ranges and one step down, with a Randles cell whose Rct is stepped; its worst valid word is
+1.14 % off at fast, the word taken at the change from x10 to x100. The loop rows hold the cases listed in each loop deck;
 the whole grid at every corner is in doc/records/loop_grid.txt (`make loop-grid`, every case
 measured). The settle bench also prints the peak cell-potential error during the change, about 200
 mV. The power-up bench runs every range at every corner (5 ms in x1, 3 ms in x10, 1 ms in x100 and
@@ -93,14 +94,13 @@ from `python3 -m kuras.budget`), and the offset budget of both amplifiers on the
 
 ## CI time
 
-The CI run above took 1528 s of wall time on this 8-core machine, and its processes used 140
-minutes of CPU in all (138.4 min user, 1.6 min system, from `times`), so a 2-core machine needs
-at least about 70 minutes. A later run of commit aa344c1, which changed only documents and
-plots, printed the same figures in 1617 s and 147 CPU-minutes. The specification aims at 30 minutes on 8 cores; the project also
+The CI run above took 1315 s of wall time on this 8-core machine, and its processes used 145
+minutes of CPU in all (142.9 min user, 1.8 min system, from GNU time), so a 2-core machine needs
+at least about 73 minutes. The specification aims at 30 minutes on 8 cores; the project also
 holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120 minutes
 after which a run does not land. Most of the time goes into the 90 mismatch samples of the macro
 and the 90 of the per-finger mirror, the power-up runs (an x1 run of 5 ms takes about 2 minutes),
-the mixed-signal bench (about 7 to 10 CPU-minutes a corner, 9.5 ms of simulated time), the loop
+the mixed-signal bench (about 8 minutes a corner in that run, 12.4 ms of simulated time), the loop
 cases and the fault reruns. The controller's flow takes about 4 CPU-minutes and the model's
 bench about 1 CPU-minute a corner. Every bench starts Newton from the nodesets of
 `make nodesets`, which took a cold operating point of the macro from 15 to 20 s down to about
@@ -120,7 +120,7 @@ bench about 1 CPU-minute a corner. Every bench starts Newton from the nodesets o
 | `make budget-records` | 100 mismatch samples of the mirror alone at tt, recorded in `doc/records/` |
 | `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
 | `make settle-all` | the six neighbouring range changes at every corner, outside CI, recorded in `doc/records/settle_all.csv` |
-| `make startup-record` | power-up of x1 and x1000 at every corner, outside CI, recorded in `doc/records/startup.csv` |
+| `make startup-record` | power-up of x1 and x1000 at every corner with Cdl 100 pF and 1 nF, outside CI, recorded in `doc/records/startup.csv` |
 | `make blanking` | the controller's blanking counts from those two records (`kuras/blanking.py`) |
 | `make ctrl-sim` | the controller's Icarus testbench |
 | `make ctrl-flow`, `make ctrl-picture` | the controller through the stock OpenROAD flow, and its picture `doc/ctrl_layout.png` |
