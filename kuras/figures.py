@@ -262,6 +262,10 @@ def time_within(time, signal, reference, band=0.01):
     return float(time[0] if entry is None else entry)
 
 
+# the line of the startup post that names its run's Cdl, read back by startup_record
+STARTUP_CDL_LINE = "# startup Cdl:"
+
+
 def startup(directory, text):
     """Worst output error against the op and worst GIN ripple over the last fifth of each power-up
     run. Every case is printed first, also one whose run stopped early (tranfail)."""
@@ -270,7 +274,7 @@ def startup(directory, text):
     if cdl.shape != (1, 1) or cdl[0, 0] <= 0:
         raise BenchError(f"startup: one positive Cdl needed, the log has {cdl.ravel()}")
     cdl = cdl[0, 0]
-    print(f"# startup Cdl: {cdl:.4g} F")
+    print(f"{STARTUP_CDL_LINE} {cdl:.4g} F")
     failed = unmeasured(text)
     if not cases:
         raise BenchError(f"no startup lines in the log; {len(failed)} cases unmeasured")
@@ -554,18 +558,26 @@ SETTLE_FIELDS = ("ratio_from", "ratio_to", "sensor_na", "rs_ohm", "cell_offset_b
                  "t_settle_us")
 
 
+def bench_runs(folder, bench):
+    """(run folder's name, path of its post.log) of every run of `bench` that signoff sim left
+    under `folder`, in name order; none when the bench has no folder there."""
+    runs = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(runs):
+        return []
+    return [(run, os.path.join(runs, run, "post.log")) for run in sorted(os.listdir(runs))]
+
+
 def settle_record(folder, command):
     """CSV of every range change that make settle-all left under `folder`, one row a corner and
     change; a change without a settling time is a row with 'unmeasured' and counts as missing."""
-    runs = os.path.join(folder, "spec", "settle_all")
-    if not os.path.isdir(runs):
+    found = bench_runs(folder, "settle_all")
+    if not found:
         raise BenchError(f"no settle_all runs under {folder}")
     rows, missing = [], 0
-    for run in sorted(os.listdir(runs)):
+    for run, post in found:
         corner, _, change = run.partition("_change_")
         if not change:
             continue
-        post = os.path.join(runs, run, "post.log")
         figures = read_post(post) if os.path.isfile(post) else {}
         if all(name in figures for name in SETTLE_FIELDS):
             rows.append(f"{corner},{figures['ratio_from']:g},{figures['ratio_to']:g},"
@@ -592,39 +604,37 @@ def startup_record(folder, command):
     """CSV of the time from power-up until each case of the startup benches stays within 1 % of
     its op, with the Cdl of its run, from every run under `folder`; a case without that time
     counts as missing."""
-    benches = [os.path.join(folder, "spec", bench) for bench in STARTUP_RECORD_BENCHES]
-    if not any(os.path.isdir(runs) for runs in benches):
+    found = [run for bench in STARTUP_RECORD_BENCHES for run in bench_runs(folder, bench)]
+    if not found:
         raise BenchError(f"no startup runs under {folder}")
     rows, missing = [], 0
-    for runs in (runs for runs in benches if os.path.isdir(runs)):
-        for run in sorted(os.listdir(runs)):
-            post = os.path.join(runs, run, "post.log")
-            if not os.path.isfile(post):
+    for run, post in found:
+        if not os.path.isfile(post):
+            continue
+        corner = run.split("_")[0]
+        with open(post) as handle:
+            lines = handle.read().splitlines()
+        cdl = [line.split()[-2] for line in lines if line.startswith(STARTUP_CDL_LINE)]
+        if len(cdl) != 1:
+            raise BenchError(f"{post}: {len(cdl)} lines of the Cdl, one needed")
+        for line in lines:
+            words = line.split()
+            if len(words) < 4 or words[:2] != ["#", "startup"] or "within" not in words:
                 continue
-            corner = run.split("_")[0]
-            with open(post) as handle:
-                lines = handle.read().splitlines()
-            cdl = [line.split()[-2] for line in lines if line.startswith("# startup Cdl:")]
-            if len(cdl) != 1:
-                raise BenchError(f"{post}: {len(cdl)} lines of the Cdl, one needed")
-            for line in lines:
-                words = line.split()
-                if len(words) < 4 or words[:2] != ["#", "startup"] or "within" not in words:
-                    continue
-                name = words[2].rstrip(":")
-                ratio, _, level = name.partition("_")
-                if not ratio.startswith("x") or level not in STARTUP_CASE_CURRENT:
-                    continue
-                current = int(ratio[1:]) * STARTUP_CASE_CURRENT[level]
-                head = f"{corner},{ratio[1:]},{current:.4g},{cdl[0]}"
-                if words[-1] == "us" and words[-3] == "from":
-                    try:
-                        rows.append(f"{head},{float(words[-2]):.4g}")
-                    except ValueError:
-                        raise BenchError(f"{post}: bad line {line.strip()!r}") from None
-                else:
-                    rows.append(f"{head},unmeasured")
-                    missing += 1
+            name = words[2].rstrip(":")
+            ratio, _, level = name.partition("_")
+            if not ratio.startswith("x") or level not in STARTUP_CASE_CURRENT:
+                continue
+            current = int(ratio[1:]) * STARTUP_CASE_CURRENT[level]
+            head = f"{corner},{ratio[1:]},{current:.4g},{cdl[0]}"
+            if words[-1] == "us" and words[-3] == "from":
+                try:
+                    rows.append(f"{head},{float(words[-2]):.4g}")
+                except ValueError:
+                    raise BenchError(f"{post}: bad line {line.strip()!r}") from None
+            else:
+                rows.append(f"{head},unmeasured")
+                missing += 1
     if not rows:
         raise BenchError(f"no startup cases under {folder}")
     lines = [f"# Power-up to within 1 % of the op, supplies from 0 in 20 us (schematic blocks, merged"
