@@ -44,6 +44,8 @@ set fmax = 1g
 set cases = ( )
 set cases = ( $cases 1 10 100 0 0 )
 set cases = ( $cases 10 10 100 0 0 )
+* x1 at 1 % of full scale, 10 nA
+set cases = ( $cases 1 1 100 0 0 )
 
 .include benches/loop_grid.sp
 .endc

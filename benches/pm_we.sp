@@ -48,6 +48,14 @@ set cases = ( $cases 1 100 100 0 0 )
 set cases = ( $cases 10 10 100 0 1000 )
 set cases = ( $cases 100 10 100 0 1000 )
 set cases = ( $cases 1000 10 100 0 1000 )
+* x1 from 10 nA: 1 and 3 % of full scale with 100 pF and 1 nF at both Rs ends
+foreach pct 1 3
+  foreach rsval 100 10000
+    foreach cap 100 1000
+      set cases = ( $cases 1 $pct $rsval 0 $cap )
+    end
+  end
+end
 
 .include benches/loop_grid.sp
 .endc
