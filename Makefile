@@ -18,7 +18,7 @@ NODESETS := build/nodeset/pstat.inc
 MIXED_VVP := build/mixed/kuras_mixed.vvp
 BLANKING := rtl/kuras_ctrl_blanking.svh tb/kuras_ctrl_settle.svh
 
-.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record plots test clean
+.PHONY: all netlists layout extract gds picture nodesets transfer budget budget-records offset-ctrl loop-grid crossings settle-all startup-record noise-record plots test clean
 
 all: transfer
 
@@ -118,6 +118,15 @@ plots: netlists layout nodesets
 	-signoff sim signoff/kuras.toml pm_ctrl pm_we pm_rgc settle --corner tt,slow,fast \
 	  -j $(SETTLE_JOBS) --out build/plots
 	$(PYTHON) -m kuras.plots build/plots $(PLOT_TABLE) doc/records doc
+
+# The noise bench at every corner with each device's contribution, outside CI, grouped by block
+# and device into doc/records (kuras/noise.py), and the model's split of the same figure at tt
+NOISE_CORNERS ?= tt,slow,fast
+noise-record: netlists layout nodesets
+	signoff sim signoff/kuras.toml noise --corner $(NOISE_CORNERS) -j 3 --out build/noise_record
+	@mkdir -p doc/records
+	$(PYTHON) -m kuras.noise record build/noise_record "make noise-record (corners $(NOISE_CORNERS))" \
+	  > doc/records/noise_contrib.csv
 
 budget:
 	$(PYTHON) -m kuras.budget

@@ -5,7 +5,7 @@
 * whole grid
 * With full_grid = 1 (make loop-grid) the deck's list gives way to the whole grid: every range at
 * 10 and 100 %, Rs 100 ohm and the largest allowed, Cdl 0, 100 pF and 1 nF with Rce = 0, and
-* Rce = Rs at the largest Rs with 1 nF.
+* Rce = Rs at the largest Rs with 1 nF; x1 also at 1 and 3 %, the lowest currents it reports.
 if @vfullgrid[dc] > 0.5
   set cases = ( )
   foreach ratio 1 10 100 1000
@@ -16,7 +16,11 @@ if @vfullgrid[dc] > 0.5
     if $ratio = 1000
       set rsmax = 100
     end
-    foreach pct 10 100
+    set levels = ( 10 100 )
+    if $ratio = 1
+      set levels = ( 1 3 10 100 )
+    end
+    foreach pct $levels
       foreach cap 0 100 1000
         set cases = ( $cases $ratio $pct 100 0 $cap )
       end

@@ -25,8 +25,10 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 .param vwe=1.45 bit0=0 bit1=0
 
 .control
-noise v(adc) isensor dec 20 0.1 1k
+* a summary at every point, so that noise2 also holds each device's integrated contribution
+noise v(adc) isensor dec 20 0.1 1k 1
 setplot noise2
+print all > noise_contrib.txt
 let in_rms_pa = inoise_total * 1e12
 echo "in_rms_pa = $&in_rms_pa"
 .endc
