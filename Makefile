@@ -215,9 +215,10 @@ model-records: netlists layout nodesets
 	$(PYTHON) -m kuras.model records build/model_records/model/spec/model build/model_records/noise/spec/noise/tt \
 	  "make model-records"
 
-# Area of every block, counting every multiplier: the leaf cells from their netlists, the mirror
-# from its drawing and the routed controller from CTRL_AREA, which is die,core,cells in um2 or the
-# area report of flow/run.sh (build/flow/area.log)
+# Area of every block, counting every multiplier, into doc/records/area.csv, with the datasheet's
+# table printed: the leaf cells from their netlists, the mirror from its drawing and the routed
+# controller from CTRL_AREA, which is die,core,cells in um2 or the area report of flow/run.sh
+# (build/flow/area.log)
 CTRL_AREA ?= 40300,26800,975
 AREA_SOURCES := xschem spice layout
 AREA_COMMIT = $(shell git rev-parse --short HEAD)$(shell git status --porcelain -- $(AREA_SOURCES) | grep -q . && echo ' with local changes')

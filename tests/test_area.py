@@ -78,6 +78,15 @@ def test_record(tmp_path):
     assert float(rows["total"]["area_um2"]) == pytest.approx(4 * 529 + 400 + 1000)
 
 
+def test_datasheet_table(tmp_path, capsys):
+    assert run(make_inputs(tmp_path)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    macro = lines.index("   * - macro")
+    assert lines[macro + 1:macro + 6] == ["     - 174", "     - 2,400", "     - 600", "     - 3,516",
+                                          "     - sum of the blocks"]
+    assert "     - 400 (20.0 x 10.0 um)" in lines
+
+
 def test_controller_from_flow_report(tmp_path):
     assert area.controller_figures(os.path.join(CASES, "flow_area.log")) == (pytest.approx(40505.6),
                                                                              pytest.approx(26916.6), 1108)
