@@ -258,31 +258,88 @@ CI run above.
 Area
 ----
 
+The macro takes at least 0.294 mm2, more than twice the technique's paper, which estimates its
+whole potentiostat in 130 nm CMOS at less than 0.14 mm2 (Mismatch Reduction Techniques for
+Current-Mirror Based Potentiostats, Section IV). The MIM capacitors take 0.133 mm2 of it, nearly
+all in the amplifiers' compensation, and the drawn mirror 0.113 mm2. The WE amplifier's x1
+capacitor C0 alone is four 147 um squares (86,400 um2, about 130 pF). Without the controller the
+analog blocks take 0.254 mm2.
+
 .. list-table::
    :header-rows: 1
 
    * - block
-     - area
+     - devices (um2)
+     - MIM (um2)
+     - resistor (um2)
+     - area (um2)
      - source
-   * - mirror core (``mirror_array``), drawn
-     - 399.3 um x 282.4 um, 0.113 mm2
-     - layout
-   * - control amplifier
-     - 2,000 um2 of devices and 13,000 um2 of MIM capacitor
-     - netlist, no layout
-   * - WE amplifier
-     - 1,600 um2 of devices, 52,600 um2 of MIM capacitor and 2,700 um2 of resistor
-     - netlist, no layout
-   * - regulated cascode, bias and range select
-     - 530 um2 of devices, 2,700 um2 of MIM capacitor and 860 um2 of resistor
-     - netlist, no layout
-   * - controller, routed
-     - 200 um x 200 um die (40,300 um2), core 26,800 um2, 975 cells
+   * - bias (``bias``)
+     - 300
+     - 0
+     - 0
+     - 300
+     - schematic
+   * - control amplifier (``ota_ctrl``)
+     - 1,960
+     - 12,996
+     - 14
+     - 14,970
+     - schematic
+   * - regulated cascode amplifier (``ota_rgc``)
+     - 176
+     - 2,025
+     - 0
+     - 2,201
+     - schematic
+   * - WE amplifier (``ota_we``)
+     - 1,597
+     - 117,391
+     - 2,704
+     - 121,693
+     - schematic
+   * - range select (``range_sel``)
+     - 53
+     - 676
+     - 864
+     - 1,593
+     - schematic
+   * - mirror core (``mirror_array``)
+     - 22,398
+     - 0
+     - 0
+     - 112,745 (399.3 x 282.4 um)
+     - drawn layout, devices from the schematic
+   * - controller (``kuras_ctrl``)
+     -
+     -
+     -
+     - 40,300, the die (core 26,800 um2, 975 cells)
      - routed block
+   * - macro
+     - 26,484
+     - 133,088
+     - 3,582
+     - 293,801
+     - sum of the blocks
 
-The amplifiers are not drawn. Their figures sum W x L of every device and capacitor in the
-netlists and are a lower bound for their layout. The WE amplifier's per-range compensation
-capacitors (130 pF in x1) take most of it.
+Devices is the gate area, W x L of every MOS device. MIM is w x l of every cap_cmim and resistor
+the body w x l of every rhigh. Each device is counted with its multiplier m and once per bit of
+a bus instance, and each block as many times as the macro's netlist places it (once each today).
+The mirror's area is the bounding box of its drawn layout and the controller's the die of its
+routed block. The controller's figures agree with a run of ``flow/run.sh`` on commit 9857206,
+which gave a die of 40,335 um2 (200.8 um square), a core of 26,839 um2 and 975 cells.
+
+The amplifiers, the bias and the range select are not drawn. Their area is the sum of the
+devices, MIM and resistors in their netlists, which is a lower bound for their layout, because
+it leaves out wells, guard rings, spacing and wiring.
+
+``make area`` printed this table and wrote its record, doc/records/area.csv, from the netlists of
+commit 24b4bd3, whose schematics, macro netlist and mirror layout script are those of d70d67b. The
+figures change with every schematic, so the table is regenerated rather than edited by hand.
+``make area`` rewrites the record and prints the table in about a minute, and ``make area
+CTRL_AREA=build/flow/area.log`` takes the controller from a fresh run of ``flow/run.sh``
+instead.
 
 Quiescent current
 -----------------
