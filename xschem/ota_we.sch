@@ -45,7 +45,7 @@ C {lab_pin.sym} 660 -1510 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 620 -1480 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 660 -1450 0 1 {name=l15 lab=t0}
 C {lab_pin.sym} 660 -1480 0 1 {name=l16 lab=VDD}
-T {x1, 240 nA} 690 -1490 0 0 0.2 0.2 {}
+T {x1, 1.9 uA: 480 nA an input device, for noise} 690 -1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -1380 0 0 {name=MP11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -1410 0 1 {name=l17 lab=t0}
 C {lab_pin.sym} 620 -1380 0 0 {name=l18 lab=selb0}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1560 -1430 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1520 -1400 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 1560 -1370 0 1 {name=l51 lab=u0}
 C {lab_pin.sym} 1560 -1400 0 1 {name=l52 lab=VDD}
-T {x1, 60 nA: 0.4 V through R0, as x10} 1590 -1410 0 0 0.2 0.2 {}
+T {x1, 60 nA: 0.5 V through R0 and R5} 1590 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -1280 0 0 {name=MP71 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -1310 0 1 {name=l53 lab=u0}
 C {lab_pin.sym} 1520 -1280 0 0 {name=l54 lab=selb0}
@@ -148,13 +148,13 @@ T {input pair and copies} 0 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -900 0 0 {name=C7 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -930 0 1 {name=l540 lab=INP}
 C {lab_pin.sym} -200 -870 0 1 {name=l541 lab=VSS}
-T {10 pF on WE: sets the crossover with no Cdl, so Kp can serve 1 nF from 10 nA} -170 -910 0 0 0.2 0.2 {}
+T {20 pF on WE (13,200 um2): holds the crossover with no Cdl, so Kp can serve 1 nF from 10 nA} -170 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -900 0 0 {name=MP1 l=10u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -930 0 1 {name=l81 lab=cs}
 C {lab_pin.sym} 20 -900 0 0 {name=l82 lab=INP}
 C {lab_pin.sym} 60 -870 0 1 {name=l83 lab=n1}
 C {lab_pin.sym} 60 -900 0 1 {name=l84 lab=cs}
-T {80 um2, offset} 90 -910 0 0 0.2 0.2 {}
+T {640 um2: weak inversion at 480 nA, flicker} 90 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -900 0 0 {name=MP2 l=10u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -930 0 1 {name=l85 lab=cs}
 C {lab_pin.sym} 320 -900 0 0 {name=l86 lab=INN}
@@ -444,26 +444,26 @@ C {lab_pin.sym} 820 120 0 0 {name=l252 lab=SEL0}
 C {lab_pin.sym} 860 150 0 1 {name=l253 lab=n1}
 C {lab_pin.sym} 860 120 0 1 {name=l254 lab=VSS}
 T {minimum, n1 side} 890 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=147e-6 l=147e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 230 0 0 {name=C0 model=cap_cmim w=147e-6 l=147e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l255 lab=a0}
 C {lab_pin.sym} 860 260 0 1 {name=l256 lab=b0}
-T {130 pF in four units, zero near 1.3 krad/s} 890 220 0 0 0.2 0.2 {}
+T {97 pF in three units (64,800 um2), zero near 1.3 krad/s with R0 and R5} 890 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 860 330 0 0 {name=R0 w=0.5e-6 l=926e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 300 0 1 {name=l257 lab=e0}
 C {lab_pin.sym} 860 360 0 1 {name=l258 lab=c0}
-T {6 Mohm: Kp above the lag, low enough for Cdl 0 at slow} 890 320 0 0 0.2 0.2 {}
+T {3 Mohm (926 um): Kp above the lag, low enough for Cdl 0 at slow} 890 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 330 0 0 {name=C9 model=cap_cmim w=1.85e-6 l=1.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 300 0 1 {name=l520 lab=e0}
 C {lab_pin.sym} 1060 360 0 1 {name=l521 lab=c0}
 T {5 fF across R0 damps the n1 resonance near 2 MHz} 1010 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 960 730 0 0 {name=R5 w=0.5e-6 l=926e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 730 0 0 {name=R5 w=0.5e-6 l=1543e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 700 0 1 {name=l530 lab=b0}
 C {lab_pin.sym} 960 760 0 1 {name=l531 lab=e0}
-T {R0 + R5 set Kp and the zero for 1 nF from 10 nA at fast} 990 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 830 0 0 {name=C6 model=cap_cmim w=65e-6 l=65e-6 m=1 spiceprefix=X}
+T {5 Mohm (1543 um): R0 + R5 set Kp and the zero for 1 nF from 10 nA} 990 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 830 0 0 {name=C6 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 800 0 1 {name=l532 lab=b0}
 C {lab_pin.sym} 1060 860 0 1 {name=l533 lab=e0}
-T {3.2 pF: lag pole near 10 kHz, so Kp falls back to R0 alone for Cdl 0} 1090 820 0 0 0.2 0.2 {}
+T {3.8 pF (2,500 um2): lag pole near 10 kHz, so Kp falls back to R0 alone for Cdl 0} 1090 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 440 0 0 {name=MN31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l259 lab=OUT}
 C {lab_pin.sym} 820 440 0 0 {name=l260 lab=SEL0}
