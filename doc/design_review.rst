@@ -277,3 +277,46 @@ specification and the circuit as it stood. The cases E1 to E5 come from that rea
      - The tolerance of a word is the model's error plus half an LSB times the range ratio, and
        the ADC model rounds to the nearest code, as stated on the controller page.
      - ``ctrl_bench`` and the mixed-signal bench
+
+Review of the built design
+--------------------------
+
+Once every binding row was met on the extracted mirror, the built design was read again as a
+review would read it: schematics, benches, the controller, the model and the layout. Each case
+below is kept with its test. Cases that later work answers stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F2
+     - The WE loop's margin was measured only from 10 % of full scale. In x1 the PI zero is fixed
+       while gm of the input device falls with the current, and with Cdl 1 nF at fast the margin
+       was 28.0 degrees at 10 nA and 40.2 at 30 nA (pm_we with the new cases, before the rework).
+     - high
+     - The x1 PI resistor is split into R0 and R5 with a lag capacitor across R5, so the
+       proportional gain is higher where Cdl sets the crossover and falls back to R0 alone where
+       only the pads load WE. A 20 pF capacitor on WE holds the crossover with no Cdl.
+     - ``pm_we`` with x1 at 1 and 3 % of full scale, Cdl 100 pF and 1 nF, Rs 100 ohm and
+       10 kohm; ``pm_rgc`` with x1 at 1 %; ``make loop-grid`` with the same points
+   * - G3
+     - The noise diagnosis named the PI resistor. The x1 input's gm at 100 nA is about 0.57 uS,
+       so R0 gives at most about 6 pA, while the amplifiers' voltage noise across Cdl gave
+       about 34 of 37 pA at tt.
+     - high
+     - The x1 first stage of ``ota_we`` runs 480 nA in each 640 um2 input device, and the
+       control amplifier's front end is reworked for noise. The contributions are recorded by
+       block and device on the noise page.
+     - stretch row ``noise_in`` at every corner, ``make noise-record``
+   * - G5
+     - The datasheet's area table counted the four units of C0 once (52,600 um2 of MIM for the
+       WE amplifier against 117,400 um2).
+     - medium
+     - The area table is generated from the netlists and counts every instance and multiplier
+       (``make area``). C0 is now three units (97 pF), sized with its area as one of its figures.
+     - ``tests/test_area.py`` (an m = 4 capacitor counts four times), ``make area``
