@@ -6,6 +6,8 @@ KURAS mirror: one range at 10 % of full scale, WE and X held at 1.45 V
 iwe 0 we_src {ratio * 100n}
 vsense we_src we 0
 bgate gate 0 v = {vdd / 2} + {vdd / 2} * tanh(1000 * (v(we) - 1.45))
+* KLU needs a matrix entry on the gate for the nodeset below; the servo drives it regardless
+rgate gate 0 1g
 e3 g3 0 gate 0 {ratio == 1000}
 e2 g2 0 gate 0 {ratio == 100}
 vg1 g1 0 0
@@ -24,6 +26,10 @@ xdut we x iout vcas g0 g1 g2 g3 0 mirror_array
 * A start near the answer lets Newton converge without gmin stepping, three times faster on the
 * per-finger extraction.
 .nodeset v(gate)=0.95 v(we)=1.45
+
+* The default solver spent 5.8 of an op's 8.4 s reordering the matrix of the per-finger netlist
+* (36,000 equations); KLU takes the op to under a second with the same figure.
+.option klu
 
 .control
 op
