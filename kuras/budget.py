@@ -4,7 +4,7 @@ We size every range's small device from
     sigma^2 = (A_beta^2 + 2 A_VT^2 / Vov^2) (N + 1) / (N WL_s)
 with A_VT the pair coefficient and 2/Vov read as gm/ID from a simulation of the series stack at
 10 % of full scale. The same simulation gives each segment's share of the gate sensitivity, which
-scales the VT and width terms, because the segments do not share the sensitivity equally.
+scales the VT term, because the segments do not share it equally.
 """
 
 import argparse
@@ -65,15 +65,26 @@ def mismatch_variance(ratio, area, gm_id, factor=1.0):
     return (A_BETA ** 2 + vt_term(gm_id) * factor) * (ratio + 1) / (ratio * area)
 
 
-def width_variance(width, segments, factor=1.0):
-    """Drawn-width term of the small device in %^2 (each segment draws its own width)."""
-    return (SIGMA_DRAWN_NM * 1e-3 / width * 100.0) ** 2 * factor / segments
+def width_variance(width, segments, input_width, input_instances):
+    """Drawn-width term of the ratio in %^2, from the small device's W and series segments and the
+    W and number of the input side's instances.
+
+    Every instance draws its own W. A narrower segment acts like a longer one wherever it sits in
+    its stack, so each of n segments carries 1/n of the width sensitivity, and the segment factor
+    of the VT term does not apply here.
+    """
+    if min(width, input_width) <= 0 or segments < 1 or input_instances < 1:
+        raise ValueError("widths > 0, at least one segment and one input instance are needed")
+    output = (SIGMA_DRAWN_NM * 1e-3 / width * 100.0) ** 2 / segments
+    input_side = (SIGMA_DRAWN_NM * 1e-3 / input_width * 100.0) ** 2 / input_instances
+    return output + input_side
 
 
 def sigma_pct(ratio, width, length, segments, gm_id, factor=1.0):
+    """Sigma of a range whose input is N copies of the small device."""
     area = width * length
     variance = (mismatch_variance(ratio, area, gm_id, factor)
-                + width_variance(width, segments, factor) + OTHER_TERMS_PCT ** 2)
+                + width_variance(width, segments, width, ratio * segments) + OTHER_TERMS_PCT ** 2)
     return math.sqrt(variance)
 
 
@@ -246,7 +257,7 @@ def table(stacks, stretch_stack):
             "input": ratio * width * length,
             "sigma": sigma_pct(ratio, width, length, segments, gm_id, factor),
             "devices": math.sqrt(mismatch_variance(ratio, width * length, gm_id, factor)
-                                 + width_variance(width, segments, factor)),
+                                 + width_variance(width, segments, width, ratio * segments)),
         })
     width, length, segments = DESIGN[1]
     stretch = sigma_pct(1, width, length, segments, *stretch_stack)

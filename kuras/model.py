@@ -1,6 +1,7 @@
 """Error model of the KURAS mirror, with its parameters from block simulations at one corner."""
 
 import argparse
+import csv
 import json
 import math
 import os
@@ -26,7 +27,7 @@ NOISE_SENSOR = 100e-9
 BAND_HZ = (0.1, 1e3)
 
 CHARGE = 1.602176634e-19
-FORMAT = "kuras-model-parameters 1"
+FORMAT = "kuras-model-parameters 2"
 
 
 class ModelError(Exception):
@@ -44,6 +45,8 @@ class Stage:
         self.length = number(data, "length")
         self.segments = int(number(data, "segments"))
         self.area = self.width * self.length
+        self.input_width = number(data, "input_width")
+        self.input_instances = int(number(data, "input_instances"))
         self.leakage_in = number(data, "leakage_in", positive=False)
         self.leakage_out = number(data, "leakage_out", positive=False)
         self.current = curve(data, "current")
@@ -151,7 +154,7 @@ def sigma_pct(parameters, ratio, sensor):
     gm_id = stage.gm_id(output)
     factor = stage.factor(output)
     devices = budget.mismatch_variance(ratio, stage.area, gm_id, factor)
-    width = budget.width_variance(stage.width, stage.segments, factor)
+    width = budget.width_variance(stage.width, stage.segments, stage.input_width, stage.input_instances)
     cascode = (100.0 * stage.gds_id(output) * parameters.rgc_offset_sigma) ** 2
     return math.sqrt(devices + width + cascode)
 
@@ -223,7 +226,8 @@ def figures(parameters):
     values = {}
     for ratio in RANGES:
         full = ratio * FULL_SCALE_OUT
-        values[f"sigma_x{ratio}_10_pct"] = sigma_pct(parameters, ratio, 0.1 * full)
+        for level in LEVELS_PCT:
+            values[f"sigma_x{ratio}_{level}_pct"] = sigma_pct(parameters, ratio, level / 100 * full)
         values[f"sys_x{ratio}_pct"] = max(abs(systematic_pct(parameters, ratio, level / 100 * full))
                                           for level in LEVELS_PCT)
     values["sigma_max_pct"] = max(values[f"sigma_x{ratio}_10_pct"] for ratio in RANGES)
@@ -337,8 +341,12 @@ def mirror_sizes(text):
             raise ModelError(f"x{ratio}: the devices on {gate} do not split into an input and an output")
         segments, length = sides["x"][1]
         area = sum(own[k][3] * own[k][4] * own[k][5] for k in output)
+        input_widths = {round(own[k][3], 6) for k in input_}
+        if len(input_widths) != 1:
+            raise ModelError(f"x{ratio}: input devices of unequal width {sorted(input_widths)}")
         sizes[ratio] = {
             "width": area / length, "length": length, "segments": segments,
+            "input_width": input_widths.pop(), "input_instances": len(input_),
             "input_area": sum(own[k][3] * own[k][4] * own[k][5] for k in input_),
             "input_drain_width": sum(own[k][3] * own[k][5] for k in input_ if "we" in own[k][::2]),
             "output_drain_width": sum(own[k][3] * own[k][5] for k in output if "x" in own[k][::2]),
@@ -828,6 +836,102 @@ def records(model_folder, noise_folder, scratch, records_folder, plots_folder, c
     return {corner: figures(parameters) for corner, parameters in corners.items()}, totals
 
 
+# model against Monte Carlo
+
+MODEL_ROW = re.compile(r"model_sigma_x(\d+)_(\d+)")
+MONTE_CARLO_ROW = re.compile(r"sigma_x(\d+)_(\d+)")
+SAMPLES = re.compile(r"sigma of (\d+) samples")
+VALUES_COLUMNS = ("row", "where", "value", "unit")
+TABLE_COLUMNS = ("corner", "range", "level_pct", "model_pct", "mc_pct", "mc_samples", "model_over_mc")
+
+
+def sigma_rows(paths):
+    """{(corner, source, ratio, level): (sigma %, samples)} of the model's rows model_sigma_xN_L and
+    the Monte Carlo rows sigma_xN_L in sign-off values tables; source is "model" or "mc"."""
+    found = {}
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.DictReader(handle)
+                missing = [name for name in VALUES_COLUMNS if name not in (reader.fieldnames or [])]
+                if missing:
+                    raise ModelError(f"{path}: no column {', '.join(missing)}")
+                rows = list(reader)
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error.strerror}") from None
+        for number, row in enumerate(rows, start=2):
+            where = f"{path}, line {number}"
+            if None in row or any(row[name] is None for name in VALUES_COLUMNS):
+                raise ModelError(f"{where}: wrong number of fields")
+            model_match = MODEL_ROW.fullmatch(row["row"])
+            match = model_match or MONTE_CARLO_ROW.fullmatch(row["row"])
+            if not match:
+                continue
+            source = "model" if model_match else "mc"
+            ratio, level = int(match.group(1)), int(match.group(2))
+            if ratio not in RANGES or level not in LEVELS_PCT:
+                raise ModelError(f"{where}: {row['row']} is no range and level of the model")
+            corner, _, statistic = (part.strip() for part in row["where"].partition(","))
+            if not re.fullmatch(r"\w+", corner):
+                raise ModelError(f"{where}: no corner in {row['where']!r}")
+            samples = SAMPLES.fullmatch(statistic)
+            if source == "mc" and not samples:
+                raise ModelError(f"{where}: {row['row']} at {row['where']!r} is no sigma over samples")
+            if source == "model" and statistic:
+                raise ModelError(f"{where}: {row['row']} at {row['where']!r} is no single model value")
+            if row["unit"] != "%":
+                raise ModelError(f"{where}: {row['row']} is in {row['unit']!r}, not %")
+            try:
+                value = float(row["value"])
+            except ValueError:
+                raise ModelError(f"{where}: {row['row']} is not a number ({row['value']!r})") from None
+            if not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{where}: {row['row']} is {value}")
+            key = (corner, source, ratio, level)
+            if key in found:
+                raise ModelError(f"{where}: {row['row']} at {corner} appears twice")
+            found[key] = (value, int(samples.group(1)) if samples else None)
+    return found
+
+
+def comparison(found):
+    """Rows of the table, every range and level at every corner that either source has."""
+    named = {corner for corner, *_ in found}
+    if not named:
+        raise ModelError("no model or Monte Carlo sigma rows")
+    corners = [corner for corner in CORNERS if corner in named] + sorted(named - set(CORNERS))
+    rows, missing = [], []
+    for corner in corners:
+        for ratio in RANGES:
+            for level in LEVELS_PCT:
+                model_row = found.get((corner, "model", ratio, level))
+                monte_carlo = found.get((corner, "mc", ratio, level))
+                for name, value in (("model_sigma", model_row), ("sigma", monte_carlo)):
+                    if value is None:
+                        missing.append(f"{name}_x{ratio}_{level} at {corner}")
+                if model_row and monte_carlo:
+                    rows.append((corner, f"x{ratio}", level, model_row[0], monte_carlo[0], monte_carlo[1],
+                                 model_row[0] / monte_carlo[0]))
+    if missing:
+        more = " and more" if len(missing) > 6 else ""
+        raise ModelError(f"missing rows: {', '.join(missing[:6])}{more}")
+    return rows
+
+
+def farthest(rows):
+    """The row whose model and Monte Carlo lie farthest apart, by the log of their ratio."""
+    return max(rows, key=lambda row: abs(math.log(row[6])))
+
+
+def write_table(path, rows, note):
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        handle.write(",".join(TABLE_COLUMNS) + "\n")
+        for corner, ratio, level, model_value, monte_carlo, samples, quotient in rows:
+            handle.write(f"{corner},{ratio},{level},{model_value:.4g},{monte_carlo:.4g},{samples},"
+                         f"{quotient:.3f}\n")
+
+
 def plot(corners, spectra, transistors, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -884,9 +988,22 @@ def main(argv=None):
     record.add_argument("--scratch", default="build/model_records/noise_spectrum")
     record.add_argument("--records", default="doc/records")
     record.add_argument("--plots", default="doc")
+    compare = commands.add_parser("table", help="write the model against the Monte Carlo from sign-off values")
+    compare.add_argument("values", nargs="+", help="values.csv of a sign-off run (more than one are merged)")
+    compare.add_argument("output", help="CSV to write")
+    compare.add_argument("--run", required=True, help="the run that made the values, for the first line")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "table":
+            rows = comparison(sigma_rows(args.values))
+            command = " ".join(["python3 -m kuras.model table", *args.values, args.output])
+            write_table(args.output, rows, f"Generated by `{command}` from {args.run}; "
+                        "sigma of N I(IOUT) / I(WE) - 1 in %, model and Monte Carlo")
+            worst = farthest(rows)
+            print(f"{len(rows)} rows; farthest apart: {worst[1]} at {worst[2]} % at {worst[0]}, "
+                  f"model {worst[3]:.3g} %, Monte Carlo {worst[4]:.3g} %, ratio {worst[6]:.2f}")
+            return 0
         if args.command == "records":
             by_corner, totals = records(args.model_runs, args.noise_run, args.scratch, args.records, args.plots,
                                         args.made_by)

@@ -40,8 +40,16 @@ def test_higher_ratio_needs_less_area():
 
 
 def test_width_term_known_answer():
-    # 3 nm on 0.6 um is 0.5 %, split over 4 segments
-    assert budget.width_variance(0.6, 4) == pytest.approx(0.25 / 4)
+    # 3 nm on 0.6 um is 0.5 %, split over 4 segments, and 0.05 % on 6 um over 40 input instances
+    assert budget.width_variance(0.6, 4, 6.0, 40) == pytest.approx(0.25 / 4 + 0.0025 / 40)
+    assert budget.width_variance(0.6, 4, 0.6, 40) == pytest.approx(0.25 / 4 * 1.1)
+
+
+@pytest.mark.parametrize("sizes", [(0.0, 4, 0.6, 40), (0.6, 0, 0.6, 40), (0.6, 4, -1.0, 40),
+                                   (0.6, 4, 0.6, 0)])
+def test_width_term_rejects_bad_sizes(sizes):
+    with pytest.raises(ValueError):
+        budget.width_variance(*sizes)
 
 
 STACK_OUTPUT = """Doing analysis
