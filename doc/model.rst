@@ -10,7 +10,9 @@ typed in. The bench ``model`` in ``signoff/kuras.toml`` simulates the blocks at 
 run, writes what it measured to ``parameters.json`` in its run folder, evaluates the model from
 that file and prints its figures. Row ``model_sigma`` (at most 1.5 %) judges the worst range at
 10 % of full scale, and goal ``model_agreement_pct`` holds it within 25 % of the transistor
-Monte Carlo.
+Monte Carlo. The stretch rows ``model_sigma_x1_10`` to ``model_sigma_x1000_100`` carry the model's
+sigma of every range at 10, 30 and 100 % of full scale, so that each can be set beside its Monte
+Carlo row (``sigma_x1_10`` and so on).
 
 Equations
 ---------
@@ -21,13 +23,21 @@ the budget's equation with gm/ID read at that current, plus two more terms:
 .. math::
 
    \sigma^2 = \left(A_\beta^2 + f_{seg} \frac{2 A_{VT}^2}{V_{ov}^2}\right) \frac{N+1}{N\, WL_s}
-            + f_{seg} \frac{(\sigma_W / W)^2}{n_{seg}}
+            + \frac{(\sigma_W / W)^2}{n_{seg}} + \frac{(\sigma_W / W_{in})^2}{n_{in}}
             + \left(\frac{g_{ds}}{I_D} \sigma_{V,rgc}\right)^2
 
 with 2/Vov = gm/ID of the small device at I / N, f_seg the segment factor at the same current,
-sigma_W = 3 nm, n_seg the number of series segments, gds/ID the output conductance of the small
+sigma_W = 3 nm, W and n_seg the width and number of series segments of the small device, W_in and
+n_in the width and number of the input's instances, gds/ID the output conductance of the small
 device stack and sigma_V,rgc the input offset sigma of the regulated cascode's amplifier, which
 moves X against WE. The coefficients (A_VT 7 mV um per device, A_beta 0.5 % um) are the budget's.
+
+The kit draws W once for every instance (for all fingers of a multi-finger instance together).
+The segment factor belongs to the VT term alone. A narrower segment acts like a longer one,
+wherever it sits in the stack, so each of n segments carries 1/n of the width sensitivity, and
+each of the input's instances carries 1/n_in of it. In x10 the input is 40 instances of the
+small device's 0.66 um, which adds a tenth to the output's width term. In x100 and x1000 each
+input instance is 6.3 um wide, so the input adds almost nothing.
 
 The systematic error adds three parts:
 
@@ -77,7 +87,7 @@ thread.
 
    * - parameter
      - block simulation (deck in the run folder)
-   * - W, L and segments of each small device, input area
+   * - W, L and segments of each small device, input area, width and number of input instances
      - traced in ``mirror_array`` as simulated, from X and WE through the devices on each gate line
    * - gm/ID and gds/ID of the small device against current, e_mirror, leakage
      - ``mirror.sp``: ``mirror_array`` with WE and X held at 1.45 V (and X at 1.46 V), each range's
@@ -155,52 +165,78 @@ mirror and the schematic amplifiers).
      - 34.0 pA
      - 39.8 pA
 
-The width term is about 0.25 % in x10 to x1000 and the cascode amplifier's offset adds only about
-0.001 %, because gds/ID of the long small devices is below 0.005 /V. The systematic error stays
-far below the 0.5 % rows except at 10 nA at the fast corner, where the idle ranges' input devices
-leak 35 pA into WE at 70 C.
+These figures, and the records and plots of ``make model-records`` further down, were printed
+before the width term lost its segment factor and gained the input side. The mended term moves
+each sigma at 10 % by at most 0.005 % and at full scale by at most 0.02 % (our own runs of the
+model bench on commit 3223a60, in the table below). The width term is now about 0.24 % in x10 to
+x1000, and the cascode amplifier's offset adds only about 0.001 %, because gds/ID of the long
+small devices is below 0.005 /V. The systematic error stays far below the 0.5 % rows except at
+10 nA at the fast corner, where the idle ranges' input devices leak 35 pA into WE at 70 C.
 
 Comparison with the Monte Carlo
 -------------------------------
 
-The last CI Monte Carlo (30 samples, merged extracted mirror, the same seeds at every corner) gave
-at 10 % of full scale:
+The Monte Carlo rows take the sigma of N I(IOUT) / I(WE) - 1 over 30 samples of the whole macro,
+with fixed seeds that are the same at every corner, so the three corners see one draw of the
+mirror. The command
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: text
 
-   * - range
-     - Monte Carlo, slow
-     - Monte Carlo, tt and fast
-     - model, slow
-     - model, tt and fast
-   * - x1
-     - 0.67 %
-     - 0.61 to 0.67 %
-     - 0.66 %
-     - 0.64, 0.61 %
-   * - x10
-     - 0.82 %
-     - 0.75 to 0.82 %
-     - 1.03 %
-     - 1.01, 0.95 %
-   * - x100
-     - 1.02 %
-     - 0.94 to 1.02 %
-     - 1.03 %
-     - 1.01, 0.96 %
-   * - x1000
-     - 1.03 %
-     - 0.95 to 1.03 %
-     - 1.03 %
-     - 1.01, 0.95 %
+   python3 -m kuras.model table build/signoff/kuras/spec/values.csv doc/records/model_mc.csv --run "RUN"
 
-The worst ranges agree within 1 % at slow and within about 7 % at tt and fast, against the 25 % of
-goal ``model_agreement_pct``. The model was not fitted to these numbers. x10 is the exception: the
-model reads 20 to 30 % above the Monte Carlo. A 30-sample sigma has a standard error of about
-13 %, and because the corners share their seeds the three Monte Carlo figures are one draw, so the
-gap is about 1.5 standard errors. The budget's 100-sample check of x100 and
-x1000 on the mirror alone agreed with the same equation.
+pairs every model row with its Monte Carlo row in the values table of a sign-off run and writes
+the model, the Monte Carlo, the sample count and their ratio for every range and level at every
+corner. It also takes several values tables (the ``spec/values.csv`` of separate ``signoff sim``
+runs) and stops on a missing, repeated or unreadable row. The first line of the CSV names the
+command and the run given with ``--run``.
+
+The table below comes from our own runs on commit 3223a60, not from CI: ``signoff sim
+signoff/kuras.toml model --corner C`` and ``signoff sim signoff/kuras.toml mc --corner C`` (30
+samples, default seed) for C = tt, slow and fast, with the mirror as its merged extraction and the
+other blocks as schematics. It is to be replaced by the figures of the final CI run.
+
+.. include:: records/model_mc.csv
+   :literal:
+
+x1, x100 and x1000 agree within 9 % at every level and corner. x10 does not: the model lies 25 to
+27 % above the Monte Carlo at 10 % of full scale, 32 to 33 % at 30 % and 38 to 39 % at full
+scale, at all three corners.
+
+We looked for a term of the model that is wrong for x10 and found none that accounts for the gap.
+
+- The mirror alone agrees with the model. A scratch deck outside the repository placed 400 copies
+  of the x10 and x100 devices of the merged extraction, each with its own draw of the kit's
+  mismatch models at tt, with WE and X at 1.45 V and the gate at the 100 nA and 1 uA points of the
+  model's mirror sweep. It gave 1.025 % for x10 and 1.029 % for x100 at 10 % of full scale, and
+  0.465 and 0.456 % at full scale, against 1.003, 1.005, 0.446 and 0.447 % from the model. A
+  400-sample sigma has a standard error of 3.5 %. With only one kind of draw switched on (the
+  other coefficients set to zero in a copy of the kit's mismatch parameters), x10 at 10 % gave
+  0.976 % from VT (model 0.968 %), 0.116 % from beta (0.112 %) and 0.249 % from the drawn width
+  (0.238 %).
+- Another draw of the macro agrees too. ``signoff sim signoff/kuras.toml mc --corner tt --seed 2
+  --samples 60`` gave 1.087, 0.733 and 0.489 % for x10 at 10, 30 and 100 %, so the model lies 8
+  to 9 % below it. In that draw x100 is the range that reads low, with the model 27, 22 and 12 %
+  above. ``doc/records/model_mc_tt_seed2.csv`` holds that table.
+- The default draw is low for x10 in two ways. We fitted the three errors of every sample as a
+  part proportional to gm/ID (the VT draws) plus a constant part (width and beta), a scratch fit on
+  the post logs of the mc runs. For x10 at tt the VT part has a sigma of 0.85 % at 10 % (model
+  0.97 %) and the constant part 0.25 % (model 0.26 %), and the two correlate at -0.33, although the
+  kit draws them independently. A negative correlation takes the most off at full scale, where
+  the constant part weighs most, which is why the gap grows from 25 to 39 %. The seed-2 draw gives
+  1.00 %, 0.28 % and +0.18.
+
+A 30-sample sigma has a standard error of about 13 %. For one range at one level, a circuit whose
+true sigma is the model's reads outside 0.8 to 1.25 times the model in about one draw of ten, so
+about one draw in three has some range off at 10 %. Every range within 25 % at every level would
+need about 100 samples, whose standard error is 7 %.
+
+One term was wrong, though by little. The width term carried the segment factor of the VT term
+and left out the input's instances. The scratch deck with only the width draw switched on gave
+0.237 % for x100 at 10 % and 0.233 % at full scale, against 0.238 % from the mended term and 0.259
+and 0.272 % from the old one. The mend is in the budget's ``width_variance``, which the model
+calls with the input's width and instance count traced from the netlist (parameter file format
+2). It lowers x10 by 0.002 % at 10 % and by 0.011 % at full scale, so it leaves the x10 gap as it
+was.
 
 Noise
 -----
@@ -260,7 +296,11 @@ repository with the patch applied and ``make layout`` run, ``signoff sim signoff
 failed at every corner.
 
 ``tests/test_model.py`` checks the sigma of the hand-written case against the equation worked by
-hand, that doubling A_VT or gm/ID quadruples the VT term, the segment factor, the cascode term,
-the systematic error and the sign of each leakage, the shot noise and the noise across the cell,
-the choice of the worst range in either order, the tracing of the mirror netlist, and that a
-missing, garbled or incomplete parameter file fails.
+hand, that doubling A_VT or gm/ID quadruples the VT term, the width term with its input side and
+without the segment factor, the segment factor, the cascode term, the systematic error and the
+sign of each leakage, the shot noise and the noise across the cell, the choice of the worst range
+in either order, the tracing of the mirror netlist, and that a missing, garbled or incomplete
+parameter file fails. It also checks the table against the hand-made values case
+``tests/cases/model_mc_values.csv``, read from one file or split over two, the row
+farthest apart in either order, and that a missing file or a missing, repeated, unreadable or
+wrongly labelled row fails.

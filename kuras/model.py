@@ -1002,7 +1002,7 @@ def main(argv=None):
                         "sigma of N I(IOUT) / I(WE) - 1 in %, model and Monte Carlo")
             worst = farthest(rows)
             print(f"{len(rows)} rows; farthest apart: {worst[1]} at {worst[2]} % at {worst[0]}, "
-                  f"model {worst[3]:.3g} %, Monte Carlo {worst[4]:.3g} %, ratio {worst[6]:.2f}")
+                  f"model {worst[3]:.3f} %, Monte Carlo {worst[4]:.3f} %, ratio {worst[6]:.2f}")
             return 0
         if args.command == "records":
             by_corner, totals = records(args.model_runs, args.noise_run, args.scratch, args.records, args.plots,
