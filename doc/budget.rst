@@ -36,7 +36,9 @@ The script measures the shares instead of assuming them. It holds the stack's dr
 sets the gate for 100 nA, and raises each segment's gate by 1 mV in turn. For the x100 and x1000
 stack of four 7.9 um segments at tt the shares are 0.426, 0.232, 0.184 and 0.158 (drain first),
 which gives a factor of 1.176. The budget first assumed 1.08 and therefore read about 0.04 %
-low in every range. The same factor scales the width term, since each segment draws its own W.
+low in every range. The width term does not take this factor. Each segment draws its own W, and a
+narrower segment acts as a longer one wherever it sits in the stack, so each of n segments carries
+1/n of the width sensitivity, and the input side adds its own term.
 
 Table
 -----
@@ -60,7 +62,7 @@ what a Monte Carlo of the mirror alone measures.
    * - x1
      - 5.72
      - 1.232
-     - 33.4
+     - 33.9
      - 99.7
      - 100
      - 0.64
@@ -72,19 +74,19 @@ what a Monte Carlo of the mirror alone measures.
      - 21.8
      - 218
      - 1.00
-     - 1.05
+     - 1.04
    * - x100
      - 5.64
      - 1.176
-     - 16.7
+     - 16.5
      - 19.9
      - 1991
      - 1.00
-     - 1.05
+     - 1.04
    * - x1000
      - 5.64
      - 1.176
-     - 16.5
+     - 16.3
      - 19.9
      - 19908
      - 1.00
