@@ -499,3 +499,42 @@ Supply rejection from VDD misses our own targets (open)
   stage's pole the Miller capacitor holds its gate to CE instead of to VDD. Compensation through
   a cascode node of the first stage would tie the gate to VDD up to higher frequencies. Not tried
   yet, because it moves the control loop's margin.
+
+Low-current loop and noise
+--------------------------
+
+Each entry is a failure met while reworking the x1 loop of ``ota_we`` for the lowest decade of
+current and for noise, with the control amplifier's front end. Figures are from the schematic
+blocks with the merged extracted mirror, from ``signoff sim`` runs of single benches.
+
+x1 margin below 10 % of full scale (closed)
+  With x1 at 1 and 3 % of full scale in the pm_we list, the margin with Cdl 1 nF at fast was
+  28.0 degrees at 10 nA and 40.2 at 30 nA (Rs 100 ohm, the 10 kohm end within a degree). Cause:
+  the PI zero of x1 sits near 300 Hz while the loop crosses over at 158 Hz at 10 nA, because gm of
+  the input device falls with the current, so the loop is still a double integrator there.
+  First try: R0 split into two halves of 6 Mohm with a 3.2 pF lag capacitor across the added
+  half, so that the proportional gain doubles below about 10 kHz and falls back to R0 alone
+  above. 10 nA then had 50.8 degrees at fast, but the case with no Cdl at full scale fell from
+  49.3 to 39.3 degrees at slow, because its crossover near 250 kHz still saw part of the added
+  gain. Fix: 10 pF, later 20 pF, from WE to VSS inside ``ota_we``, which holds the crossover with
+  no Cdl down (65.0 degrees at slow in that case with 10 pF) while the Cdl cases barely notice it.
+
+Noise at 100 nA in x1, first attempt: the PI resistor
+  R0 split with the lag capacitor above (12 Mohm below the lag) took noise_in from 37.1 to
+  35.7 pA at tt. R0 and R5 together fell from 5.5 to 3.9 pA and the second stage from 5.9 to
+  3.0 pA, because the higher gain below the lag holds the gate's noise down, but the first stage
+  of ``ota_we`` (26.5 pA) and ``ota_ctrl`` (21.9 pA) were untouched. This confirmed the review's
+  diagnosis that R0 is not the main source.
+
+Noise, second attempt: the x1 first stage of ota_we
+  A larger first-stage current moves gm of the integrator with it, and with the PI as it was,
+  the same loop would have needed C0 to grow as fast as gm. The x1 tail went from 240 nA to
+  1.92 uA (480 nA in each input device), the four input devices from 8 to 64 um in 8 fingers
+  (flicker), R0 and R5 to 3 and 3 Mohm with a 6.4 pF lag capacitor, and the WE capacitor to 20 pF,
+  which lets the proportional gain above the lag be three times higher. noise_in became 24.8,
+  23.9 and 26.5 pA at tt, slow and fast, with ``ota_we`` at 9.3 pA (input devices 7.7, loads 5.2)
+  and ``ota_ctrl`` at 21.7 pA, now the largest part. pm_we stayed met (53.5 degrees at slow with
+  no Cdl at full scale, 62.4 at fast at 10 nA). C0 then went from four units to three (97 pF,
+  21,600 um2 less MIM) with R5 at 5 Mohm and the lag capacitor at 3.8 pF, which kept the noise
+  (24.8 pA at tt) and every x1 case above 52 degrees. Two units (65 pF) left the x1 cases at 49.0
+  degrees at slow and 50.8 with Cdl 100 pF at 10 nA, too little margin for the grid.
