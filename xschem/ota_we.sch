@@ -652,10 +652,10 @@ C {lab_pin.sym} 2020 120 0 0 {name=l374 lab=SEL3}
 C {lab_pin.sym} 2060 150 0 1 {name=l375 lab=n1}
 C {lab_pin.sym} 2060 120 0 1 {name=l376 lab=VSS}
 T {minimum, n1 side} 2090 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2060 230 0 0 {name=C3 model=cap_cmim w=77e-6 l=77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 230 0 0 {name=C3 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2060 200 0 1 {name=l377 lab=a3}
 C {lab_pin.sym} 2060 260 0 1 {name=l378 lab=b3}
-T {8.8 pF, zero near 500 krad/s} 2090 220 0 0 0.2 0.2 {}
+T {13.4 pF (9,000 um2), zero near 330 krad/s: margin with the faster control loop} 2090 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2060 330 0 0 {name=R3 w=0.5e-6 l=70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 300 0 1 {name=l379 lab=b3}
 C {lab_pin.sym} 2060 360 0 1 {name=l380 lab=c3}
