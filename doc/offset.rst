@@ -10,10 +10,11 @@ below that with margin, so we hold the true sigma to at most 2.3 mV and give eac
 Control amplifier
 -----------------
 
-``ota_ctrl`` has an NMOS pair of four 4 um by 10 um segments a side (160 um2) and PMOS loads of
-two 10 um by 10 um segments (200 um2). From the kit's coefficients (7 mV um for the hv NMOS,
-4.5 mV um for the hv PMOS) the pair gives 0.78 mV and the loads 0.45 mV before they are scaled
-by the ratio of their gm to the pair's. No resize was needed.
+``ota_ctrl`` has an NMOS pair of two 100 um by 10 um segments a side (2,000 um2, sized for
+noise) and PMOS loads of two 30 um by 10 um segments (600 um2). From the kit's coefficients
+(7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) the pair gives 0.22 mV and the loads
+0.26 mV before they are scaled by the ratio of their gm to the pair's (about 0.4, gm/ID 5
+against 13).
 
 The amplifier alone, as a follower into the cell's load (RE at 1.95 V, 100 uA through CE), reads
 as follows over 30 mismatch samples of the kit's models (schematic, ``make offset-ctrl``):
@@ -25,14 +26,16 @@ as follows over 30 mismatch samples of the kit's models (schematic, ``make offse
      - mean (mV)
      - sigma (mV)
    * - tt, 3.3 V, 27 C
-     - 0.28
-     - 0.92
+     - 0.19
+     - 0.27
    * - ss, 3.0 V, 0 C
-     - 0.28
-     - 0.93
+     - 0.20
+     - 0.27
    * - ff, 3.6 V, 70 C
-     - 0.31
-     - 0.91
+     - 0.19
+     - 0.27
+
+The earlier pair of four 4 um by 10 um segments with 10 um by 20 um loads read 0.91 to 0.93 mV.
 
 The run keeps the 1e13 ohm shunt of the macro's benches. Without it, Newton converged on one
 sample at ss (seed 27) to a point with node X of the amplifier at -584 V, which no transient
@@ -70,9 +73,9 @@ no mismatch).
      - sigma of the pair difference
      - referred to the input
    * - input pair
-     - MP1, MP2, 8 um x 10 um
-     - 0.71 mV
-     - 0.71 mV
+     - MP1, MP2, 64 um x 10 um in eight fingers
+     - 0.25 mV
+     - 0.25 mV
    * - loads
      - MN1, MN2, six segments of 1.5 um x 7.8 um (70 um2)
      - 1.28 mV
@@ -84,10 +87,13 @@ no mismatch).
    * - sum (RSS)
      -
      -
-     - 0.96 mV (x1) to 1.21 mV (x10)
+     - 0.69 mV (x1) to 1.01 mV (x10)
 
-The load-to-input ratio depends on the range, because the tail current sets how far into
-inversion the loads and the pair run.
+The input pair grew from 8 um to 64 um for noise. The load-to-input ratio depends on the range,
+because the tail current sets how far into inversion the loads and the pair run. The table below
+was measured with the 8 um pair and has not been run again; with the larger pair the ratios move
+little in x10 to x1000, whose tails are unchanged, and x1 now runs eight times its former tail
+current, which puts its loads further into inversion.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +119,8 @@ inversion the loads and the pair run.
      - 0.64
      - 0.54
 
-The worst hand figure is therefore 1.28 mV, in x10 at the fast corner. The loads run at W/L
+The worst hand figure with the 8 um pair was 1.28 mV, in x10 at the fast corner, and about
+1.05 mV with the 64 um pair. The loads run at W/L
 0.032 so that they sit in moderate to strong inversion at every tail current. A wider load would
 raise this ratio, and a narrower one would push its VDSsat above the level of n1 in x1. The
 larger devices add about 0.3 pF to na, which puts the mirror pole near 180 krad/s in x10 by
@@ -123,7 +130,9 @@ effect on the loop is covered by the pm_we rows.
 Check run
 ~~~~~~~~~
 
-``ota_we`` was simulated alone (schematic) with the bias block and 4 uA of bias. INN sat at
+The check run below is of the 8 um pair and was not repeated for the 64 um pair, whose
+figures come from the macro's Monte Carlo (row ``vcell_sigma``). ``ota_we`` was simulated alone
+(schematic) with the bias block and 4 uA of bias. INN sat at
 1.45 V and a controlled source closed the loop on INP (INP = 1.45 V - 0.01 (OUT - 1.2 V)), so
 the operating point gives the input offset as V(INP) - 1.45 V in each range. The kit's
 ``mos_*_mismatch`` libraries were used with seeds 1 to 30, one ngspice run a seed. This scratch
