@@ -120,7 +120,7 @@ current, which puts its loads further into inversion.
      - 0.54
 
 The worst hand figure with the 8 um pair was 1.28 mV, in x10 at the fast corner, and about
-1.05 mV with the 64 um pair. The loads run at W/L
+1.09 mV with the 64 um pair. The loads run at W/L
 0.032 so that they sit in moderate to strong inversion at every tail current. A wider load would
 raise this ratio, and a narrower one would push its VDSsat above the level of n1 in x1. The
 larger devices add about 0.3 pF to na, which puts the mirror pole near 180 krad/s in x10 by
