@@ -538,3 +538,38 @@ Noise, second attempt: the x1 first stage of ota_we
   21,600 um2 less MIM) with R5 at 5 Mohm and the lag capacitor at 3.8 pF, which kept the noise
   (24.8 pA at tt) and every x1 case above 52 degrees. Two units (65 pF) left the x1 cases at 49.0
   degrees at slow and 50.8 with Cdl 100 pF at 10 nA, too little margin for the grid.
+
+Noise, third attempt: the control amplifier's front end
+  The pair of ``ota_ctrl`` went from four 4 um by 10 um segments at 1 uA a side (gm/ID 4.3) to
+  two 100 um by 10 um segments at 3 uA a side (gm/ID 13, 2,000 um2 for flicker), its loads to
+  30 um by 20 um, and its tail to 6 uA, with the Miller capacitor kept at 20 pF. Its share fell
+  from 22.5 to 5.3 pA at tt (5.8 at fast), and with the reworked ``ota_we`` noise_in became 13.1,
+  12.6 and 13.9 pA at tt, slow and fast, within the stretch row's 15 pA. Three trials on the way
+  failed. With R1 kept near 88 kohm, gm1 R1 reached 0.77 and the loop gain levelled off near one
+  above the zero and crossed again at 71 MHz (x1000 at full scale). With a 200 um wide single
+  segment pair the loop gain rose again above 10 MHz, probably fed forward by the pair's overlap
+  capacitance, and the gain margin was 1.9 dB. The fix sizes R1 from 1/gm1 (13 kohm, gm1 R1
+  near 0.5) and uses the same area at half the width in two segments. pm_ctrl is 61.7 to 81.7
+  degrees, the control loop now crossing near 320 kHz.
+
+The faster control loop took the x1000 WE margin to 45.6 degrees (closed)
+  With the new control amplifier, x1000 at 10 % with Cdl 1 nF read 45.6 degrees at fast (51.5
+  before, 55.9 before the x1 rework), and the x100 to x1000 change settled in 22.4 us at fast
+  against 13.9 us. The x1000 PI zero sat near the crossover (about 30 kHz). Fix: the x1000
+  capacitor from 8.8 to 13.4 pF, which moves the zero to about 330 krad/s with the same
+  proportional gain: 58.2 degrees at fast, and the change settles in 18.1, 22.6 and 14.2 us at tt,
+  slow and fast.
+
+Width term of the mirror model (closed)
+  The model's drawn-width term took the VT segment factor and left out the input side, about 12 %
+  too high for x100 at full scale against a 400-sample run of the mirror alone. A narrower
+  segment acts as a longer one wherever it sits, so each of n segments carries 1/n of the width
+  sensitivity, and the input's instances add their own term. The x10 gap of 25 to 39 % against
+  the macro's default 30-sample draw is not a model term: the same model is within 9 % of a
+  second 60-sample draw, and within 3 % of a 400-sample run of the mirror alone (Mirror error
+  model page).
+
+Edited copies of the kit's mismatch file were ignored
+  A relative ``.include`` inside a ``.lib`` file is resolved from ngspice's working folder, not
+  from the library's folder, so scratch copies of the kit's mismatch file were silently not
+  used. Such runs must start ngspice in the folder that holds the copies.
