@@ -492,13 +492,16 @@ The x1 start-up count did not cover Cdl 1 nF
   x1000 count stays at 11 samples, since x1000 with Cdl 1 nF is within 1 % after at most 67 us
   against 69 us with 100 pF. The mixed-signal bench's x1 stage was lengthened to match.
 
-Supply rejection from VDD misses our own targets (open)
+Supply rejection from VDD missed our own targets (closed)
   The cell potential moves 25 to 28 mV per volt of VDD at 1 kHz, against our 10 mV/V. The cell's
   RE end follows VDD with a slope of 20 dB a decade from about 10 Hz, and WE much less, so the
   control amplifier is the path. Its PMOS output device sources CE from VDD, and above the first
   stage's pole the Miller capacitor holds its gate to CE instead of to VDD. Compensation through
-  a cascode node of the first stage would tie the gate to VDD up to higher frequencies. Not tried
-  yet, because it moves the control loop's margin.
+  a cascode node of the first stage would tie the gate to VDD up to higher frequencies. Not tried.
+  The control amplifier's front end reworked for noise (third noise attempt below) raised gm of
+  its pair about ten times with the same Miller capacitor, and the loop gain that follows holds
+  the cell: 3.2 to 3.4 mV/V at 1 kHz and 26 to 71 mV/V at 100 kHz (psrr at tt, slow and fast),
+  within every psrr row.
 
 Low-current loop and noise
 --------------------------
