@@ -121,6 +121,8 @@ bench about 1 CPU-minute a corner. Every bench starts Newton from the nodesets o
 | `make offset-ctrl` | 30 offset samples of the control amplifier at each corner |
 | `make settle-all` | the six neighbouring range changes at every corner, outside CI, recorded in `doc/records/settle_all.csv` |
 | `make startup-record` | power-up of x1 and x1000 at every corner with Cdl 100 pF and 1 nF, outside CI, recorded in `doc/records/startup.csv` |
+| `make noise-record` | the noise bench at every corner, outside CI, with each device's contribution grouped by block in `doc/records/noise_contrib.csv` |
+| `make area` | the area table of the datasheet from the netlists and the mirror's layout, in `doc/records/area.csv` |
 | `make blanking` | the controller's blanking counts from those two records (`kuras/blanking.py`) |
 | `make ctrl-sim` | the controller's Icarus testbench |
 | `make ctrl-flow`, `make ctrl-picture` | the controller through the stock OpenROAD flow, and its picture `doc/ctrl_layout.png` |
@@ -152,11 +154,11 @@ the other tools and the stock flow, runs `make test` and prints `signoff/pending
 | `spice/kuras_pstat.sp` | the macro, hand-written above the leaves |
 | `benches/` | ngspice testbenches with the Randles fixture |
 | `layout/` | the mirror core's drawing script, with its common-centroid tables, and its picture script |
-| `kuras/` | the error budget (`budget.py`), the model (`model.py`), the bench figures (`figures.py`), the finger merge of the extraction (`merge.py`), the nodesets (`nodesets.py`), the blanking counts (`blanking.py`), the flow's figures (`flow.py`) and the plots (`plots.py`) |
+| `kuras/` | the error budget (`budget.py`), the model (`model.py`), the bench figures (`figures.py`), the finger merge of the extraction (`merge.py`), the noise contributions (`noise.py`), the area table (`area.py`), the nodesets (`nodesets.py`), the blanking counts (`blanking.py`), the flow's figures (`flow.py`) and the plots (`plots.py`) |
 | `rtl/` | the autoranging controller and its generated blanking counts |
 | `tb/` | the controller's Icarus testbench and the mixed-signal bench's wrapper |
 | `flow/` | the controller's settings for the stock flow, its one script and its picture script |
 | `records/` | the configuration of the range-change bench outside CI |
 | `tests/` | Python tests, their cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | datasheet, error budget, model, offset budget, layout, controller, flow, design review, design failures, corner crossings, plots and records of runs outside CI |
+| `doc/` | datasheet, error budget, model, noise, offset budget, layout, controller, flow, design review, design failures, corner crossings, plots and records of runs outside CI |
