@@ -73,19 +73,20 @@ foreach ratio 1 10 100 1000
   end
   alterparam rs = $&resistance
 
-  * Each run lasts well past the range's slowest approach to its op. In x1 that is the PI zero's
-  * doublet, R0 C0 (0.8 ms at tt, about 1.2 ms at slow), and x1 at full scale comes within 1 % after
-  * 3.3 ms at slow; x10 slews C1 with its 15 nA tail and comes within 1 % after 1.6 ms at slow
-  * (scratch runs of this deck at slow, failures page "x1 and x10 approach their power-up op
-  * slowly"). x1 runs 5 ms, x10 3 ms, x100 and x1000 1 ms. With Cdl 1 nF, x1 at 10 % of full scale
-  * rings with a period of about 4 ms at fast and is still 1 % low after 5 ms (scratch run), so
-  * every run lasts twice as long with a Cdl above 100 pF.
+  * Each run lasts well past the range's slowest approach to its op. x1 comes within 1 % after at
+  * most 0.70 ms and x1000 after at most 0.11 ms at any corner with either Cdl (make
+  * startup-record); x10 slews C1 with its 15 nA tail and comes within 1 % after about 1.7 ms.
+  * x1 runs 2 ms, x10 3 ms, x100 1 ms and x1000 0.5 ms, and every run lasts twice as long with a
+  * Cdl above 100 pF.
   let tstop = 1e-3
   if $ratio = 1
-    let tstop = 5e-3
+    let tstop = 2e-3
   end
   if $ratio = 10
     let tstop = 3e-3
+  end
+  if $ratio = 1000
+    let tstop = 0.5e-3
   end
   if cdl > 100e-12 * 1.01
     let tstop = tstop * 2

@@ -6,4 +6,9 @@ KURAS startup_cdl: the startup bench with Cdl 1 nF, the largest of the specifica
 .include benches/startup_body.sp
 .param cdl=1n
 
+* With 1 nF, x1 at 10 % leaves the gate at VDD until WE has come down from the ramp (about 70 us),
+* and at the release ngspice stopped with NaN at tt and fast (the kit's PSP model at a diverged
+* Newton iterate, as on the supply ramp). A tighter truncation-error bound lets it through.
+.option trtol=1
+
 .end
