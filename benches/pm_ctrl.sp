@@ -39,11 +39,12 @@ set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
 * Rce = Rs at the largest Rs with 1 nF set the lowest margins over the whole grid at every corner
-* (doc/records/loop_grid.txt): x1 and x10 at full scale, x1, x10 and x100 at 10 %.
+* (doc/records/loop_grid.txt): x1 and x10 at full scale, x10 and x100 at 10 %, and x1 at 1 %, the
+* lowest at every corner since the control amplifier's rework.
 set cases = ( )
 set cases = ( $cases 10 100 10000 10000 1000 )
 set cases = ( $cases 1 100 10000 10000 1000 )
-set cases = ( $cases 1 10 10000 10000 1000 )
+set cases = ( $cases 1 1 10000 10000 1000 )
 set cases = ( $cases 10 10 10000 10000 1000 )
 set cases = ( $cases 100 10 1000 1000 1000 )
 

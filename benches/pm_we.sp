@@ -39,8 +39,8 @@ set fmax = 100meg
 
 * cases: range, % of full scale, Rs, Rce, Cdl (pF)
 * The case of each range that set its lowest margin over the whole grid at every corner
-* (doc/records/loop_grid.txt), with x1 at 10 % and no Cdl, the lowest at tt, and x1 at 10 % with
-* 1 nF, the case that sets R0 C0 (56.5 degrees at fast before R0 changed)
+* (doc/records/loop_grid.txt): x1 at full scale with no Cdl is the lowest at tt and slow, x100 at
+* 10 % with 1 nF at fast. x1 at 10 % with no Cdl and with 1 nF are kept from the earlier list.
 set cases = ( )
 set cases = ( $cases 1 10 100 0 0 )
 set cases = ( $cases 1 10 100 0 1000 )
@@ -48,7 +48,9 @@ set cases = ( $cases 1 100 100 0 0 )
 set cases = ( $cases 10 10 100 0 1000 )
 set cases = ( $cases 100 10 100 0 1000 )
 set cases = ( $cases 1000 10 100 0 1000 )
-* x1 from 10 nA: 1 and 3 % of full scale with 100 pF and 1 nF at both Rs ends
+* x1 from 10 nA: 1 and 3 % of full scale with 100 pF and 1 nF at both Rs ends, and at 1 % with no
+* Cdl, the lowest x1 case at fast
+set cases = ( $cases 1 1 100 0 0 )
 foreach pct 1 3
   foreach rsval 100 10000
     foreach cap 100 1000
