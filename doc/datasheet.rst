@@ -258,12 +258,13 @@ CI run above.
 Area
 ----
 
-The macro takes at least 0.294 mm2, more than twice the technique's paper, which estimates its
-whole potentiostat in 130 nm CMOS at less than 0.14 mm2 (Mismatch Reduction Techniques for
-Current-Mirror Based Potentiostats, Section IV). The MIM capacitors take 0.133 mm2 of it, nearly
-all in the amplifiers' compensation, and the drawn mirror 0.113 mm2. The WE amplifier's x1
-capacitor C0 alone is four 147 um squares (86,400 um2, about 130 pF). Without the controller the
-analog blocks take 0.254 mm2.
+The macro takes at least 0.298 mm2, more than twice the technique's paper, which estimates its
+whole potentiostat at less than 0.14 mm2 (Mismatch Reduction Techniques for Current-Mirror Based
+Potentiostats, Section IV). The MIM capacitors take 0.130 mm2 of it, nearly all in the
+amplifiers' compensation, and the drawn mirror 0.113 mm2. The WE amplifier's x1 capacitor C0 is
+three 147 um squares (64,800 um2, about 97 pF), one unit fewer than before the x1 loop was set
+again for noise, and its 20 pF capacitor on WE takes 13,200 um2. Without the controller the
+analog blocks take 0.258 mm2.
 
 .. list-table::
    :header-rows: 1
@@ -281,10 +282,10 @@ analog blocks take 0.254 mm2.
      - 300
      - schematic
    * - control amplifier (``ota_ctrl``)
-     - 1,960
+     - 6,520
      - 12,996
-     - 14
-     - 14,970
+     - 2
+     - 19,518
      - schematic
    * - regulated cascode amplifier (``ota_rgc``)
      - 176
@@ -293,10 +294,10 @@ analog blocks take 0.254 mm2.
      - 2,201
      - schematic
    * - WE amplifier (``ota_we``)
-     - 1,597
-     - 117,391
-     - 2,704
-     - 121,693
+     - 4,005
+     - 114,603
+     - 3,014
+     - 121,622
      - schematic
    * - range select (``range_sel``)
      - 53
@@ -317,10 +318,10 @@ analog blocks take 0.254 mm2.
      - 40,300, the die (core 26,800 um2, 975 cells)
      - routed block
    * - macro
-     - 26,484
-     - 133,088
-     - 3,582
-     - 293,801
+     - 33,452
+     - 130,300
+     - 3,880
+     - 298,279
      - sum of the blocks
 
 Devices is the gate area, W x L of every MOS device. MIM is w x l of every cap_cmim and resistor
@@ -335,11 +336,9 @@ devices, MIM and resistors in their netlists, which is a lower bound for their l
 it leaves out wells, guard rings, spacing and wiring.
 
 ``make area`` printed this table and wrote its record, doc/records/area.csv, from the netlists of
-commit 24b4bd3, whose schematics, macro netlist and mirror layout script are those of d70d67b. The
-figures change with every schematic, so the table is regenerated rather than edited by hand.
-``make area`` rewrites the record and prints the table in about a minute, and ``make area
-CTRL_AREA=build/flow/area.log`` takes the controller from a fresh run of ``flow/run.sh``
-instead.
+the commit named in the record. The figures change with every schematic, so the table is
+regenerated rather than edited by hand. ``make area CTRL_AREA=build/flow/area.log`` takes the
+controller from a fresh run of ``flow/run.sh`` instead.
 
 Quiescent current
 -----------------
