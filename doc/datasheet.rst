@@ -403,11 +403,12 @@ and the output by about 0.05 %.
 Noise
 -----
 
-The input-referred noise at 100 nA in x1 (Rs 1 kohm, Cdl 1 nF) is 37.1 pA rms from 0.1 Hz to 1 kHz
-at tt (34.5 pA slow, 42.3 pA fast), from ``.noise`` on the transistors, against the stretch row's
-15 pA. The model gives 36.0 pA at tt and follows the transistors' spectrum within 9 %
-(``make model-records``). The WE and control amplifiers' voltage noise across the cell dominates
-above a few Hz, where Cdl makes the cell impedance small, and the mirror's own noise below.
+The input-referred noise at 100 nA in x1 (Rs 1 kohm, Cdl 1 nF) is 13.1 pA rms from 0.1 Hz to 1 kHz
+at tt (12.6 pA slow, 13.9 pA fast), from ``.noise`` on the schematic blocks with the merged
+extracted mirror (``make noise-record``), within the stretch row's 15 pA. The WE amplifier gives
+9.3 pA of it, the mirror 7.1 pA and the control amplifier 5.1 pA at tt. The model gives 13.8 pA at
+tt with the sensor's shot noise, 12.6 pA without. The Noise page has the contributions by block
+and device and the budget.
 
 .. image:: model_noise.png
 
