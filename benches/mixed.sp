@@ -49,9 +49,9 @@ er0 r0_src 0 vol = 'v(r0_unit) * v(vddd)'
 
 .param vwe = 1.45
 * Each stage lasts past the blanking of its range and some 20 to 35 valid words: x1 past the
-* x1 start-up count of 8.10 ms after the reset's release, x10 past its 2.13 ms, x100 and x1000
-* past their 0.34 ms and 60 us, and the return to x100 past the change and its blanking
-.param t1 = 8.5m t2 = 10.9m t3 = 11.5m t4 = 11.8m
+* x1 start-up count of 1.88 ms after the reset's release, x10 past its 2.12 ms, x100 and x1000
+* past their 0.33 ms and 60 us, and the return to x100 past the change and its blanking
+.param t1 = 2.3m t2 = 4.7m t3 = 5.3m t4 = 5.6m
 
 * the step times, carried into .control
 vt1 t1_flag 0 {t1}
@@ -63,7 +63,7 @@ vt4 t4_flag 0 {t4}
 save vfaradaic#branch vout#branch re we
 * A healthy run takes about 15,000 points; the cap stops one that oscillates
 stop after 40000
-tran 1u 12.4m
+tran 1u 6.2m
 let reached = time[length(time) - 1]
 let isense = i(vfaradaic)
 let iout = i(vout)
@@ -74,7 +74,7 @@ let t2 = @vt2[dc]
 let t3 = @vt3[dc]
 let t4 = @vt4[dc]
 echo "steps $&t1 $&t2 $&t3 $&t4"
-if reached < 12.39e-3
+if reached < 6.19e-3
   echo "tranfail mixed"
 end
 .endc

@@ -74,8 +74,8 @@ foreach ratio 1 10 100 1000
   alterparam rs = $&resistance
 
   * Each run lasts well past the range's slowest approach to its op. x1 comes within 1 % after at
-  * most 0.70 ms and x1000 after at most 0.11 ms at any corner with either Cdl (make
-  * startup-record); x10 slews C1 with its 15 nA tail and comes within 1 % after about 1.7 ms.
+  * most 0.70 ms with 100 pF and 1.25 ms with 1 nF, and x1000 after at most 0.11 ms, at any corner
+  * (make startup-record); x10 slews C1 with its 15 nA tail and comes within 1 % after about 1.7 ms.
   * x1 runs 2 ms, x10 3 ms, x100 1 ms and x1000 0.5 ms, and every run lasts twice as long with a
   * Cdl above 100 pF.
   let tstop = 1e-3
@@ -91,7 +91,8 @@ foreach ratio 1 10 100 1000
   if cdl > 100e-12 * 1.01
     let tstop = tstop * 2
   end
-  let cap = tstop * 3e6
+  * the cap also allows the supply ramp's 400 pieces
+  let cap = tstop * 3e6 + 3000
   let r100 = 0.5 / full - resistance
   let r10 = 0.5 / (0.1 * full) - resistance
   let rstep = (r10 - r100) / 9
