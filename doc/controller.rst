@@ -169,42 +169,44 @@ blocks, merged extracted mirror) at tt, slow and fast.
      - count (samples)
      - blanking
    * - x1
-     - 25920 us (fast, from x10)
+     - 7795 us (fast, from x10)
      - 10 nA, Rs 10 k
-     - 3888
-     - 38.9 ms
+     - 1170
+     - 11.7 ms
    * - x10
-     - 1418 us (fast, from x100)
+     - 1413 us (fast, from x100)
      - 0.8 uA, Rs 1 k
-     - 213
-     - 2.13 ms
+     - 212
+     - 2.12 ms
    * - x100
-     - 224 us (fast, from x1000)
+     - 214.5 us (fast, from x1000)
      - 8 uA, Rs 100
-     - 34
-     - 0.34 ms
+     - 33
+     - 0.33 ms
    * - x1000
-     - 36 us (fast, from x100)
+     - 37 us (fast, from x100)
      - 80 uA, Rs 100
      - 6
      - 60 us
    * - start-up in x1000
-     - 69 us (slow, Cdl 100 pF)
+     - 105 us (slow, Cdl 100 pF)
      - power-up at 1 mA
-     - 11
-     - 0.11 ms
+     - 16
+     - 0.16 ms
    * - start-up in x1
-     - 5397 us (fast, Cdl 1 nF)
+     - 1249 us (fast, Cdl 1 nF)
      - power-up at 100 nA
-     - 810
-     - 8.10 ms
+     - 188
+     - 1.88 ms
 
-The change from x10 to x1 at the fast corner starts from a cell about 59 mV high, because x10 at
+The change from x10 to x1 at the fast corner starts from a cell about 58 mV high, because x10 at
 70 C cannot sink less than about 14 nA. That state is real, so the record starts the change from
 it, and this case sets the x1 count. The power-up record holds the startup bench's cell (Cdl
 100 pF) and the same bench with Cdl 1 nF (``startup_cdl``), the largest of the specification.
-With 1 nF, x1 at 100 nA rings after a power-up with a period of about 4 ms at fast and sets the
-x1 start-up count; x1000 comes within 1 % after at most 67 us with 1 nF and 69 us with 100 pF.
+With 1 nF, x1 at 100 nA sets the x1 start-up count at fast; x1000 comes within 1 % after at
+most 103 us with 1 nF and 105 us with 100 pF. The counts follow the x1 loop as reworked for
+noise and for margin from 10 nA, which settles about three times faster into x1 at 10 nA and
+about four times faster after a power-up than the loop that the earlier counts were taken on.
 
 Reset
 -----
@@ -221,8 +223,8 @@ A reset during operation jumps to x1000 from whatever range was selected. In tra
 that jump at the fast corner (x1 at 0.25 uA, x10 at 5 uA and x100 at 50 uA) and at the slow corner
 (x1 at 0.25 uA), the output fell below the x1000 DOWN code within 6 us, because the range switch
 cuts the old output path and the WE loop slews. These were scratch copies of the settle_all deck
-with the ranges and the current changed, not a bench of the project. The 0.11 ms start-up count
-covers them.
+with the ranges and the current changed, not a bench of the project. The start-up count (0.11 ms then,
+0.16 ms now) covers them.
 
 Testbench
 ---------
@@ -261,8 +263,8 @@ a fall from 5 uA to 10 nA, and resets in x1000 at 500 uA, in x100 at 50 uA, in x
 x1 at 500 nA. Currents outside the over-range case stay at or below 0.95 mA. Unknown outputs are
 counted at every falling clock edge from the start of the reset.
 
-``make ctrl-sim`` with the counts of the records above (Icarus 13.0) checked 260737 valid words and
-51 range changes in 3.04 s of simulated time, about 52 s of CPU, and printed ``failures = 0`` and
+``make ctrl-sim`` with the counts of the records above (Icarus 13.0) checked 110538 valid words and
+51 range changes, and printed ``failures = 0`` and
 ``unknown_outputs = 0``. Cases that change range last 2.5 times the sum of the worst settling
 times, so they follow the counts when the record changes. The command exits non-zero when
 iverilog or vvp fails or when the log lacks either figure. The planted fault
@@ -284,7 +286,7 @@ of the rising edge at which the word's ADC code was taken. The bench's ADC round
 nearest of 4096 codes and feeds them through bridges, and the range bits follow VDDD through the
 fixture's 1 kohm. The sensor is a Randles cell (Rs 100 ohm, Cdl 1 nF) whose Rct is stepped, so that
 the cell at 0.5 V carries 0.5 uA from the power-up, then 5 uA, 50 uA, 500 uA and 50 uA; the
-controller must pass x1, x10, x100, x1000 and x100 in turn. The x1 stage lasts 8.5 ms, past the
+controller must pass x1, x10, x100, x1000 and x100 in turn. The x1 stage lasts 2.3 ms, past the
 x1 start-up count. Every word flagged valid is compared with the sensor current at the edge that
 sampled it, except the words sampled between a step of the sensor current and the range change
 that it causes. Those follow the macro's own response to the step, which the controller cannot
@@ -294,5 +296,4 @@ at least one valid word in every range of it. Before the sensor was a Randles ce
 were judged at their sampling edge, the bench missed at fast (Design failures page). In the CI
 run of commit d70d67b the worst word was 0.023 % at tt, 0.040 % at slow and 1.14 % at fast, where
 it is the word taken at the change from x10 to x100, and the ranges came in the expected order
-with 20 to 37 valid words in each. A run takes about 8 minutes a corner (12.4 ms of simulated
-time).
+with 20 to 37 valid words in each. A run takes about 6.2 ms of simulated time.

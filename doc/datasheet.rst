@@ -437,36 +437,36 @@ doc/records/settle_all.csv):
      - fast
    * - x1 to x10
      - 0.8 uA, 10 k
-     - 815 us
-     - 665 us
-     - 1396 us
+     - 787 us
+     - 641 us
+     - 1397 us
    * - x10 to x1
      - 10 nA, 10 k
-     - 14.3 ms
-     - 10.7 ms
-     - 25.9 ms
+     - 2.92 ms
+     - 3.64 ms
+     - 7.80 ms
    * - x10 to x100
      - 8 uA, 1 k
-     - 137 us
-     - 122 us
-     - 219 us
+     - 127 us
+     - 112 us
+     - 210 us
    * - x100 to x10
      - 0.8 uA, 1 k
-     - 816 us
-     - 671 us
-     - 1418 us
+     - 804 us
+     - 661 us
+     - 1413 us
    * - x100 to x1000
      - 80 uA, 100
-     - 22.6 us
-     - 25.2 us
-     - 36.1 us
+     - 21.5 us
+     - 16.2 us
+     - 37.4 us
    * - x1000 to x100
      - 8 uA, 100
-     - 134 us
-     - 121 us
-     - 224 us
+     - 126 us
+     - 111 us
+     - 215 us
 
-The controller blanks 38.9 ms after a change into x1, 2.13 ms into x10, 0.34 ms into x100 and
+The controller blanks 11.7 ms after a change into x1, 2.12 ms into x10, 0.33 ms into x100 and
 60 us into x1000 (the Autoranging controller page).
 
 Integration
@@ -484,8 +484,8 @@ never valid, because the ADC clips there and 1 mA in x1000 already reads 4096 st
 valid reading is therefore about 0.99 mA, lower by the mirror's error, and above it ``overrange``
 is asserted in x1000. Below 10 nA in x1 no word is valid.
 
-Reset loads x1000 by default, with a start-up count of 0.11 ms. A chip whose sensor always starts
-at low current can set ``RESET_RANGE`` to x1, with a start-up count of 8.10 ms, which covers Cdl up
+Reset loads x1000 by default, with a start-up count of 0.16 ms. A chip whose sensor always starts
+at low current can set ``RESET_RANGE`` to x1, with a start-up count of 1.88 ms, which covers Cdl up
 to 1 nF. The mixed-signal bench uses that option.
 
 Every valid word is a sample taken after the blanking of its range. A step of the sensor current
