@@ -108,13 +108,15 @@ def loop_gain(frequency, real, imag):
 
 
 def phase_margin(frequency, gain):
-    """Worst phase margin over every unity-gain crossing of a loop gain T (DC phase 0)."""
+    """Worst phase margin over every unity-gain crossing of a loop gain T. At the lowest frequency
+    a negative-feedback loop lies between 0 (finite gain) and a little past -90 degrees (an
+    integrator with a pole below the sweep), and an inverted one near 180 or +90 degrees."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise BenchError(f"loop gain {magnitude[0]:.3g} at the lowest frequency, no crossing")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360.0 * np.round(phase[0] / 360.0)
-    if abs(phase[0]) > 90.0:
+    if not -135.0 < phase[0] < 45.0:
         raise BenchError(f"loop gain phase {phase[0]:.0f} deg at the lowest frequency, not negative feedback")
     margins = []
     for index in range(len(frequency) - 1):

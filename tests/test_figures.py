@@ -99,6 +99,21 @@ def test_phase_margin_of_inverted_loop_fails():
         figures.phase_margin(frequency, -gain)
 
 
+def integrator(frequency, unity, pole):
+    s = 2j * np.pi * frequency
+    return 2 * np.pi * unity / (s * (1 + s / (2 * np.pi * pole)))
+
+
+def test_phase_margin_of_integrating_loop():
+    # the pole lies at the unity-gain frequency of the integrator alone, so the loop crosses at
+    # 0.786 of it with 90 - atan(0.786) = 51.8 degrees; at 0.1 Hz its phase is just past -90
+    frequency = np.logspace(-1, 6, 300)
+    margin = figures.phase_margin(frequency, integrator(frequency, 1e3, 1e3))
+    assert margin == pytest.approx(51.83, abs=0.5)
+    with pytest.raises(figures.BenchError):
+        figures.phase_margin(frequency, -integrator(frequency, 1e3, 1e3))
+
+
 def test_phase_margin_without_crossing_fails():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(figures.BenchError):
