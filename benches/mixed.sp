@@ -53,6 +53,9 @@ er0 r0_src 0 vol = 'v(r0_unit) * v(vddd)'
 * past their 0.33 ms and 60 us, and the return to x100 past the change and its blanking
 .param t1 = 2.3m t2 = 4.7m t3 = 5.3m t4 = 5.6m
 
+* KLU solver, as in the transfer deck
+.option klu
+
 * the step times, carried into .control
 vt1 t1_flag 0 {t1}
 vt2 t2_flag 0 {t2}

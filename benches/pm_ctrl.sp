@@ -32,6 +32,9 @@ vfullgrid grid_flag 0 {full_grid}
 
 .param vwe=1.45 bit0=0 bit1=0 rct=4.9meg rs=100 rce=1m cdl=1n full_grid=0
 
+* KLU solver, as in the transfer deck
+.option klu
+
 .control
 set x_node = xdut.x
 set probe_node = probe_a

@@ -30,6 +30,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
 .param vwe=1.45 bit0=1 bit1=1
 
+* KLU solver, as in the transfer deck
+.option klu
+
 .control
 set x_node = xdut.x
 set case = x100_100u

@@ -25,6 +25,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 
 .param vwe=1.45 bit0=0 bit1=0 rct=499.9k
 
+* KLU solver, as in the transfer deck
+.option klu
+
 .control
 set x_node = xdut.x
 

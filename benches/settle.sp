@@ -25,6 +25,9 @@ xdut vdd vddd 0 ibias vre_set vwe_set re ce we iout rng0 rng1 kuras_pstat
 * range bits at the operating point (x100), which choose the nodesets
 .param vwe=1.45 bit0=1 bit1=1
 
+* KLU solver, as in the transfer deck
+.option klu
+
 .control
 * only the vectors that the figures need; a step of 100 ns resolves 1 % settling of a few us
 save vout#branch re we xdut.xcore.gin

@@ -39,6 +39,9 @@ vonly only_flag 0 {only}
 vcdl cdl_flag 0 {cdl}
 .param vwe=1.45 bit0=0 bit1=0 rs=1k rct=499k open=0 tconnect=0.3m only=0 cdl=100p
 
+* KLU solver, as in the transfer deck
+.option klu
+
 .control
 set x_node = xdut.x
 
