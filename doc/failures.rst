@@ -576,3 +576,29 @@ Edited copies of the kit's mismatch file were ignored
   A relative ``.include`` inside a ``.lib`` file is resolved from ngspice's working folder, not
   from the library's folder, so scratch copies of the kit's mismatch file were silently not
   used. Such runs must start ngspice in the folder that holds the copies.
+
+Benches after the rework
+------------------------
+
+The planted select swap left pm_we without a figure
+  With the x1 and x10 selects of the WE amplifier swapped, x1 at 1 % with Cdl 1 nF at slow has a
+  loop gain whose phase is already -91 degrees at 0.1 Hz: the x10 capacitor on x1 integrates
+  from below the sweep, and Rct with Cdl adds a pole near 3 Hz. The phase-margin measure took any
+  phase beyond +-90 degrees at the lowest frequency as positive feedback, so the two cases read
+  as unmeasured, the bench gave no figure and the fault counted as not caught. Fix: a loop that
+  starts between -135 and +45 degrees is measured (an integrator with a pole below the sweep lies
+  just past -90), and an inverted loop (near 180 or +90 degrees) still fails, each with a test of
+  known answer. The faulted case now reads 16.5 degrees at slow.
+
+Power-up with Cdl 1 nF stopped with NaN in x1 at 10 %
+  In the start-up record with Cdl 1 nF, x1 at 100 nA stopped at about 68 us at tt and fast
+  (timestep too small, named at VWE_SET). The gate sits at VDD while WE comes down from the ramp,
+  and the stop came where the loop releases it. It is the kit's PSP model at a diverged Newton
+  iterate, as on the supply ramp: the same run with a 50 ns step limit went through. Fix:
+  ``startup_cdl`` runs with trtol=1, with which both corners pass; the startup bench (Cdl 100 pF)
+  and the mixed-signal bench (1 nF, x1 at 500 nA) did not stop and keep the default.
+
+The 0.5 ms power-up of x1000 hit the point cap
+  With x1000 shortened from 1 ms to 0.5 ms, the cap of 3000 points a millisecond (1500 points)
+  stopped every x1000 power-up at about 14 us, inside the supply ramp's 400 pieces. Fix: the cap
+  allows 3000 more points for the ramp.
