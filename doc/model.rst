@@ -113,9 +113,11 @@ tests feed it the hand-written case in ``tests/cases/model_parameters.json``.
 Figures per corner
 ------------------
 
-The figures below were printed by ``make model-records`` on commit 9f866f7 (``signoff sim
-signoff/kuras.toml model --corner tt,slow,fast``, model with parameters from the merged extracted
-mirror and the schematic amplifiers).
+The figures below were printed by ``make model-records`` on commit 86bd83d's circuit (run on
+commit 881a996, whose circuit and model are the same; ``signoff sim signoff/kuras.toml model
+--corner tt,slow,fast``, model with parameters from the merged extracted mirror and the schematic
+amplifiers as reworked for noise). The gm/ID and segment-factor lines are from the earlier run on
+commit 9f866f7, since the mirror has not changed.
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +143,17 @@ mirror and the schematic amplifiers).
      - 0.35 mV
      - 0.88 mV
    * - sigma x1, x10, x100, x1000 at 10 %
-     - 0.64, 1.01, 1.01, 1.01 %
-     - 0.66, 1.03, 1.03, 1.03 %
-     - 0.61, 0.95, 0.96, 0.95 %
+     - 0.65, 1.00, 1.01, 1.00 %
+     - 0.66, 1.03, 1.03, 1.02 %
+     - 0.61, 0.95, 0.95, 0.95 %
    * - sigma_max_pct (row model_sigma)
      - 1.01 %
      - 1.03 %
-     - 0.96 %
+     - 0.95 %
    * - sigma at 10 nA in x1
      - 1.40 %
-     - 1.44 %
-     - 1.30 %
+     - 1.45 %
+     - 1.31 %
    * - systematic error, worst at 10, 30 and 100 %
      - 0.0011 %
      - 0.0004 %
@@ -161,14 +163,13 @@ mirror and the schematic amplifiers).
      - -0.004 %
      - -0.35 %
    * - input noise, 0.1 Hz to 1 kHz, 100 nA in x1
-     - 36.0 pA
-     - 34.0 pA
-     - 39.8 pA
+     - 13.8 pA
+     - 13.4 pA
+     - 14.6 pA
 
-These figures, and the records and plots of ``make model-records`` further down, were printed
-before the width term lost its segment factor and gained the input side. The mended term moves
-each sigma at 10 % by at most 0.005 % and at full scale by at most 0.02 % (our own runs of the
-model bench on commit 3223a60, in the table below). The width term is now about 0.24 % in x10 to
+These figures, and the records and plots of ``make model-records`` further down, come from the
+model with the mended width term, which lost its segment factor and gained the input side. The
+mend moved each sigma at 10 % by at most 0.005 % and at full scale by at most 0.02 %. The width term is now about 0.24 % in x10 to
 x1000, and the cascode amplifier's offset adds only about 0.001 %, because gds/ID of the long
 small devices is below 0.005 /V. The systematic error stays far below the 0.5 % rows except at
 10 nA at the fast corner, where the idle ranges' input devices leak 35 pA into WE at 70 C.
@@ -190,17 +191,20 @@ corner. It also takes several values tables (the ``spec/values.csv`` of separate
 runs) and stops on a missing, repeated or unreadable row. The first line of the CSV names the
 command and the run given with ``--run``.
 
-The table below comes from our own runs on commit 3223a60, not from CI: ``signoff sim
-signoff/kuras.toml model --corner C`` and ``signoff sim signoff/kuras.toml mc --corner C`` (30
-samples, default seed) for C = tt, slow and fast, with the mirror as its merged extraction and the
-other blocks as schematics. It is to be replaced by the figures of the final CI run.
+The table below comes from the CI run of commit 86bd83d (``.ci/run``, ``signoff run
+signoff/kuras.toml``): the model bench and the 30-sample Monte Carlo at tt, slow and fast, with
+the mirror as its merged extraction and the other blocks as schematics.
 
 .. include:: records/model_mc.csv
    :literal:
 
-x1, x100 and x1000 agree within 9 % at every level and corner. x10 does not: the model lies 25 to
-27 % above the Monte Carlo at 10 % of full scale, 32 to 33 % at 30 % and 38 to 39 % at full
-scale, at all three corners.
+Every range lies within 25 % of the Monte Carlo at every level and corner: the model is 0.87 to
+1.01 times the Monte Carlo, lowest for x10 and x1000 at 10 % of full scale. Before the
+amplifiers were reworked, the same seeds drew other values (the kit draws mismatch instance by
+instance, so added devices move every later draw), and x10 then read 25 to 39 % below the model
+at every corner while the other ranges agreed within 9 %. The rest of this section is that
+earlier comparison, from our own runs on commit 3223a60 (``signoff sim`` of ``model`` and ``mc``
+at each corner), which explains the x10 gap as a property of that draw.
 
 We looked for a term of the model that is wrong for x10 and found none that accounts for the gap.
 
@@ -249,13 +253,12 @@ CI).
 .. image:: model_noise.png
    :width: 90%
 
-Both curves agree within 9 % from 0.1 Hz to 1 kHz. The amplifiers' noise across the cell
-dominates above about 60 Hz and the mirror's flicker noise below. Integrated the same way (power law
-between points), the transistors' spectrum gives 35.7 pA and the model 36.0 pA, of which 34.8 pA
-come from the amplifiers, 7.1 pA from the mirror and 5.7 pA from the shot noise. The noise bench
-itself prints 37.1 pA, because ``.noise`` integrates each noise source on its own before summing.
-The model lies above the transistors around 100 Hz by the shot noise that the bench does not
-carry. Both exceed the 15 pA of the stretch row.
+Both curves agree within about 20 % from 0.1 Hz to 1 kHz (read from the plot). The amplifiers' noise across the cell
+dominates above about 250 Hz and the mirror's flicker noise below. In the model the amplifiers
+give 10.4 pA (9.1 from ``ota_we`` and 5.1 from ``ota_ctrl``), the mirror 7.1 pA and the shot noise
+5.7 pA, 13.8 pA in all; the noise bench prints 13.1 pA, without shot noise. The model lies above
+the transistors around 100 Hz by the shot noise that the bench does not carry. The Noise page
+splits the transistors' figure by block and device.
 
 Records
 -------
