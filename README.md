@@ -26,8 +26,8 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
 
 ## Results
 
-Every figure below was printed by the `.ci/run` that was run on a clean clone of commit d70d67b
-with an empty HOME on this machine (2026-12-23), in the table that `signoff run` writes: the
+Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 86bd83d
+with an empty HOME on this machine (2026-12-24), in the table that `signoff run` writes: the
 leaf cells simulated from their schematics, the mirror from its merged extraction (one instance a
 drawn unit, Magic's capacitances kept; see the layout page in doc/). The mismatch figures are
 sigmas over 30 fixed-seed samples at each corner, all measured. "Worst" is the worst corner,
@@ -36,75 +36,81 @@ reason.
 
 | row | limit | worst | where | span | status |
 |---|---|---|---|---|---|
-| sigma_x1_10, _30, _100 | at most 1.5 % | 0.66, 0.44, 0.29 % | slow | from 0.61, 0.41, 0.27 % | met |
-| sigma_x10_10, _30, _100 | at most 1.5 % | 0.82, 0.52, 0.33 % | slow | from 0.75, 0.48, 0.31 % | met |
-| sigma_x100_10, _30, _100 | at most 1.5 % | 1.02, 0.70, 0.48 % | slow | from 0.94, 0.65, 0.45 % | met |
-| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.03, 0.70, 0.49 % | slow | from 0.95, 0.65, 0.47 % | met |
-| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.0035 % | fast | from 0.00013 % | met |
-| vcell_sigma | at most 3.0 mV | 1.75 mV | fast | 1.71 to 1.75 mV | met |
-| transfer_tt | at most 0.5 % | 0.0012 % | tt | | met |
-| transfer | at most 0.5 % | 0.035 % | fast | from 0.00053 % | met |
-| pm_ctrl, worst case of the bench's list | at least 50 deg | 100.6 deg | fast | to 113.7 deg | met |
-| pm_we, worst case of the bench's list | at least 45 deg | 49.2 deg | slow | to 58.9 deg | met |
-| pm_rgc, worst case of the bench's list | at least 45 deg | 86.0 deg | fast | to 87.0 deg | met |
-| settle, x100 to x1000 at 100 uA | at most 50 us | 19.0 us | slow | from 13.9 us | met |
-| settle_back, x1000 to x100 (own row) | at most 50 us | 2.4 us | slow | from 1.8 us | met |
-| iq | at most 150 uA | 86.5 uA | tt | | met |
+| sigma_x1_10, _30, _100 | at most 1.5 % | 0.69, 0.46, 0.30 % | slow | from 0.64, 0.43, 0.28 % | met |
+| sigma_x10_10, _30, _100 | at most 1.5 % | 1.18, 0.78, 0.50 % | slow | from 1.09, 0.72, 0.47 % | met |
+| sigma_x100_10, _30, _100 | at most 1.5 % | 1.10, 0.72, 0.46 % | slow | from 1.01, 0.66, 0.43 % | met |
+| sigma_x1000_10, _30, _100 | at most 1.5 % | 1.17, 0.78, 0.51 % | slow | from 1.08, 0.72, 0.47 % | met |
+| sys_x1 to sys_x1000, worst | at most 0.5 % | 0.0035 % | fast | from 0.0003 % | met |
+| vcell_sigma | at most 3.0 mV | 1.26 mV | fast | from 1.11 mV | met |
+| transfer_tt | at most 0.5 % | 0.0016 % | tt | | met |
+| transfer | at most 0.5 % | 0.035 % | fast | from 0.00045 % | met |
+| pm_ctrl, worst case of the bench's list | at least 50 deg | 61.2 deg | fast | to 81.0 deg | met |
+| pm_we, worst case of the bench's list (x1 from 1 % of full scale) | at least 45 deg | 51.0 deg | fast | to 59.7 deg | met |
+| pm_rgc, worst case of the bench's list (x1 from 1 %) | at least 45 deg | 76.2 deg | fast | to 80.0 deg | met |
+| settle, x100 to x1000 at 100 uA | at most 50 us | 22.6 us | slow | from 14.2 us | met |
+| settle_back, x1000 to x100 (own row) | at most 50 us | 3.7 us | slow | from 1.8 us | met |
+| iq | at most 150 uA | 94.4 uA | tt | | met |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
-| startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.45 % | slow, x1 | from 0.0002 % | met |
-| startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | 1.7 mV | slow, x1 | | met |
-| mixed_word_error, macro and controller from a power-up through every range (own row) | at most 2 % | 1.14 % | fast | from 0.023 % | met |
+| startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.38 % | slow, x1 | from 0.00003 % | met |
+| startup_ripple, GIN at the end of a power-up (own row) | at most 10 mV | 1.1 mV | slow, x10 | | met |
+| mixed_word_error, macro and controller from a power-up through every range (own row) | at most 2 % | 0.14 % | slow | from 0.019 % | met |
 | mixed_sequence, mixed_silent_stages (own rows) | 0, 0 | 0, 0 | | | met |
-| psrr_* from VDD and VDDD, DC, 1 kHz, 100 kHz (own stretch rows) | cell 1.7, 10, 100 mV/V; output 0.17, 5, 50 %/V | cell 27.9 mV/V at 1 kHz, 134 mV/V at 100 kHz; output 5.6 and 67 %/V | slow | VDDD below 1e-20 | unmet from VDD at 1 kHz and 100 kHz |
-| vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.39 mV | fast | from 0.31 mV | met |
-| recover_step, recover_release (own stretch rows) | at most 1000 us | 1943 us; release not within its 3000 us window | fast | from 1201, 2408 us | unmet |
-| noise_in (stretch) | at most 15 pA | 42.3 pA | fast | from 34.5 pA | unmet |
-| sigma_10n_70c (stretch) | at most 2.5 % | 1.25 % | tt, 70 C | | met |
+| psrr_* from VDD and VDDD, DC, 1 kHz, 100 kHz (own stretch rows) | cell 1.7, 10, 100 mV/V; output 0.17, 5, 50 %/V | cell 3.4 mV/V at 1 kHz, 71 mV/V at 100 kHz; output 0.69 and 37 %/V | slow | VDDD below 1e-20 | met |
+| vcell_zero, cell error at zero current in x1 (own stretch row) | within 10 mV | 0.14 mV | slow | from 0.07 mV | met |
+| recover_step (own stretch row) | at most 1000 us | 843 us | fast | from 137 us | met |
+| recover_release (own stretch row) | at most 1000 us | 1189 us | fast | from 298 us | unmet at fast |
+| noise_in (stretch) | at most 15 pA | 13.9 pA | fast | from 12.6 pA | met |
+| sigma_10n_70c (stretch) | at most 2.5 % | 1.34 % | tt, 70 C | | met |
 | mirror_sigma_x1000_10, the drawn mirror alone, per-finger extraction | at most 1.5 % | 0.90 % | slow | from 0.84 % | met |
-| model_sigma, the model's worst range at 10 % | at most 1.5 % | 1.03 % | slow | from 0.96 % | met |
-| model_agreement_pct (goal) | at most 25 % | 0.47 % | | | met |
+| model_sigma, the model's worst range at 10 % | at most 1.5 % | 1.03 % | slow | from 0.95 % | met |
+| model_agreement_pct (goal) | at most 25 % | 12.9 % | | | met |
 | ctrl_bench, ctrl_reset (Icarus) | 0, 0 | 0, 0 | | | met |
-| ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast (routed, 5 % derate) | at least 0 ns | 65.6, 0.40, 67.9, 0.17 ns | | | met |
+| ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast (routed, 5 % derate) | at least 0 ns | 65.8, 0.42, 68.0, 0.18 ns | | | met |
 | ctrl_route | 0 | 0 | | | met |
 
 The same run signed off the drawn mirror (`signoff run signoff/mirror.toml`: DRC, LVS, extraction,
 its sigma and its planted layout fault, SIGNOFF PASS) and caught the macro's three planted faults
 (the WE amplifier's x1 and x10 selects swapped, through pm_we; the x1000 fingers drawn 2 um long,
 through the model's sigma; the controller's x1 blanking count taken from x10, through its Icarus
-testbench); the macro's run ends SIGNOFF PASS, with the missed stretch rows printed as notes and
-standing in `signoff/pending` with the other open items. The
-datasheet (doc/datasheet.rst) gives every figure per corner with its source, and the pages on the
-model, the controller and its flow describe those parts. The mixed-signal bench runs the
-controller's RTL through d_cosim against the transistor macro from a power-up through all four
-ranges and one step down, with a Randles cell whose Rct is stepped; its worst valid word is
-1.14 % off at fast, the word taken at the change from x10 to x100. The loop rows hold the cases listed in each loop deck;
-the whole grid at every corner is in doc/records/loop_grid.txt (`make loop-grid`, every case
-measured). The settle bench also prints the peak cell-potential error during the change, about 200
-mV. The power-up bench runs every range at every corner (5 ms in x1, 3 ms in x10, 1 ms in x100 and
-x1000) and prints when each case comes within 1 % of its operating point: at the latest after 3.5
-ms, x1 at full scale at slow, held back by the PI's R0 C0 doublet, and x10 at full scale after 1.7
-ms, slewed by its 15 nA tail (same run, post logs of the startup bench). The recover rows miss because, after the step
-from 1 uA to 100 nA, the cell sits about 57 mV off and only the sensor current brings it back, since
-the mirror only sinks; at fast the release from the 3 uA over-range leaves the cell potential 277 mV
-high, and 100 nA into Cdl does not bring the output back within the bench's 3 ms window. At the
-seven corner crossings of the Corner crossings page (`make crossings`, outside CI: each end of
-temperature, supply and passives against the corners' pairing) every row that was run holds. The
-error budget that sets the mirror sizes is on the Mirror error budget page in doc/ (model figures
-from `python3 -m kuras.budget`), and the offset budget of both amplifiers on the Offset budget page.
+testbench); the macro's run ends SIGNOFF PASS, with the missed stretch row printed as a note and
+standing in `signoff/pending` with the other open items. The model also prints its sigma for
+every range and level as stretch rows beside the Monte Carlo (all within 0.87 to 1.01 times it,
+table on the Mirror error model page). The datasheet (doc/datasheet.rst) gives the figures per
+corner with their source, and the pages on the model, the noise, the controller and its flow
+describe those parts.
+
+The x1 loop was reworked for noise and for margin from 10 nA: the x1 first stage of the WE
+amplifier runs 480 nA in each 640 um2 input device, its PI resistor is split with a lag
+capacitor, C0 is 97 pF in three units, and 20 pF sit on WE; the control amplifier has a
+2,000 um2 input pair at 3 uA a side. Noise at 100 nA in x1 fell from 37.1 to 13.1 pA at tt
+(Noise page), the supply rejection from VDD now meets our own rows, and the loop records, the
+power-up record and the blanking counts were made again on the reworked circuit (`make
+loop-grid`, `make settle-all`, `make startup-record`, `make blanking`). The whole loop grid at
+every corner is in doc/records/loop_grid.txt, every case measured. The power-up bench runs every
+range at every corner (2 ms in x1, 3 ms in x10, 1 ms in x100, 0.5 ms in x1000); x1 comes within
+1 % of its operating point after at most 0.70 ms with Cdl 100 pF and 1.25 ms with 1 nF (power-up
+record). The recover release misses at fast because the cell is left high after the over-range
+and only the sensor current brings it back, since the mirror only sinks. At the seven corner
+crossings of the Corner crossings page (`make crossings`, outside CI) the earlier circuit held
+every row that was run; they were not run again on the reworked amplifiers. The error budget
+that sets the mirror sizes is on the Mirror error budget page in doc/ (model figures from
+`python3 -m kuras.budget`), and the offset budget of both amplifiers on the Offset budget page.
 
 ## CI time
 
-The CI run above took 1315 s of wall time on this 8-core machine, and its processes used 145
-minutes of CPU in all (142.9 min user, 1.8 min system, from GNU time), so a 2-core machine needs
-at least about 73 minutes. The specification aims at 30 minutes on 8 cores; the project also
-holds the run to about 200 CPU-minutes, so that a 2-core machine ends well within the 120 minutes
-after which a run does not land. Most of the time goes into the 90 mismatch samples of the macro
-and the 90 of the per-finger mirror, the power-up runs (an x1 run of 5 ms takes about 2 minutes),
-the mixed-signal bench (about 8 minutes a corner in that run, 12.4 ms of simulated time), the loop
-cases and the fault reruns. The controller's flow takes about 4 CPU-minutes and the model's
-bench about 1 CPU-minute a corner. Every bench starts Newton from the nodesets of
-`make nodesets`, which took a cold operating point of the macro from 15 to 20 s down to about
-2.6 s.
+The CI run above took 1073 s of wall time on this 8-core machine, and its processes used 112
+minutes of CPU in all (110.4 min user, 1.7 min system, from GNU time), so a 2-core machine needs
+at least about 56 minutes. The specification aims at 30 minutes on 8 cores. The project aims at
+about 100 CPU-minutes on a machine where commit ff84ddc takes 145, so that a 2-core machine ends
+within the 120 minutes after which a run does not land even where a run takes twice as long;
+ff84ddc took 135 CPU-minutes in the CI run recorded for it on a machine of this kind, which puts
+the aim near 93 CPU-minutes here, so this run is about 20 % over it. That aim is not met yet. Most of the time goes into the startup bench (12 power-up runs), the 90 per-finger
+mismatch samples of the drawn mirror, the mixed-signal bench (6.2 ms of simulated time a corner),
+the 90 mismatch samples of the macro, the loop cases with the fault rerun of pm_we, and the
+model with its fault. The DC, loop and transient decks run on the KLU solver, which gave the same
+figures in less time (the mirror's samples in half the time); the noise bench and the model's
+.noise decks keep the default solver, which KLU breaks. Every bench starts Newton from the
+nodesets of `make nodesets`.
 
 ## Use
 
