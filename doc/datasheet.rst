@@ -10,7 +10,7 @@ devices on a 3.0 to 3.6 V supply. An autoranging controller in the core's standa
 the range from the ADC code and turns each good sample into a current word.
 
 Unless a line says otherwise, every figure below comes from one ``.ci/run`` on a clean clone of
-commit d70d67b with an empty HOME (2026-12-23), which ran ``signoff run`` on both configurations
+commit 86bd83d with an empty HOME (2026-12-24), which ran ``signoff run`` on both configurations
 and ended SIGNOFF PASS for both.
 In that run the leaf cells were simulated from their schematics and the mirror from its merged
 extraction (one instance per drawn unit, Magic's capacitances kept). "Model" marks a figure of
@@ -109,27 +109,27 @@ Results
      - source
    * - current error sigma, x1 at 10 / 30 / 100 % (30 samples)
      - 1.5 %
-     - 0.65 / 0.43 / 0.28 %
-     - 0.66 / 0.44 / 0.29 %
-     - 0.61 / 0.41 / 0.27 %
+     - 0.67 / 0.45 / 0.29 %
+     - 0.69 / 0.46 / 0.30 %
+     - 0.64 / 0.43 / 0.28 %
      - extracted mirror
    * - current error sigma, x10
      - 1.5 %
-     - 0.80 / 0.51 / 0.32 %
-     - 0.82 / 0.52 / 0.33 %
-     - 0.75 / 0.48 / 0.31 %
+     - 1.15 / 0.76 / 0.49 %
+     - 1.18 / 0.78 / 0.50 %
+     - 1.09 / 0.72 / 0.47 %
      - extracted mirror
    * - current error sigma, x100
      - 1.5 %
-     - 0.99 / 0.68 / 0.47 %
-     - 1.02 / 0.70 / 0.48 %
-     - 0.94 / 0.65 / 0.45 %
+     - 1.07 / 0.70 / 0.45 %
+     - 1.10 / 0.72 / 0.46 %
+     - 1.01 / 0.66 / 0.43 %
      - extracted mirror
    * - current error sigma, x1000
      - 1.5 %
-     - 1.00 / 0.68 / 0.48 %
-     - 1.03 / 0.70 / 0.49 %
-     - 0.95 / 0.65 / 0.47 %
+     - 1.14 / 0.76 / 0.50 %
+     - 1.17 / 0.78 / 0.51 %
+     - 1.08 / 0.72 / 0.47 %
      - extracted mirror
    * - the drawn mirror alone, x1000 at 10 %, per-finger extraction
      - 1.5 %
@@ -140,56 +140,56 @@ Results
    * - systematic ratio error, worst range, V(WE) 1.2 to 1.7 V
      - 0.5 %
      - 0.00028 %
-     - 0.00015 %
+     - 0.00020 %
      - 0.0035 %
      - extracted mirror
    * - transfer error, worst of 12 points
      - 0.5 %
-     - 0.0012 %
-     - 0.00053 %
+     - 0.0016 %
+     - 0.00045 %
      - 0.035 %
      - extracted mirror
    * - cell-potential sigma
      - 3 mV
-     - 1.72 mV
-     - 1.71 mV
-     - 1.75 mV
+     - 1.17 mV
+     - 1.11 mV
+     - 1.26 mV
      - extracted mirror
    * - phase margin, control loop
      - 50 deg
-     - 107.8 deg
-     - 113.7 deg
-     - 100.6 deg
+     - 71.2 deg
+     - 81.0 deg
+     - 61.2 deg
      - extracted mirror
    * - phase margin, WE loop
      - 45 deg
-     - 58.9 deg
-     - 49.2 deg
+     - 59.7 deg
      - 52.2 deg
+     - 51.0 deg
      - extracted mirror
    * - phase margin, regulated cascode
      - 45 deg
-     - 86.5 deg
-     - 87.0 deg
-     - 86.0 deg
+     - 78.3 deg
+     - 80.0 deg
+     - 76.2 deg
      - extracted mirror
    * - x100 to x1000 at 100 uA, settling to 1 % / back
      - 50 us
-     - 15.5 / 2.3 us
-     - 19.0 / 2.4 us
-     - 13.9 / 1.8 us
+     - 18.1 / 2.9 us
+     - 22.6 / 3.7 us
+     - 14.2 / 1.8 us
      - extracted mirror
    * - quiescent supply current, no sensor current
      - 150 uA
-     - 86.5 uA
+     - 94.4 uA
      -
      -
      - extracted mirror
    * - power-up, output against the op / GIN ripple, worst range
      - 1 % / 10 mV
-     - 0.15 % / 0.80 mV
-     - 0.45 % / 1.70 mV
-     - 0.018 % / 0.19 mV
+     - 0.26 % / 0.62 mV
+     - 0.38 % / 1.10 mV
+     - 0.098 % / 0.41 mV
      - extracted mirror
    * - third gate during a two-bit range change (VDD 3.6 V, VDDD 1.08 V)
      - 300 mV
@@ -201,7 +201,7 @@ Results
      - 1.5 %
      - 1.01 %
      - 1.03 %
-     - 0.96 %
+     - 0.95 %
      - model
    * - controller: testbench failures, unknown outputs after reset
      - 0, 0
@@ -211,7 +211,7 @@ Results
      - RTL (Icarus)
    * - controller: setup / hold slack at the slow and fast Liberty corners, 5 % derate
      - 0 ns
-     - slow 65.6 / 0.40 ns, fast 67.9 / 0.17 ns
+     - slow 65.8 / 0.42 ns, fast 68.0 / 0.18 ns
      -
      -
      - routed block
@@ -223,25 +223,29 @@ Results
      - routed block
    * - macro and controller together: worst valid word against the sensor current
      - 2 %
-     - 0.023 %
-     - 0.040 %
-     - 1.14 %
+     - 0.12 %
+     - 0.14 %
+     - 0.019 %
      - extracted mirror and RTL
 
-The model's worst sigma agrees with the worst Monte Carlo sigma within 0.5 % (goal
-``model_agreement_pct``, at most 25 %). Stretch rows: input noise 37.1, 34.5 and 42.3 pA rms
-from 0.1 Hz to 1 kHz at 100 nA in x1 against 15 pA (missed), current error sigma at 10 nA in x1 at
-70 C 1.25 % against 2.5 % (met), cell error at zero current in x1 0.32 to 0.39 mV against 10 mV
-(met), and recovery in x1 after a step from zero and after a 3 uA over-range, which misses our
-own 1000 us. Supply rejection from VDD misses our own stretch targets (see Supply rejection).
-The pending list in ``signoff/pending`` gives every open row with its reason. The worst valid
-word of the mixed-signal bench at fast is the one taken at the change from x10 to x100.
+The model's worst sigma agrees with the worst Monte Carlo sigma within 12.9 % (goal
+``model_agreement_pct``, at most 25 %), and every range and level within 0.87 to 1.01 times the
+Monte Carlo (Mirror error model page). Stretch rows: input noise 13.1, 12.6 and 13.9 pA rms from
+0.1 Hz to 1 kHz at 100 nA in x1 against 15 pA (met, Noise page), current error sigma at 10 nA in
+x1 at 70 C 1.34 % against 2.5 % (met), cell error at zero current in x1 0.07 to 0.14 mV against
+10 mV (met), recovery in x1 after a step from zero to 100 nA within 843 us at worst (met) and
+after a 3 uA over-range within 962, 298 and 1189 us at tt, slow and fast (missed at fast against
+our own 1000 us), and the supply rejection (met, see Supply rejection). The pending list in
+``signoff/pending`` gives every open row with its reason. Every figure of this table is from the
+CI run of commit 86bd83d, with the leaf cells as schematics and the mirror as its merged
+extraction (the drawn mirror's own row from its per-finger extraction).
 
 .. image:: sigma.png
 
-The Monte Carlo points (tt circles, slow and fast triangles) lie on the model's curves for x1,
-x100 and x1000, and 15 to 30 % below them for x10, about 1.5 standard errors of a 30-sample
-estimate (the Mirror error model page). The sawtooth across the ranges comes from the
+The Monte Carlo points (tt circles, slow and fast triangles) are those of the last ``make test``
+before the amplifiers were reworked, whose draw read x10 15 to 30 % below the model's curve;
+the CI run of 86bd83d draws otherwise and lies within 0.87 to 1.01 times the model in every
+range (the Mirror error model page). The plot was not made again. The sawtooth across the ranges comes from the
 ratio-dependent sizing. The model curves come
 from ``make model-records`` (doc/records/model_sigma.csv).
 
@@ -367,38 +371,40 @@ and by at most 1 mV and 0.5 % at 100 kHz.
    * - cell potential, DC
      - 1.7 mV/V
      - 0.058
-     - 0.10
-     - 0.060
+     - 0.11
+     - 0.025
    * - cell potential, 1 kHz
      - 10 mV/V
-     - 26.1
-     - 27.9
-     - 24.8
+     - 3.2
+     - 3.4
+     - 3.2
    * - cell potential, 100 kHz
      - 100 mV/V
-     - 103
-     - 134
-     - 66
+     - 47
+     - 71
+     - 26
    * - output, DC
      - 0.17 %/V
      - 0.011
-     - 0.020
-     - 0.013
+     - 0.021
+     - 0.0056
    * - output, 1 kHz
      - 5 %/V
-     - 5.2
-     - 5.6
-     - 5.0
+     - 0.65
+     - 0.69
+     - 0.64
    * - output, 100 kHz
      - 50 %/V
-     - 52
-     - 67
-     - 34
+     - 25
+     - 37
+     - 15
 
-VDDD reaches neither the cell nor the output (below 1e-20 in every unit). From VDD the targets are
-met at DC and missed at 1 kHz and 100 kHz. The path is the control amplifier's PMOS output stage
-(Design failures page). In practice 10 mV of VDD ripple at 1 kHz moves the cell by about 0.26 mV
-and the output by about 0.05 %.
+VDDD reaches neither the cell nor the output (below 1e-20 in every unit). From VDD every target
+is met. The path is the control amplifier's PMOS output stage, whose gate the Miller capacitor
+holds to CE above the first pole; since the control amplifier's pair was reworked for noise, its
+higher gm gives the loop enough gain at 1 kHz and 100 kHz to hold the cell (Design failures
+page). In practice 10 mV of VDD ripple at 1 kHz moves the cell by about 0.034 mV and the output
+by about 0.007 %.
 
 Noise
 -----
