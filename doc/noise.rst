@@ -30,7 +30,8 @@ Contributions
 -------------
 
 From the run of ``make noise-record`` on the schematic blocks with the merged extracted mirror
-(commit of this page), in pA rms over the band. The model's split is from the model bench at tt
+(commit e1f804b, whose circuit is that of the CI run of 86bd83d, which printed the same totals),
+in pA rms over the band. The model's split is from the model bench at tt
 (``python3 -m kuras.noise model`` on its ``parameters.json``).
 
 .. list-table::
