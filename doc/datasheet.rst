@@ -242,10 +242,9 @@ extraction (the drawn mirror's own row from its per-finger extraction).
 
 .. image:: sigma.png
 
-The Monte Carlo points (tt circles, slow and fast triangles) are those of the last ``make test``
-before the amplifiers were reworked, whose draw read x10 15 to 30 % below the model's curve;
-the CI run of 86bd83d draws otherwise and lies within 0.87 to 1.01 times the model in every
-range (the Mirror error model page). The plot was not made again. The sawtooth across the ranges comes from the
+The Monte Carlo points (tt circles, slow and fast triangles) are those of the CI run of 86bd83d
+(``make plots`` with its values table) and lie at 0.87 to 1.01 times the model's curves in every
+range (the Mirror error model page). The sawtooth across the ranges comes from the
 ratio-dependent sizing. The model curves come
 from ``make model-records`` (doc/records/model_sigma.csv).
 
@@ -256,8 +255,8 @@ the idle ranges' leakage takes it to -0.35 % at 10 nA (doc/records/model_transfe
 
 .. image:: loop_gains.png
 
-The worst loop gain of each loop over the cases that CI runs, from the loop benches' runs of the
-CI run above.
+The worst loop gain of each loop over the cases that CI runs, from the loop benches' runs of
+``make plots`` on the circuit of the CI run above (the same margins).
 
 Area
 ----
@@ -422,10 +421,9 @@ Start-up and range changes
 --------------------------
 
 After a power-up with the supplies ramped from 0 in 20 us, x1000 comes within 1 % of its operating
-point after at most 69 us and x1 after at most 3.5 ms with Cdl 100 pF, and after at most 67 us and
-5.4 ms (x1 at 100 nA, fast) with Cdl 1 nF (``make startup-record``, schematic blocks and merged
-extracted mirror). The
-x100 to x1000 change at 100 uA settles within 19 us:
+point after at most 105 us and x1 after at most 0.70 ms with Cdl 100 pF, and after at most 103 us
+and 1.25 ms (x1 at 100 nA, fast) with Cdl 1 nF (``make startup-record``, schematic blocks and
+merged extracted mirror). The x100 to x1000 change at 100 uA settles within 23 us (slow):
 
 .. image:: range_change.png
 
