@@ -243,8 +243,8 @@ extraction (the drawn mirror's own row from its per-finger extraction).
 .. image:: sigma.png
 
 The Monte Carlo points (tt circles, slow and fast triangles) are those of the CI run of 86bd83d
-(``make plots`` with its values table) and lie at 0.87 to 1.01 times the model's curves in every
-range (the Mirror error model page). The sawtooth across the ranges comes from the
+(``make plots`` with its values table); the model's curves lie at 0.87 to 1.01 times them in
+every range (the Mirror error model page). The sawtooth across the ranges comes from the
 ratio-dependent sizing. The model curves come
 from ``make model-records`` (doc/records/model_sigma.csv).
 
