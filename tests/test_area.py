@@ -131,7 +131,7 @@ def test_garbled_netlist_fails(old, new):
 @pytest.mark.parametrize("old, new", [
     (".subckt top", ".subckt other"),
     (".ends core\n", ""),
-    ("core m=2", "core m=two"),
+    ("xcore1 VDD VSS INP OUT OUT core\n", "xcore1 VDD VSS INP OUT OUT core m=two\n"),
 ])
 def test_garbled_macro_fails(old, new):
     with pytest.raises(area.AreaError):

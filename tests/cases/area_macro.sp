@@ -8,5 +8,6 @@ xbox VDD VSS INP SENSE blk
 .ends core
 
 .subckt top VDD VSS INP OUT
-xcore VDD VSS INP OUT OUT core m=2
+xcore0 VDD VSS INP OUT OUT core
+xcore1 VDD VSS INP OUT OUT core
 .ends top
