@@ -180,9 +180,11 @@ def noise_spectra(parameters, ratio, sensor):
     stage = parameters.stage(ratio)
     frequency = parameters.frequency
     output = sensor / ratio
-    cell = (stage.we_noise + parameters.ctrl_noise) / np.abs(cell_impedance(sensor, frequency)) ** 2
+    cell = np.abs(cell_impedance(sensor, frequency)) ** 2
+    we = stage.we_noise / cell
+    ctrl = parameters.ctrl_noise / cell
     cascode = (ratio * stage.gds_id(output) * output) ** 2 * parameters.rgc_noise
-    amplifiers = cell + cascode
+    amplifiers = we + ctrl + cascode
 
     # thermal noise scales with gm, flicker noise with gm^2
     scale = stage.gm_id(output) * output / (stage.gm_id(stage.noise_current) * stage.noise_current)
@@ -192,7 +194,8 @@ def noise_spectra(parameters, ratio, sensor):
 
     mirror = device(stage.noise_in, stage.white_in) + ratio ** 2 * device(stage.noise_out, stage.white_out)
     shot = np.full_like(frequency, 2 * CHARGE * sensor)
-    return {"frequency": frequency, "amplifiers": amplifiers, "mirror": mirror, "shot": shot,
+    return {"frequency": frequency, "ota_we": we, "ota_ctrl": ctrl, "cascode": cascode,
+            "amplifiers": amplifiers, "mirror": mirror, "shot": shot,
             "total": amplifiers + mirror + shot}
 
 

@@ -110,15 +110,11 @@ def group(total, entries, tolerance=0.01):
 
 def model_split(parameters):
     """The model's noise at 100 nA in x1 by source, rms A over the band."""
-    stage = parameters.stage(1)
     spectra = model.noise_spectra(parameters, 1, model.NOISE_SENSOR)
     frequency = spectra["frequency"]
-    cell = abs(model.cell_impedance(model.NOISE_SENSOR, frequency)) ** 2
-    parts = {"ota_we": stage.we_noise / cell, "ota_ctrl": parameters.ctrl_noise / cell,
-             "mirror": spectra["mirror"], "shot": spectra["shot"],
-             "cascode": spectra["amplifiers"] - (stage.we_noise + parameters.ctrl_noise) / cell}
     split = {}
-    for name, psd in parts.items():
+    for name in ("ota_we", "ota_ctrl", "mirror", "shot", "cascode"):
+        psd = spectra[name]
         split[name] = model.rms_noise(frequency, psd) if max(psd) > 0 else 0.0
     split["total"] = model.rms_noise(frequency, spectra["total"])
     return split
