@@ -88,7 +88,11 @@ Operating conditions
    * - sensor current
      - 10 nA to 1 mA, from CE through the cell into WE
    * - cell (Randles)
-     - Rs 100 ohm to 10 kohm with Rs x full scale at most 0.1 V, Cdl up to 1 nF
+     - Rs 100 ohm to 10 kohm with Rs x full scale at most 0.1 V, Cdl up to 1 nF. The sensor's
+       Faradaic branch is Rct beside Cdl, with Rs + Rct = 0.5 V / I at the sensor current I;
+       every bench of the project sets the current this way. A sensor that acts as a current
+       source is not covered: no bench runs it, and the WE loop in x1000 near full scale is then
+       unstable at small Cdl.
    * - ADC input node
      - 2.6 V behind 1 kohm and 1 pF
 
@@ -173,7 +177,7 @@ Results
      - 80.0 deg
      - 76.2 deg
      - extracted mirror
-   * - x100 to x1000 at 100 uA, settling to 1 % / back
+   * - x100 to x1000 at 100 uA, settling to 1 % / back (a return 100 us after the change)
      - 50 us
      - 18.1 / 2.9 us
      - 22.6 / 3.7 us
@@ -227,6 +231,10 @@ Results
      - 0.14 %
      - 0.019 %
      - extracted mirror and RTL
+
+The change back in the settling row is a return 100 us after the change. From a settled x1000
+the return is as slow as the x1000 to x100 row of the neighbouring changes below, and fails
+50 us at every corner.
 
 The model's worst sigma agrees with the worst Monte Carlo sigma within 12.9 % (goal
 ``model_agreement_pct``, at most 25 %), and every range and level within 0.87 to 1.01 times the
@@ -488,9 +496,11 @@ never valid, because the ADC clips there and 1 mA in x1000 already reads 4096 st
 valid reading is therefore about 0.99 mA, lower by the mirror's error, and above it ``overrange``
 is asserted in x1000. Below 10 nA in x1 no word is valid.
 
-Reset loads x1000 by default, with a start-up count of 0.16 ms. A chip whose sensor always starts
-at low current can set ``RESET_RANGE`` to x1, with a start-up count of 1.88 ms, which covers Cdl up
-to 1 nF. The mixed-signal bench uses that option.
+Reset loads x1000 by default, with a start-up count of 0.16 ms. In x1000 a sensor current near
+10 nA or below is less than the selected input sinks with its gate on the clamp's floor, so the
+cell potential sits well above 0.5 V until the controller has stepped down; the reading itself
+is made later in x1. A sensor that must not see this needs ``RESET_RANGE`` x1, with a start-up
+count of 1.88 ms, which covers Cdl up to 1 nF. The mixed-signal bench uses that option.
 
 Every valid word is a sample taken after the blanking of its range. A step of the sensor current
 within a range is not blanked, so the words that follow it trace the macro's own response. In

@@ -320,3 +320,9 @@ below is kept with its test. Cases that later work answers stand in ``signoff/pe
      - The area table is generated from the netlists and counts every instance and multiplier
        (``make area``). C0 is now three units (97 pF), sized with its area as one of its figures.
      - ``tests/test_area.py`` (an m = 4 capacitor counts four times), ``make area``
+   * - G6
+     - The documents left out the Faradaic branch, timed the return to x100 only 100 us after
+       x1000 was entered, and stated 0.5 V without x1000's floor at low current.
+     - medium
+     - Documents narrowed; circuit unchanged.
+     - datasheet, README

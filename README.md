@@ -24,6 +24,11 @@ ratio-dependent sizing, so the high-ratio ranges use smaller devices than linear
                                clk, rst_n                     --> current[21:0], valid, overrange
 ```
 
+In the cell, Rct is the sensor's Faradaic branch beside Cdl, with Rs + Rct = 0.5 V / I at the
+sensor current I. A sensor that acts as a current source is not covered, because the WE loop in
+x1000 near full scale is then unstable at small Cdl; no bench runs it (datasheet, Operating
+conditions).
+
 ## Results
 
 Every figure below was printed by the `.ci/run` that was run on a clean clone of commit 86bd83d
@@ -48,7 +53,7 @@ reason.
 | pm_we, worst case of the bench's list (x1 from 1 % of full scale) | at least 45 deg | 51.0 deg | fast | to 59.7 deg | met |
 | pm_rgc, worst case of the bench's list (x1 from 1 %) | at least 45 deg | 76.2 deg | fast | to 80.0 deg | met |
 | settle, x100 to x1000 at 100 uA | at most 50 us | 22.6 us | slow | from 14.2 us | met |
-| settle_back, x1000 to x100 (own row) | at most 50 us | 3.7 us | slow | from 1.8 us | met |
+| settle_back, x1000 to x100 100 us after the change (own row; from a settled x1000 the return fails 50 us at every corner, datasheet) | at most 50 us | 3.7 us | slow | from 1.8 us | met |
 | iq | at most 150 uA | 94.4 uA | tt | | met |
 | rsel_glitch, third gate at VDD 3.6 V, VDDD 1.08 V (own row) | at most 300 mV | 4.8 mV | fast | from 3.8 mV | met |
 | startup, output at the end of a power-up, every range (own row) | at most 1 % | 0.38 % | slow, x1 | from 0.00003 % | met |
