@@ -232,9 +232,8 @@ Results
      - 0.019 %
      - extracted mirror and RTL
 
-The change back in the settling row is a return 100 us after the change. From a settled x1000
-the return is as slow as the x1000 to x100 row of the neighbouring changes below, and fails
-50 us at every corner.
+From a settled x1000 the return to x100 is as slow as the x1000 to x100 row of the neighbouring
+changes below, and fails 50 us at every corner.
 
 The model's worst sigma agrees with the worst Monte Carlo sigma within 12.9 % (goal
 ``model_agreement_pct``, at most 25 %), and every range and level within 0.87 to 1.01 times the
